@@ -1,0 +1,43 @@
+# TUTAM build: netlists, layouts, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+SIZES ?= spec/sca_cell_sizes.tcl
+CELLS := sca_cell
+
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --preinit 'set tutam_sizes $(SIZES)' -o build/xschem
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all schematics layouts test signoff clean
+
+all: schematics layouts
+
+schematics: $(NETLISTS)
+
+layouts: $(LAYOUTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem, and prints nothing in batch
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc tutam/sizes.tcl $(SIZES)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	tclsh tutam/check_sizes.tcl $< $(SIZES)
+	$(XSCHEM) $<
+	@test -s $@
+
+build/gds/%.gds: layout/%.tcl tutam/sizes.tcl $(SIZES)
+	@mkdir -p build/gds build/mag
+	TUTAM_SIZES=$(SIZES) $(MAGIC) $< </dev/null > build/gds/$*.magic.log 2>&1 || { tail -20 build/gds/$*.magic.log; exit 1; }
+	@test -s $@
+
+test: all
+	bash tests/run
+
+signoff: all
+	signoff run signoff/tutam.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,24 @@
+# Hand sizes of sca_cell (doc/sca_cell.rst), in um and A; the layout draws wide devices in fingers
+pitch        24.0
+cap_w        11.0
+cap_l        11.0
+l_min        0.5
+inv_wn       1.0
+inv_wp       2.0
+top_w        2.0
+bot_wn       4.0
+bot_wp       8.0
+pullup_w     4.0
+follower_w   10.0
+follower_nf  2
+enable_w     10.0
+enable_nf    2
+tail_w       20.0
+tail_l       1.0
+tail_nf      4
+clamp_w      1.0
+read_wn      6.0
+read_wp      12.0
+read_nf      2
+i_tail       120e-6
+vr           1.4
