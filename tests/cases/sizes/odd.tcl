@@ -1,0 +1,2 @@
+top_w 2.0
+follower_w
