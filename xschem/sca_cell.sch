@@ -73,9 +73,33 @@ spiceprefix=X
 }
 C {lab_pin.sym} 420 170 0 1 {name=l15 lab=SRC}
 C {lab_pin.sym} 380 200 0 0 {name=l16 lab=EN}
-C {lab_pin.sym} 420 230 0 1 {name=l17 lab=TD}
+C {lab_pin.sym} 420 230 0 1 {name=l17 lab=TW}
 C {lab_pin.sym} 420 200 0 1 {name=l18 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 360 0 0 {name=MTL
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 360 0 0 {name=MEW
+W="tcleval([size enable_w])"
+L="tcleval([size l_min])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 420 330 0 1 {name=l67 lab=TW}
+C {lab_pin.sym} 380 360 0 0 {name=l68 lab=WTB}
+C {lab_pin.sym} 420 390 0 1 {name=l69 lab=TD}
+C {lab_pin.sym} 420 360 0 1 {name=l70 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 160 0 0 {name=MCW
+W="tcleval([size clamp_w])"
+L="tcleval([size l_min])"
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 620 130 0 1 {name=l71 lab=VDD}
+C {lab_pin.sym} 580 160 0 0 {name=l72 lab=WTB}
+C {lab_pin.sym} 620 190 0 1 {name=l73 lab=SRC}
+C {lab_pin.sym} 620 160 0 1 {name=l74 lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 520 0 0 {name=MTL
 W="tcleval([size tail_w])"
 L="tcleval([size tail_l])"
 nf=1
@@ -83,10 +107,10 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 420 330 0 1 {name=l19 lab=TD}
-C {lab_pin.sym} 380 360 0 0 {name=l20 lab=VBIAS}
-C {lab_pin.sym} 420 390 0 1 {name=l21 lab=VSS}
-C {lab_pin.sym} 420 360 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 420 490 0 1 {name=l19 lab=TD}
+C {lab_pin.sym} 380 520 0 0 {name=l20 lab=VBIAS}
+C {lab_pin.sym} 420 550 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 420 520 0 1 {name=l22 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=MRN
 W="tcleval([size read_wn])"
 L="tcleval([size l_min])"

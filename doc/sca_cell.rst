@@ -1,0 +1,83 @@
+Storage cell ``sca_cell``
+=========================
+
+``sca_cell`` holds one sample of the SCA bank and buffers it onto the shared column. It follows "A power cycling circuit for switched-capacitor arrays" (Campeny, Abusleme and Kuleshov), section "Design", with the storage changed to bottom-plate sampling so that a thick-oxide NMOS follower can read the whole 0.5 V to 2.5 V input range at 3.0 V.
+
+Operation
+---------
+
+While ``WT`` is high the top plate (``TP``) is held at ``VR`` by the NMOS switch ``MT`` and the bottom plate (``BP``) follows ``IN`` through the transmission gate ``MBN``/``MBP``. At the falling edge of ``WT`` the top switch opens first and fixes the charge. Two local inverters then open the transmission gate and turn on ``MPU``, which pulls the bottom plate to ``VDD``. The top plate is left at ``VR + VDD - IN``, between about 1.9 V and 4.5 V. Only the drain of ``MT`` and the gate of the follower touch it, so it may rise above ``VDD``.
+
+The follower ``MF`` reads the top plate. Its tail is the mirror device ``MTL`` on the bank bias line ``VBIAS``, switched by ``ME`` in its drain. We gate the tail in the drain, not in the gate or the source, so that turning a buffer on or off couples only the small gate-drain overlap of ``MTL`` into ``VBIAS``, which the next cell is already using. While ``EN`` is low the PMOS ``MC`` clamps the follower source to ``VDD``, so the off follower draws no current and every cell starts its next sample from the same source voltage. The read transmission gate ``MRN``/``MRP`` connects the follower source to ``COL`` while ``RD`` is high.
+
+While ``WT`` is high the buffer is held off and clamped whatever ``EN`` says. ``MEW`` in series with ``ME`` cuts the tail and ``MCW`` beside ``MC`` clamps the source, both on the local complement of ``WT``. A cell that is written while its enable is still high (after a readout stopped midway, after the last bank with no next bank, or with ``ALLON`` high) therefore samples with its follower source at ``VDD`` like every other cell. Without the gate such a cell read about 40 mV away from a normally written one at tt, which is more than the 1 % misread tolerance (``enable_history`` below).
+
+The transfer is inverting, with a gain of about 0.83 set by the capacitive divider of the storage capacitor and the follower input.
+
+Ports
+-----
+
+======== ========= =============================================
+Port     Direction Function
+======== ========= =============================================
+VDD, VSS supply    3.3 V and ground
+IN       analog in write bus
+WT       in        write strobe, sample taken at the falling edge
+VR       analog in top-plate reset level, 1.4 V
+VBIAS    analog in gate of the tail, from the bank bias mirror
+EN       in        buffer enable (tail on, clamp off)
+RD       in        read token, connects the follower to ``COL``
+COL      analog out column output
+======== ========= =============================================
+
+Sizes
+-----
+
+The sizes live in ``spec/sca_cell_sizes.tcl``, which the schematic (through ``xschem/xschemrc``) and the layout generator both read. They are derived by hand below until the sizing tool replaces the file. Every length is the minimum of 0.5 um except the tail.
+
+=================== ============ ==================================================
+Device              W / L (um)   Reason
+=================== ============ ==================================================
+``C`` (MIM)         11 x 11      about 250 fF, kT/C noise
+``MF`` follower     10 / 0.5     gm and pedestal sigma, minimum length for body effect
+``MTL`` tail        20 / 1       overdrive near 0.25 V, headroom at IN = 2.5 V
+``ME``, ``MEW``     10 / 0.5     small drop in the tail path
+``MT`` top switch   2 / 0.5      small charge, settles the top plate in the write
+``MBN``/``MBP``     4 / 8        bottom plate tracks ``IN``
+``MPU`` pull-up     4            bottom plate to ``VDD`` in the hold
+``MC``, ``MCW``     1            hold an idle node only
+``MRN``/``MRP``     6 / 12       read switch near 1 kOhm, little column load
+inverters           1 / 2        local delay and complements
+=================== ============ ==================================================
+
+**Storage capacitor.** The noise target in the section "Sizing" of the TUTAM architecture is 150 uV rms at 85 °C, which needs kT/C below (150 uV)^2, or C above 220 fF. An 11 um square of cap_mim_m3_1 gives 121 um^2 x 2 fF/um^2 plus 44 um x 0.19 fF/um, about 250 fF, and 141 uV rms at 85 °C. Droop does not set C (the top switch leaks about 0.16 pA at 85 °C, which needs only 3 fF for 2 mV over 34.1 us).
+
+**Tail current.** A full-scale step at the follower output is 0.83 x 2 V = 1.66 V, into the 1 pF column load plus about 0.2 pF of the bank's own column. The read has 27.5 ns, because 2.5 ns of the 30 ns go from the clock edge to the read switch. The linear time constant is C/gm plus the read switch, 1.2 pF / 0.87 mS + 1 kOhm x 1.2 pF = 2.6 ns, and settling from about 100 mV to 2 mV takes ln(50) = 3.9 of them, or 10.1 ns. The slew then has 17.4 ns, so the tail needs 1.2 pF x 1.66 V / 17.4 ns = 114 uA. We take 120 uA, which the bench sets as 30 uA into a quarter-size diode.
+
+**Write switches.** The top switch sees only 1.6 V of gate drive above ``VR`` at ss, 0 °C, 3.0 V, so the write time was measured rather than estimated. Two cells that held 0.5 V and 2.5 V are written 2.5 V with the same short strobe and read, and the difference is what the strobe failed to erase (``write_history`` below). At ss_cold_low a 20 ns strobe leaves 0.08 mV and a 10 ns strobe 67 mV, so 20 ns is the shortest strobe of this cell. The benches write with strobes of 1 us.
+
+**Follower.** At 120 uA and 0.5 um, W = 10 um gives gm near 0.87 mS and an overdrive near 0.19 V. A longer follower has more body effect, which the architecture shows costs INL (0.62 % at 0.5 um against about 0.82 % at 1 um), so it stays at the minimum length. The width also sets the pedestal sigma, which is the follower's threshold mismatch: about 4.4 mV at W x L = 5 um^2 against the specification's 8 mV.
+
+**VR and headroom.** ``VR`` must be low enough to keep the follower saturated when the top plate is highest (IN = 0.5 V at ff, 85 °C, 3.6 V) and high enough to keep the tail saturated when it is lowest (IN = 2.5 V at ss, 0 °C, 3.0 V). With 1.4 V and the top plate forced to its ideal hold level, the follower keeps 0.55 V of drain-source voltage against a saturation voltage of 0.26 V, and the tail keeps 0.62 V against 0.25 V (``follower_op`` below).
+
+Runs
+----
+
+The operating points come from ``signoff sim signoff/tutam.toml follower_op --schematic --at vin=0.5,1.5,2.5``, run on the schematic netlist at the four CI corners. The bench holds the top plate at ``VR + VDD - IN``, so it shows the widest swing, without the 0.83 gain.
+
+============= ===== ========= ============== =========== ============ =========== =========
+Corner        IN    tail (uA) follower gm    follower    follower Vds tail Vdsat  tail Vds
+                              (mS)           Vdsat (V)   (V)          (V)         (V)
+============= ===== ========= ============== =========== ============ =========== =========
+tt            1.5   133.3     0.870          0.19        1.46         0.26        1.72
+ss_cold_low   2.5   131.5     0.920          0.16        2.34         0.25        0.62
+ff_hot_high   0.5   131.2     0.690          0.26        0.55         0.30        2.25
+ff_hot_low    0.5   129.9     0.676          0.26        0.50         0.30        1.72
+============= ===== ========= ============== =========== ============ =========== =========
+
+The history benches were run on the schematic netlist with the write gate in place, except for the 40 mV figure, which came from the same bench on a netlist without ``MEW`` and ``MCW``.
+
+- ``signoff sim signoff/tutam.toml write_history --schematic --corner ss_cold_low --at tw=10n,20n,50n,100n,1u`` gave 67.3 mV, 0.08 mV, 0, 0 and 0 mV.
+- ``signoff sim signoff/tutam.toml enable_history --schematic`` gave 0 mV at all four corners with the gate, and 39.6 mV (tt), 31.7 mV (ss_cold_low), 49.3 mV (ff_hot_high) and 42.2 mV (ff_hot_low) without it.
+
+The mirror gives 130 uA to 136 uA from 30 uA, a little above four times, because the tail sees more drain voltage than the diode. The pedestal figures are in the pedestal report.

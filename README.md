@@ -27,4 +27,4 @@ The sign-off is `signoff run signoff/tutam.toml` (or `make signoff`). Only a run
 
 `signoff/tutam.limits.toml` is a copy of the locked specification. It is refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from a checkout that has the shared folder beside it.
 
-The sizes in `spec/sca_cell_sizes.tcl` are hand-derived (see `doc/sca_cell.rst`). To open a schematic in xschem, start it from the repository root with `xschem --rcfile xschem/xschemrc xschem/sca_cell.sch`.
+The sizes in `spec/sca_cell_sizes.tcl` are hand-derived (see the design note "Storage cell sca_cell" in `doc/`). To open a schematic in xschem, start it from the repository root with `xschem --rcfile xschem/xschemrc xschem/sca_cell.sch`.
