@@ -29,7 +29,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc tutam/sizes.tcl 
 	@test -s $@
 
 build/gds/%.gds: layout/%.tcl tutam/sizes.tcl $(SIZES)
-	@mkdir -p build/gds build/mag
+	@mkdir -p build/gds
 	TUTAM_SIZES=$(SIZES) $(MAGIC) $< </dev/null > build/gds/$*.magic.log 2>&1 || { tail -20 build/gds/$*.magic.log; exit 1; }
 	@test -s $@
 

@@ -10,12 +10,12 @@ bot_wn       4.0
 bot_wp       8.0
 pullup_w     4.0
 follower_w   10.0
-follower_nf  2
+follower_nf  1
 enable_w     10.0
-enable_nf    2
+enable_nf    1
 tail_w       20.0
 tail_l       1.0
-tail_nf      4
+tail_nf      2
 clamp_w      1.0
 read_wn      6.0
 read_wp      12.0
