@@ -332,7 +332,8 @@ foreach name {VDD VSS IN WT VR VBIAS EN RD COL} {
             set layer metal3
         }
     }
-    box [on_grid [expr {$edge + 0.1}]]um [on_grid $y0]um [on_grid [expr {$edge + 0.5}]]um [on_grid $y1]um
+    set x0 [expr {$name eq "VDD" ? $row_x0 : $edge + 0.1}]
+    box [on_grid $x0]um [on_grid $y0]um [on_grid [expr {$x0 + 0.4}]]um [on_grid $y1]um
     label $name c $layer
     port make $index
 }
