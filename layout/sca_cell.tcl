@@ -1,4 +1,4 @@
-# Magic generator of sca_cell (doc/sca_cell.rst, section "Layout"), run from the repository root:
+# Magic generator of sca_cell, run from the repository root:
 #   TUTAM_SIZES=spec/sca_cell_sizes.tcl magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sca_cell.tcl
 # Writes build/gds/sca_cell.gds. Lengths are in um.
 #
@@ -156,7 +156,7 @@ proc via1_at {x y} {
     paint_cut via1 $x $y 0.13
 }
 
-# place a device with the lower left corner of its bounding box at (x, y)
+# place a device with the lower left corner of its bounding box at (x, y).
 # Magic names a generated cell by a 30-bit hash of its parameters, and two sets can
 # share a name: here "w 6.0 nf 2" and "w 2.0 nf 1" did, and the second device was drawn
 # into the first one's cell. A shared name for different parameters stops the run.
