@@ -6,6 +6,8 @@ export PDK_ROOT PDK
 
 SIZES ?= spec/sca_cell_sizes.tcl
 CELLS := sca_cell
+RING_CELLS := sca_cell
+PYTHON_EXE ?= python3
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --preinit 'set tutam_sizes $(SIZES)' -o build/xschem
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -13,7 +15,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all schematics layouts test signoff clean
+.PHONY: all schematics layouts rings test signoff clean
 
 all: schematics layouts
 
@@ -32,6 +34,12 @@ build/gds/%.gds: layout/%.tcl tutam/sizes.tcl $(SIZES)
 	@mkdir -p build/gds
 	TUTAM_SIZES=$(SIZES) $(MAGIC) $< </dev/null > build/gds/$*.magic.log 2>&1 || { tail -20 build/gds/$*.magic.log; exit 1; }
 	@test -s $@
+
+# storage nodes inside their grounded p+ rings, on the drawn GDS
+rings: $(LAYOUTS)
+	@for cell in $(RING_CELLS); do \
+	    echo "$$cell:"; $(PYTHON_EXE) layout/guard_ring.py build/gds/$$cell.gds $$cell || exit 1; \
+	done
 
 test: all
 	bash tests/run

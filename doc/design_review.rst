@@ -20,7 +20,7 @@ No Severity Failing case                                     Fix                
             inverted after release                           asynchronous input                               ``unbuilt:bench:power``
 5  serious  Banks can't be chained                           ``TLAST`` and ``TFIRST`` outputs, chain rule     pending as ``unbuilt:cell:sca_bank16`` and
                                                                                                               ``unbuilt:bench:two_bank``
-6  serious  Nothing in the storage-C rule set C; leakage of  Noise target, charge-sharing bound, 100 fF      hand C of 250 fF from kT/C in the design note of
+6  serious  Nothing in the storage-C rule set C; leakage of  Noise target, charge-sharing bound, 100 fF       hand C of 250 fF from kT/C in the design note of
             a schematic switch has no junction               floor, leakage with drawn junctions              ``sca_cell``. Sizing unit test pending as
                                                                                                               ``unbuilt:tool:size``, droop cross-check as
                                                                                                               ``unbuilt:check:droop``
@@ -46,3 +46,53 @@ No Severity Failing case                                     Fix                
 13 minor    A negative figure meets a lone max               Benches print magnitudes, turn-on and leakage    the pedestal row is a sigma of a positive level. The
                                                              from node voltages and source currents           benches with a lone max are pending with the bank
 == ======== ================================================ ================================================ ======================================================
+
+Second round
+------------
+
+The second round added the lead-in and tail stages, the ``IREF`` statement, the write gate of the cell, the slow hot corner and new rules for the tail and the write switches.
+
+===== ======== ================================================ ================================================ ======================================================
+No    Severity Failing case                                     Fix                                              Test or run
+===== ======== ================================================ ================================================ ======================================================
+R2-1  serious  The first bank has nothing to drive ``TPREV``,   ``sca_leadin`` of b_bias stages in front of the  pending as ``unbuilt:cell:sca_bank16`` and with every
+               so its bias turns on only after its last read    first bank, ``sca_leadout`` of f stages behind   bank bench (``unbuilt:bench:read``, ``hold``,
+                                                                the last                                         ``power``)
+R2-2  serious  The next bank's ``IREF`` branch kicks the        The datasheet states the branch error 25 ns      pending as ``unbuilt:bench:two_bank`` and
+               shared gate line, about 3.4 mV at 30 ns          after another branch steps, and the ``IREF``     ``unbuilt:check:cace``
+                                                                wire capacitance
+R2-3  serious  The tail rule spent all of 2 mV on an isolated   Read buffer breaks before make, 1 mV for the     pending as ``unbuilt:tool:size`` (sizing test at all
+               step, and overlapping read switches double the   isolated step counted from the clock edge, rule  five corners) and ``unbuilt:bench:read``
+               error                                            at every CI corner
+R2-4  serious  The CI budget did not close on two cores         The read bench carries settling, turn-on, INL    ``.ci/run`` prints its wall time. The read bench is
+                                                                and pattern; measured run times replace the      pending as ``unbuilt:bench:read``
+                                                                estimates
+R2-5  minor    Write switches sized cold are slow hot           Size them at ss, 3.0 V, at both 0 °C and 85 °C,  ``write_history`` on the extracted cell at ss_cold_low
+                                                                keeping the wider result                         and ss_hot_low (design note of ``sca_cell``): 0.16 mV
+                                                                                                                 and 0.81 mV at 20 ns, 0.1 mV reached near 22 ns and
+                                                                                                                 25 ns. The sizing is pending as ``unbuilt:tool:size``
+===== ======== ================================================ ================================================ ======================================================
+
+Cases of the second reading
+---------------------------
+
+Four cases were found by reading the plan after the second round, with nothing simulated. Each held for the plan, and each is now either handled in the cell or written into the pending row of the part that will carry it.
+
+== ================================================ ================================================ ======================================================
+No Failing case                                     Fix                                              Test or run, and state
+== ================================================ ================================================ ======================================================
+1  Reads only from the ends of the range, where     Step from each end of the range to mid-scale     not built yet. The rule is in ``unbuilt:bench:read``
+   one device of the read switch is well on;        samples of 1.0 V to 2.0 V and report the worst
+   mid-scale reads may miss 2 mV at 30 ns           error at 30 ns
+2  A cell written while its enable is still high    The write gate (``MEW``, ``MCW``) holds the      handled in ``sca_cell``. ``enable_history`` on the
+   samples with its clamp off and reads with an     buffer off while ``WT`` is high, and ``RST``     extracted cell gives 0.52 mV to 0.81 mV over the five
+   offset                                           follows every readout                            CI corners, against about 40 mV without the gate. The
+                                                                                                     stop at stage 15 is in ``unbuilt:bench:read``
+3  No write strobe is specified, and nothing sizes  The shortest strobe is an input of the design    measured on the cell with ``write_history`` (25 ns
+   the write switches for speed                     specification, and the switches are sized for    needed at ss_hot_low). The rule is pending as
+                                                    it at the slow corners                           ``unbuilt:tool:size``
+4  Slow transistors at 85 °C are in no run, though  ss_hot_low is now a CI corner of the locked      every row and cell bench runs there now (pedestal
+   settling is slower there                         specification, and the tail is sized at every    sigma 5.04 mV, tail headroom 0.29 V). The read bench
+                                                    corner                                           and the tail rule are pending as ``unbuilt:bench:read``
+                                                                                                     and ``unbuilt:tool:size``
+== ================================================ ================================================ ======================================================

@@ -17,18 +17,18 @@ The transfer is inverting, with a gain of about 0.83 set by the capacitive divid
 Ports
 -----
 
-======== ========= =============================================
-Port     Direction Function
-======== ========= =============================================
-VDD, VSS supply    3.3 V and ground
-IN       analog in write bus
-WT       in        write strobe, sample taken at the falling edge
-VR       analog in top-plate reset level, 1.4 V
-VBIAS    analog in gate of the tail, from the bank bias mirror
-EN       in        buffer enable (tail on, clamp off)
-RD       in        read token, connects the follower to ``COL``
+======== ========== =============================================
+Port     Direction  Function
+======== ========== =============================================
+VDD, VSS supply     3.3 V and ground
+IN       analog in  write bus
+WT       in         write strobe, sample taken at the falling edge
+VR       analog in  top-plate reset level, 1.4 V
+VBIAS    analog in  gate of the tail, from the bank bias mirror
+EN       in         buffer enable (tail on, clamp off)
+RD       in         read token, connects the follower to ``COL``
 COL      analog out column output
-======== ========= =============================================
+======== ========== =============================================
 
 Sizes
 -----
@@ -54,16 +54,36 @@ inverters           1 / 2        local delay and complements
 
 **Tail current.** A full-scale step at the follower output is 0.83 x 2 V = 1.66 V, into the 1 pF column load plus about 0.2 pF of the bank's own column. The read has 27.5 ns, because 2.5 ns of the 30 ns go from the clock edge to the read switch. The linear time constant is C/gm plus the read switch, 1.2 pF / 0.87 mS + 1 kOhm x 1.2 pF = 2.6 ns, and settling from about 100 mV to 2 mV takes ln(50) = 3.9 of them, or 10.1 ns. The slew then has 17.4 ns, so the tail needs 1.2 pF x 1.66 V / 17.4 ns = 114 uA. We take 120 uA, which the bench sets as 30 uA into a quarter-size diode.
 
-**Write switches.** The top switch sees only 1.6 V of gate drive above ``VR`` at ss, 0 °C, 3.0 V, so the write time was measured rather than estimated. Two cells that held 0.5 V and 2.5 V are written 2.5 V with the same short strobe and read, and the difference is what the strobe failed to erase (``write_history`` below). At ss_cold_low a 20 ns strobe leaves 0.08 mV and a 10 ns strobe 67 mV, so 20 ns is the shortest strobe of this cell. The benches write with strobes of 1 us.
+**Write switches.** The top switch sees only 1.6 V of gate drive above ``VR`` at ss, 0 °C, 3.0 V, so the write time was measured rather than estimated. Two cells that held 0.5 V and 2.5 V are written 2.5 V with the same short strobe and read, and the difference is what the strobe failed to erase (``write_history`` below). On the schematic at ss_cold_low a 20 ns strobe leaves 0.08 mV. The drawn cell is slower, and slower still when hot, because the switch loses more to mobility than it gains in threshold. It needs about 22 ns at ss_cold_low and 25 ns at ss_hot_low to leave 0.1 mV, so 25 ns is the shortest strobe of the drawn cell with these sizes. The sizing tool will size the switches for the strobe of the design specification. The cell benches write with strobes of 1 us.
 
 **Follower.** At 120 uA and 0.5 um, W = 10 um gives gm near 0.87 mS and an overdrive near 0.19 V. A longer follower has more body effect, which the architecture shows costs INL (0.62 % at 0.5 um against about 0.82 % at 1 um), so it stays at the minimum length. The width also sets the pedestal sigma, which is the follower's threshold mismatch: about 4.4 mV at W x L = 5 um^2 against the specification's 8 mV.
 
 **VR and headroom.** ``VR`` must be low enough to keep the follower saturated when the top plate is highest (IN = 0.5 V at ff, 85 °C, 3.6 V) and high enough to keep the tail saturated when it is lowest (IN = 2.5 V at ss, 0 °C, 3.0 V). With 1.4 V and the top plate forced to its ideal hold level, the follower keeps 0.55 V of drain-source voltage against a saturation voltage of 0.26 V, and the tail keeps 0.62 V against 0.25 V (``follower_op`` below).
 
+Layout
+------
+
+``layout/sca_cell.tcl`` draws the cell in Magic with the kit's device generators and reads the same sizes file as the schematic. The pitch and the capacitor size are parameters, so the same script draws the 100 fF to 400 fF cells of the next release. With the hand sizes the cell is 24.0 um wide and 45.1 um tall (1062 um²).
+
+From the bottom up, the cell holds:
+
+- the NMOS row inside a closed p+ guard ring on ``VSS``, with the MIM capacitor over it;
+- a channel of metal3 tracks for the nets of the NMOS row;
+- a second channel for the nets of the PMOS row;
+- the PMOS row in one n-well under an n-tap ``VDD`` rail.
+
+Each device terminal reaches the track of its net on a metal2 stub, and a metal4 riser at the left joins the two tracks of a net that both rows use. The storage node never enters a channel. The drain of ``MT``, the gate of ``MF`` and the top plate meet on a metal3 island inside the ring, so the node sees only NMOS junctions, one gate and the capacitor. The bottom plate rises on the capacitor's own metal4 strip to its tracks. Wide devices are drawn in fingers (the tail in two fingers of 10 um, each read device in two), and the schematic keeps one device each, which LVS merges.
+
+Every port is labelled on metal in the top cell, the signals at the left end of their metal3 tracks and the supplies on their rails. A slice will abut the power-cycling and shift-register cells on these tracks.
+
+Magic 8.3.629 names a generated device cell by a 30-bit hash of its parameters, and two parameter sets can get the same name. Here a pfet_g5v0d10v5 of "w 6.0 nf 2" and one of "w 2.0 nf 1" did, and the second device was drawn into the first one's cell. The generator therefore stops when two different parameter sets share a name.
+
+The drawn cell passes Magic's and KLayout's DRC, LVS against the schematic and the guard-ring check of ``layout/guard_ring.py`` (``make rings``), all in the sign-off run of 2026-12-22. Magic's extraction adds 211 fF of wiring capacitance over the whole cell. Two planted faults guard the drawing: an open top leg of the ring must fail the guard-ring check, and a gate of the enable switch cut from its track must fail LVS.
+
 Runs
 ----
 
-The operating points come from ``signoff sim signoff/tutam.toml follower_op --schematic --at vin=0.5,1.5,2.5``, run on the schematic netlist at the four CI corners. The bench holds the top plate at ``VR + VDD - IN``, so it shows the widest swing, without the 0.83 gain.
+The operating points come from ``signoff sim signoff/tutam.toml follower_op --schematic --at vin=0.5,1.5,2.5``, run on the schematic netlist at the CI corners (ss_hot_low on 2026-12-22, after the corner was added to the specification). The bench holds the top plate at ``VR + VDD - IN``, so it shows the widest swing, without the 0.83 gain. The tail has the least margin at ss_hot_low, 0.29 V above its saturation voltage, where its mobility is lowest.
 
 ============= ===== ========= ============== =========== ============ =========== =========
 Corner        IN    tail (uA) follower gm    follower    follower Vds tail Vdsat  tail Vds
@@ -71,13 +91,26 @@ Corner        IN    tail (uA) follower gm    follower    follower Vds tail Vdsat
 ============= ===== ========= ============== =========== ============ =========== =========
 tt            1.5   133.3     0.870          0.19        1.46         0.26        1.72
 ss_cold_low   2.5   131.5     0.920          0.16        2.34         0.25        0.62
+ss_hot_low    2.5   128.9     0.736          0.22        2.30         0.31        0.60
 ff_hot_high   0.5   131.2     0.690          0.26        0.55         0.30        2.25
 ff_hot_low    0.5   129.9     0.676          0.26        0.50         0.30        1.72
 ============= ===== ========= ============== =========== ============ =========== =========
 
-The history benches were run on the schematic netlist with the write gate in place, except for the 40 mV figure, which came from the same bench on a netlist without ``MEW`` and ``MCW``.
+The history benches were first run on the schematic netlist with the write gate in place, except for the 40 mV figure, which came from the same bench on a netlist without ``MEW`` and ``MCW``.
 
 - ``signoff sim signoff/tutam.toml write_history --schematic --corner ss_cold_low --at tw=10n,20n,50n,100n,1u`` gave 67.3 mV, 0.08 mV, 0, 0 and 0 mV.
 - ``signoff sim signoff/tutam.toml enable_history --schematic`` gave 0 mV at all four corners with the gate, and 39.6 mV (tt), 31.7 mV (ss_cold_low), 49.3 mV (ff_hot_high) and 42.2 mV (ff_hot_low) without it.
+
+On 2026-12-22 both ran again on the extracted netlist of the drawn cell.
+
+- ``signoff sim signoff/tutam.toml write_history --corner ss_cold_low,ss_hot_low --at tw=10n,15n,20n,30n,1u``, and again with ``tw=22n,24n,26n,28n``, gave the write history below (mV).
+- ``signoff sim signoff/tutam.toml enable_history --corner tt,ss_cold_low,ss_hot_low,ff_hot_high,ff_hot_low`` gave 0.66, 0.56, 0.52, 0.81 and 0.70 mV. The extracted cell is no longer exactly symmetric between the two histories, but the split stays far inside the 16.6 mV misread tolerance and the 2 mV that the review asks of two histories.
+
+============= ===== ===== ===== ===== ===== ===== ===== ===== =====
+Corner        10 ns 15 ns 20 ns 22 ns 24 ns 26 ns 28 ns 30 ns 1 us
+============= ===== ===== ===== ===== ===== ===== ===== ===== =====
+ss_cold_low   86.5  3.85  0.16  0.044 0.012 0.004 0.001 0.001 0.000
+ss_hot_low    127   10.7  0.81  0.29  0.10  0.036 0.013 0.005 0.000
+============= ===== ===== ===== ===== ===== ===== ===== ===== =====
 
 The mirror gives 130 uA to 136 uA from 30 uA, a little above four times, because the tail sees more drain voltage than the diode. The pedestal figures are in the pedestal report.
