@@ -4,7 +4,8 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 
-SIZES ?= spec/sca_cell_sizes.tcl
+DESIGN ?= sca_bank16
+SIZES := build/sizes/$(DESIGN).tcl
 CELLS := sca_cell
 RING_CELLS := sca_cell
 PYTHON_EXE ?= python3
@@ -15,13 +16,21 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all schematics layouts rings test signoff clean
+.PHONY: all sizes schematics layouts rings test signoff compare clean
 
-all: schematics layouts
+all: sizes schematics layouts
+
+sizes: $(SIZES)
 
 schematics: $(NETLISTS)
 
 layouts: $(LAYOUTS)
+
+# The tool netlists the schematics itself with trial sizes. They are not listed
+# here, so that a planted schematic fault does not resize the cell.
+build/sizes/%.tcl build/sizes/%.spice build/sizes/%.predictions &: spec/%.tcl tutam/tutam $(wildcard tutam/*.tcl)
+	@mkdir -p build/sizes $(HOME)/.xschem
+	tutam/tutam size $< -o build/sizes
 
 # xschem exits 1 without a netlist when HOME has no .xschem, and prints nothing in batch
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc tutam/sizes.tcl $(SIZES)
@@ -46,6 +55,10 @@ test: all
 
 signoff: all
 	signoff run signoff/tutam.toml
+
+# predictions of the sizing beside the figures of the last sign-off
+compare:
+	tutam/tutam compare build/sizes/$(DESIGN).predictions build/signoff/tutam/spec/values.csv signoff/pending
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 * 16 sca_cell on one column: error 30 ns after each read edge
-.param vr=1.4 ibias=30u tail_w=20 tail_l=1 tw=1u
-.param tclk=66.7n tstart=1.2u td_off=1n td_on=2n tedge=0.5n
+.include $ROOT/build/sizes/sca_bank16.spice
+.param tstart=1.2u td_off=1n td_on=2n tedge=0.5n
 .csparam tclk={tclk} tstart={tstart}
 
 VDD VDD 0 {vdd}
@@ -66,33 +66,43 @@ X14 VDD 0 IN14 WT VR VBIAS EN RD14 COL sca_cell
 X15 VDD 0 IN15 WT VR VBIAS EN RD15 COL sca_cell
 CL COL 0 1p
 
-* each read from the second on: the level 30 ns after its edge against the level at the next edge
+* each read from the second on: the level 30 ns after its edge against the level at
+* the next edge, and the last time that the column is more than 1 mV away from it
 .control
 set num_threads=1
 tran 0.1n 2.3u
 let worst = 0
 let worst_fall = 0
+let slowest = 0
 let k = 1
 while k < 16
-    let t30 = tstart + k*tclk + 30n
-    let tend = tstart + (k+1)*tclk
-    let tprev = tstart + k*tclk
+    let tedge = tstart + k*tclk
+    let t30 = tedge + 30n
+    let tend = tedge + tclk
     meas tran v30 find v(col) at=$&t30
     meas tran vend find v(col) at=$&tend
-    meas tran vprev find v(col) at=$&tprev
+    meas tran vprev find v(col) at=$&tedge
     let error = abs(v30 - vend)
     if error > worst
         let worst = error
     end
     if vend < vprev
+        let band = vend + 1m
         if error > worst_fall
             let worst_fall = error
         end
+    else
+        let band = vend - 1m
+    end
+    meas tran tband when v(col)=$&band cross=last from=$&tedge to=$&tend
+    if tband - tedge > slowest
+        let slowest = tband - tedge
     end
     let k = k + 1
 end
 let column_settle_mv = worst*1000
 let column_fall_mv = worst_fall*1000
-print column_settle_mv column_fall_mv
+let column_settle_ns = slowest*1e9
+print column_settle_mv column_fall_mv column_settle_ns
 .endc
 .end

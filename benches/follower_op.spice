@@ -1,5 +1,6 @@
 * sca_cell follower and tail at mid-scale, top plate held at its hold level
-.param vin=1.5 vr=1.4 ibias=30u tail_w=20 tail_l=1
+.include $ROOT/build/sizes/sca_bank16.spice
+.param vin=1.5
 
 VDD VDD 0 {vdd}
 VIN IN 0 {vin}
@@ -15,10 +16,12 @@ XD VBIAS VBIAS 0 0 sky130_fd_pr__nfet_g5v0d10v5 L={tail_l} W={tail_w/4}
 X1 VDD 0 IN WT VR VBIAS EN RD COL sca_cell
 CL COL 0 1p
 
+.csparam ibias={ibias}
+
 .control
 set num_threads=1
 op
-let tail_ua = -i(VDD)*1e6 - 30
+let tail_ua = (-i(VDD) - ibias)*1e6
 let follower_gm_ms = @m.x1.xmf.msky130_fd_pr__nfet_g5v0d10v5[gm]*1e3
 let follower_vth = @m.x1.xmf.msky130_fd_pr__nfet_g5v0d10v5[vth]
 let tail_vdsat = @m.x1.xmtl.msky130_fd_pr__nfet_g5v0d10v5[vdsat]

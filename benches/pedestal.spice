@@ -1,10 +1,11 @@
 * sca_cell pedestal: write mid-scale, read it back into the column load
-.param vin=1.5 vr=1.4 ibias=30u tail_w=20 tail_l=1
+.include $ROOT/build/sizes/sca_bank16.spice
+.param vin=1.5
 
 VDD VDD 0 {vdd}
 VIN IN 0 {vin}
 VR VR 0 {vr}
-VWT WT 0 PULSE(0 {vdd} 10n 2n 2n 1u 10u)
+VWT WT 0 PWL(0 0 10n 0 12n {vdd} {12n+tw} {vdd} {14n+tw} 0)
 VEN EN 0 PULSE(0 {vdd} 1.1u 2n 2n 10u 20u)
 VRD RD 0 PULSE(0 {vdd} 1.2u 2n 2n 10u 20u)
 

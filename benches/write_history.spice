@@ -1,11 +1,12 @@
 * sca_cell write settling: the same short strobe after two different histories
-.param vlow=0.5 vhigh=2.5 vr=1.4 ibias=30u tail_w=20 tail_l=1 tw=1u
+.include $ROOT/build/sizes/sca_bank16.spice
+.param vlow={vin_lo} vhigh={vin_hi}
 
 VDD VDD 0 {vdd}
 VR VR 0 {vr}
 VIN1 IN1 0 PWL(0 {vlow} 1.5u {vlow} 1.52u {vhigh})
 VIN2 IN2 0 {vhigh}
-VWT WT 0 PWL(0 0 10n 0 12n {vdd} 1.01u {vdd} 1.012u 0 2u 0 2.002u {vdd} {2.002u+tw} {vdd} {2.004u+tw} 0)
+VWT WT 0 PWL(0 0 10n 0 12n {vdd} 1.01u {vdd} 1.012u 0 2u 0 2.002u {vdd} {2u+tw} {vdd} {2.002u+tw} 0)
 VEN EN 0 PWL(0 0 3.2u 0 3.202u {vdd})
 VRD RD 0 PWL(0 0 3.3u 0 3.302u {vdd})
 

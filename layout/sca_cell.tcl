@@ -1,5 +1,5 @@
 # Magic generator of sca_cell, run from the repository root:
-#   TUTAM_SIZES=spec/sca_cell_sizes.tcl magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sca_cell.tcl
+#   TUTAM_SIZES=build/sizes/sca_bank16.tcl magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sca_cell.tcl
 # Writes build/gds/sca_cell.gds. Lengths are in um.
 #
 # From the bottom up: the NMOS row inside the p+ guard ring, with the MIM capacitor

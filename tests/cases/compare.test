@@ -1,0 +1,139 @@
+# Tests of the comparison of predictions with the sign-off's figures
+package require tcltest
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+namespace eval tutam {}
+source [file join $here .. .. tutam compare.tcl]
+set cases [file join $here compare]
+set work [makeDirectory compare_work]
+
+proc write {name text} {
+    global work
+    set path [file join $work $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc good {} {
+    global cases
+    list [tutam::read_predictions $cases/good.predictions] [tutam::read_values $cases/good.csv]
+}
+
+# reading
+test predictions-good {the predictions read} -body {
+    dict get [tutam::read_predictions $cases/good.predictions] node_cap_ff tt
+} -result 274.72
+
+test predictions-missing {a missing file fails} -body {
+    tutam::read_predictions $cases/none.predictions
+} -returnCodes error -match glob -result {can't read the predictions*}
+
+test predictions-garbled {a line of two words fails} -body {
+    tutam::read_predictions [write garbled.predictions "node_cap_ff tt\n"]
+} -returnCodes error -match glob -result {*:1 is not 'name corner value unit'*}
+
+test predictions-nan {a nan fails} -body {
+    tutam::read_predictions [write nan.predictions "node_cap_ff tt nan fF\n"]
+} -returnCodes error -match glob -result {*:1 has no number*}
+
+test predictions-twice {a figure given twice fails} -body {
+    tutam::read_predictions [write twice.predictions "node_cap_ff tt 1 fF\nnode_cap_ff tt 2 fF\n"]
+} -returnCodes error -match glob -result {*gives node_cap_ff at tt twice}
+
+test predictions-empty {a file of comments fails} -body {
+    tutam::read_predictions [write empty.predictions "# nothing\n"]
+} -returnCodes error -match glob -result {*holds no predictions}
+
+test values-good {the layout figure is kept and the schematic one dropped} -body {
+    dict get [tutam::read_values $cases/good.csv] pedestal_sigma_mv tt
+} -result 4.42
+
+test values-missing {a missing file fails} -body {
+    tutam::read_values $cases/none.csv
+} -returnCodes error -match glob -result {can't read the sign-off figures*}
+
+test values-header {a file without the header fails} -body {
+    tutam::read_values [write header.csv "row,where,value\nnode_cap_ff,tt,1,fF,layout\n"]
+} -returnCodes error -match glob -result {*does not start with the header*}
+
+test values-garbled {a line with a missing field fails} -body {
+    tutam::read_values [write garbled.csv "row,where,value,unit,netlist\nnode_cap_ff,tt,279.2\n"]
+} -returnCodes error -match glob -result {*:2 can't be read*}
+
+test values-word {a value that is no number fails} -body {
+    tutam::read_values [write word.csv "row,where,value,unit,netlist\nnode_cap_ff,tt,high,fF,layout\n"]
+} -returnCodes error -match glob -result {*:2 has no number for node_cap_ff at tt*}
+
+test misses-read {pending rows of the comparison are read, others passed over} -body {
+    tutam::read_misses [write pending "tutam:spec:droop_mv  bank not built\nsizing:cell_leak_fa:tt  predicted 3.8 fA, measured 2.0 fA\n"]
+} -result {cell_leak_fa {tt 1}}
+
+# verdicts
+test agree {every figure within 25 % passes} -body {
+    lassign [good] predictions values
+    llength [lindex [tutam::compare $predictions $values {}] 1]
+} -result 0
+
+# 0.3 pA measured: 0.374 pA is 24.7 % off, 0.376 pA is 25.3 % off
+test just-inside {24.7 % off agrees} -body {
+    lassign [good] predictions values
+    dict set values cell_leak_fa tt 0.3
+    dict set predictions cell_leak_fa tt 0.374
+    lindex [tutam::compare $predictions $values {}] 1
+} -result {}
+
+test just-outside {25.3 % off, not listed, fails} -body {
+    lassign [good] predictions values
+    dict set values cell_leak_fa tt 0.3
+    dict set predictions cell_leak_fa tt 0.376
+    lindex [tutam::compare $predictions $values {}] 1
+} -match glob -result {{cell_leak_fa at tt: predicted 0.376, measured 0.3, 25 % off and not listed as sizing:cell_leak_fa:tt}}
+
+test just-outside-low {25.3 % low, not listed, fails} -body {
+    lassign [good] predictions values
+    dict set values cell_leak_fa tt 0.3
+    dict set predictions cell_leak_fa tt 0.224
+    llength [lindex [tutam::compare $predictions $values {}] 1]
+} -result 1
+
+test listed-miss {a miss listed in pending passes and is printed} -body {
+    lassign [good] predictions values
+    dict set predictions cell_leak_fa tt 7.6
+    lassign [tutam::compare $predictions $values {cell_leak_fa {tt 1}}] lines failures
+    list $failures [llength [lsearch -all -glob $lines "*miss, listed"]]
+} -result {{} 1}
+
+test listed-agrees {a listed miss that agrees now fails} -body {
+    lassign [good] predictions values
+    lindex [tutam::compare $predictions $values {cell_leak_fa {tt 1}}] 1
+} -result {{cell_leak_fa at tt agrees now, so sizing:cell_leak_fa:tt must leave the pending list}}
+
+test listed-unknown {a listed miss that nothing predicts fails} -body {
+    lassign [good] predictions values
+    lindex [tutam::compare $predictions $values {cell_leak_fa {ff 1}}] 1
+} -result {{pending lists sizing:cell_leak_fa:ff, which nothing predicts}}
+
+test unmeasured {a prediction without its measured figure fails} -body {
+    lassign [good] predictions values
+    dict unset values node_cap_ff
+    lindex [tutam::compare $predictions $values {}] 1
+} -result {{no measured node_cap_ff at tt}}
+
+test unpredicted {a compared figure with no prediction fails} -body {
+    lassign [good] predictions values
+    dict unset predictions follower_gain
+    lindex [tutam::compare $predictions $values {}] 1
+} -result {{the predictions have no follower_gain}}
+
+test zero {a measured zero fails} -body {
+    lassign [good] predictions values
+    dict set values cell_droop_mv tt 0
+    lindex [tutam::compare $predictions $values {}] 1
+} -result {{the measured cell_droop_mv at tt is zero}}
+
+set failed [expr {$tcltest::numTests(Failed) > 0}]
+cleanupTests
+exit $failed

@@ -1,0 +1,129 @@
+# tutam compare: predictions of the sizing beside the figures of the sign-off
+
+namespace eval tutam {
+    # predictions that a bench of the sign-off measures, under the same row name
+    variable compared {
+        node_cap_ff cell_leak_fa cell_droop_mv follower_gain column_settle_ns
+        column_settle_mv write_history_mv pedestal_sigma_mv
+    }
+    variable agreement 0.25
+}
+
+proc tutam::read_lines {path what} {
+    if {![file isfile $path] || [catch {open $path} channel]} {
+        error "can't read the $what $path"
+    }
+    set text [read $channel]
+    close $channel
+    split $text \n
+}
+
+# name corner value [unit] a line, # comments
+proc tutam::read_predictions {path} {
+    set predictions [dict create]
+    set number 0
+    foreach line [read_lines $path predictions] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} continue
+        if {![string is list $line] || [llength $line] < 3 || [llength $line] > 4} {
+            error "$path:$number is not 'name corner value unit': $line"
+        }
+        lassign $line name corner value
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "$path:$number has no number: $line"
+        }
+        if {[dict exists $predictions $name $corner]} {
+            error "$path:$number gives $name at $corner twice"
+        }
+        dict set predictions $name $corner $value
+    }
+    if {[dict size $predictions] == 0} {
+        error "$path holds no predictions"
+    }
+    return $predictions
+}
+
+# values.csv of a sign-off run: row,where,value,unit,netlist; where starts with the corner
+proc tutam::read_values {path} {
+    set lines [read_lines $path "sign-off figures"]
+    if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
+        error "$path does not start with the header of the sign-off's values.csv"
+    }
+    set values [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^([A-Za-z_0-9]+),("[^"]*"|[^,]*),([^,]*),([^,]*),([^,]*)$} $line -> row where value unit netlist]} {
+            error "$path:$number can't be read: $line"
+        }
+        set corner [string trim [lindex [split [string trim $where \"] ,] 0]]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "$path:$number has no number for $row at $corner: $line"
+        }
+        if {$netlist ne "layout"} continue
+        dict set values $row $corner $value
+    }
+    return $values
+}
+
+# pending rows of the comparison: sizing:NAME:CORNER and a reason
+proc tutam::read_misses {path} {
+    set misses [dict create]
+    foreach line [read_lines $path "pending list"] {
+        if {[regexp {^sizing:([A-Za-z_0-9]+):([A-Za-z_0-9]+)\s} $line -> name corner]} {
+            dict set misses $name $corner 1
+        }
+    }
+    return $misses
+}
+
+# one line a prediction; returns {lines failures}
+proc tutam::compare {predictions values misses} {
+    variable compared
+    variable agreement
+    set lines {}
+    set failures {}
+    lappend lines [format "%-18s %-12s %12s %12s %8s  %s" figure corner predicted measured off verdict]
+    foreach name $compared {
+        if {![dict exists $predictions $name]} {
+            lappend failures "the predictions have no $name"
+            continue
+        }
+        dict for {corner predicted} [dict get $predictions $name] {
+            if {![dict exists $values $name $corner]} {
+                lappend failures "no measured $name at $corner"
+                continue
+            }
+            set measured [dict get $values $name $corner]
+            if {$measured == 0} {
+                lappend failures "the measured $name at $corner is zero"
+                continue
+            }
+            set off [expr {abs($predicted - $measured) / abs($measured)}]
+            set listed [dict exists $misses $name $corner]
+            if {$off > $agreement} {
+                set verdict [expr {$listed ? "miss, listed" : "MISS"}]
+                if {!$listed} {
+                    lappend failures [format "%s at %s: predicted %.4g, measured %.4g, %.0f %% off and not listed as sizing:%s:%s" \
+                                          $name $corner $predicted $measured [expr {$off * 100}] $name $corner]
+                }
+            } else {
+                set verdict [expr {$listed ? "AGREES, still listed" : "agrees"}]
+                if {$listed} {
+                    lappend failures "$name at $corner agrees now, so sizing:$name:$corner must leave the pending list"
+                }
+            }
+            lappend lines [format "%-18s %-12s %12.4g %12.4g %7.1f%%  %s" $name $corner $predicted $measured [expr {$off * 100}] $verdict]
+        }
+    }
+    dict for {name corners} $misses {
+        dict for {corner flag} $corners {
+            if {![dict exists $predictions $name $corner]} {
+                lappend failures "pending lists sizing:$name:$corner, which nothing predicts"
+            }
+        }
+    }
+    list $lines $failures
+}

@@ -1,0 +1,160 @@
+# Predictions of the sized cell, each to be set beside its ngspice figure
+
+proc tutam::gate_oxide {kit} {
+    global env
+    set file [file join $env(PDK_ROOT) $kit libs.tech combined continuous models_global.spice]
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    if {![regexp {sw_tox_hv_nom = ([-0-9.eE+]+)} $text -> tox]} {
+        error "can't read the thick gate oxide from $file"
+    }
+    # F per um^2
+    expr {3.9 * 8.854e-12 / $tox * 1e-12}
+}
+
+# Pedestal spread of a one-cell bench: follower threshold, tail and bias diode
+# thresholds through the follower, and the top switch's channel charge. The bank
+# shares its diode, so its cell-to-cell spread lacks the diode's term.
+proc tutam::pedestal_sigma {kit sizes point node_cap} {
+    variable nfet
+    set matching [matching $kit $nfet]
+    set l [dict get $sizes l_min]
+    set tail_l [dict get $sizes tail_l]
+    set follower [expr {$matching / sqrt([dict get $sizes follower_w] * $l)}]
+    set tail [expr {$matching / sqrt([dict get $sizes tail_w] * $tail_l)}]
+    set diode [expr {$matching / sqrt([dict get $sizes tail_w] / 4.0 * $tail_l)}]
+    set top [expr {$matching / sqrt([dict get $sizes top_w] * $l)}]
+    set slope [expr {([dict get $point high src] - [dict get $point low src]) \
+                         / ([dict get $point high tp] - [dict get $point low tp])}]
+    set ratio [expr {[dict get $point middle tail_gm] / [dict get $point middle gm]}]
+    set charge [expr {[dict get $sizes top_w] * $l * [gate_oxide $kit] * $top / 2.0}]
+    set parts [list $follower [expr {$ratio * $tail}] [expr {$ratio * $diode}] [expr {$charge / $node_cap}]]
+    set sum 0.0
+    foreach part $parts {
+        set sum [expr {$sum + $part * $part}]
+    }
+    expr {$slope * sqrt($sum)}
+}
+
+# every prediction at every corner that its rule evaluates, as {name corner value unit}
+proc tutam::predictions {spec sizes work} {
+    variable write_errors
+    set kit [dict get $spec kit]
+    set corners [dict get $spec corners]
+    set plate [list [dict get $sizes cap_w] [dict get $sizes cap_l]]
+    set netlist [netlist_cell sca_cell $sizes [file join $work final]]
+    set column [column_cap $spec $sizes]
+    set delay [dict get $spec read_delay]
+    set error [expr {[dict get $spec settle_error] * [dict get $spec settle_share]}]
+    set time [dict get $spec settle_time]
+    set rows {}
+    dict for {name corner} $corners {
+        set drawn [mim_cap [mim_of $kit [dict get $corner rescap]] {*}$plate]
+        set charge [charge $spec $sizes $corner $name $netlist $work]
+        set node [expr {$drawn / [dict get $charge divider]}]
+        set leak [leakage $spec $sizes $corner $name $work 1e-17 \
+                      [list [dict get $charge hold_low] [dict get $charge hold_high]]]
+        set point [buffer_point $spec $sizes $corner $name $netlist $work]
+        set steps [column_steps $point]
+        set current [dict get $point low id]
+        lassign [slowest_step $steps $current $column $delay $error] step settle
+
+        lappend rows [list mim_ff $name [expr {$drawn * 1e15}] fF]
+        lappend rows [list node_cap_ff $name [expr {$node * 1e15}] fF]
+        lappend rows [list cell_leak_fa $name [expr {$leak * 1e15}] fA]
+        lappend rows [list cell_droop_mv $name [expr {$leak * [dict get $spec hold_time] / $node * 1e3}] mV]
+        lappend rows [list ktc_noise_uv $name [expr {[ktc_noise [dict get $corner temp] $node] * 1e6}] uV]
+        lappend rows [list follower_gain $name [expr {abs([dict get $charge gain])}] {}]
+        lappend rows [list tail_ua $name [expr {$current * 1e6}] uA]
+        lappend rows [list column_settle_ns $name [expr {$settle * 1e9}] ns]
+        lappend rows [list column_settle_mv $name [expr {[largest_error $steps $current $column $delay $time] * 1e3}] mV]
+        if {$name eq "tt"} {
+            lappend rows [list pedestal_sigma_mv $name [expr {[pedestal_sigma $kit $sizes $point $node] * 1e3}] mV]
+        }
+        if {$name in [write_corners $spec]} {
+            set residual [write_error $spec $sizes $corner $name $netlist $work]
+            lappend rows [list write_history_mv $name [expr {$residual * abs([dict get $charge gain]) / [dict get $charge divider] * 1e3}] mV]
+        }
+    }
+    return $rows
+}
+
+# power cycling from the times of the specification
+proc tutam::cycling {spec sizes} {
+    set period [dict get $spec clock_period]
+    set behind [look_behind [dict get $spec turn_on] $period]
+    set ahead [look_ahead [dict get $spec holdoff] [dict get $spec enable_off] $period]
+    set bias_behind [bias_look_behind [dict get $spec turn_on_bias] [dict get $spec turn_on] $period]
+    set buffer [dict get $sizes i_tail]
+    set fixed [expr {$buffer / 4.0 + [dict get $spec logic_current]}]
+    set ratio [current_ratio [dict get $spec cells] $buffer $fixed $behind $ahead]
+    dict create b $behind f $ahead b_bias $bias_behind ratio $ratio
+}
+
+proc tutam::write_outputs {spec spec_path folder design result rows} {
+    file mkdir $folder
+    set sizes [dict get $result sizes]
+    set cycling [cycling $spec $sizes]
+    foreach key {b f b_bias} {
+        dict set sizes $key [dict get $cycling $key]
+    }
+    dict set sizes write_time [dict get $spec write_time]
+    write_sizes [file join $folder $design.tcl] $sizes "Written by tutam size from $spec_path; do not edit"
+
+    set channel [open [file join $folder $design.spice] w]
+    puts $channel "* Written by tutam size from $spec_path; do not edit"
+    puts $channel [format ".param vr=%s ibias=%.4g tail_w=%s tail_l=%s tw=%.4g" \
+                       [dict get $sizes vr] [expr {[dict get $sizes i_tail] / 4.0}] \
+                       [dict get $sizes tail_w] [dict get $sizes tail_l] [dict get $spec write_time]]
+    puts $channel [format "+ c_load=%.4g tclk=%.4g thold=%.4g vin_lo=%s vin_hi=%s" \
+                       [dict get $spec column_load] [dict get $spec clock_period] \
+                       [dict get $spec hold_time] [dict get $spec vin_min] [dict get $spec vin_max]]
+    close $channel
+
+    set channel [open [file join $folder $design.predictions] w]
+    puts $channel "# Written by tutam size from $spec_path; name corner value unit"
+    foreach row $rows {
+        lassign $row name corner value unit
+        puts $channel [format "%-18s %-12s %.5g %s" $name $corner $value $unit]
+    }
+    lappend ratio_row current_ratio all [dict get $cycling ratio] {}
+    puts $channel [format "%-18s %-12s %.5g" current_ratio all [dict get $cycling ratio]]
+    close $channel
+
+    set lines {}
+    lappend lines "Sizing of $design from $spec_path"
+    lappend lines ""
+    lappend lines "Storage capacitor bounds (fF)"
+    lappend lines [format "%-12s %8s %8s %8s %8s %8s" corner ktc droop charge floor drawn]
+    dict for {name bound} [dict get $result bounds] {
+        set mim [dict get $result mims $name]
+        lappend lines [format "%-12s %8.1f %8.2f %8.1f %8.1f %8.1f" $name \
+                           [expr {[dict get $bound ktc] * 1e15}] [expr {[dict get $bound droop] * 1e15}] \
+                           [expr {[dict get $bound charge] * 1e15}] [expr {[dict get $bound floor] * 1e15}] \
+                           [expr {[mim_cap $mim [dict get $sizes cap_w] [dict get $sizes cap_l]] * 1e15}]]
+    }
+    lappend lines [format "needed %.1f fF (%s), plate %s by %s um" [expr {[dict get $result needed] * 1e15}] \
+                       [dict get $result setting] [dict get $sizes cap_w] [dict get $sizes cap_l]]
+    lappend lines ""
+    lassign [dict get $result vr] vr vr_corner high high_corner
+    lappend lines [format "VR %.2f V, set by the tail at %s; the follower allows up to %.2f V at %s" \
+                       $vr $vr_corner $high $high_corner]
+    lappend lines ""
+    lappend lines "Tail reference current needed for settling (uA)"
+    dict for {name need} [dict get $result needs] {
+        lappend lines [format "%-12s %8.1f" $name [expr {$need * 1e6}]]
+    }
+    lappend lines [format "set by %s: reference %.1f uA, follower %s um, tail %s um" \
+                       [dict get $result tail_corner] [expr {[dict get $sizes i_tail] * 1e6}] \
+                       [dict get $sizes follower_w] [dict get $sizes tail_w]]
+    lappend lines ""
+    lappend lines [format "top switch %s um, bottom-plate gate %s / %s um" \
+                       [dict get $sizes top_w] [dict get $sizes bot_wn] [dict get $sizes bot_wp]]
+    lappend lines [format "b %d, f %d, b_bias %d, current ratio %.2f" [dict get $cycling b] \
+                       [dict get $cycling f] [dict get $cycling b_bias] [dict get $cycling ratio]]
+    set channel [open [file join $folder $design.report] w]
+    puts $channel [join $lines \n]
+    close $channel
+    say [join $lines \n]
+}

@@ -17,7 +17,8 @@ The sign-off is `signoff run signoff/tutam.toml` (or `make signoff`). Only a run
 
 | Folder | Contents |
 |---|---|
-| `spec/` | sizes and design specifications |
+| `tutam/` | the sizing tool `tutam` and its Tcl sources |
+| `spec/` | design specifications |
 | `xschem/` | schematics, symbols and the xschem set-up that reads the sizes |
 | `layout/` | Magic generators |
 | `benches/` | ngspice decks for the sign-off |
@@ -27,4 +28,6 @@ The sign-off is `signoff run signoff/tutam.toml` (or `make signoff`). Only a run
 
 `signoff/tutam.limits.toml` is a copy of the locked specification. It is refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from a checkout that has the shared folder beside it.
 
-The sizes in `spec/sca_cell_sizes.tcl` are hand-derived (see the design note "Storage cell sca_cell" in `doc/`). To open a schematic in xschem, start it from the repository root with `xschem --rcfile xschem/xschemrc xschem/sca_cell.sch`.
+The sizes come from the sizing tool. `tutam/tutam size spec/sca_bank16.tcl` reads the design specification and writes one parameter set to `build/sizes/sca_bank16.tcl`, which the schematic, the layout generator and the benches all read, together with its predictions and a report of every bound (see the design note "Sizing" in `doc/`). `make` runs it whenever the specification or the tool changes, which takes about two and a half minutes. After a sign-off, `make compare` sets each prediction beside the figure that the sign-off measured.
+
+To open a schematic in xschem, run `make` once and start xschem from the repository root with `xschem --rcfile xschem/xschemrc xschem/sca_cell.sch`.
