@@ -33,28 +33,32 @@ COL      analog out column output
 Sizes
 -----
 
-The sizes live in ``spec/sca_cell_sizes.tcl``, which the schematic (through ``xschem/xschemrc``) and the layout generator both read. They are derived by hand below until the sizing tool replaces the file. Every length is the minimum of 0.5 um except the tail.
+The sizes come from the sizing tool, which writes them to ``build/sizes/sca_bank16.tcl`` from the design specification. The schematic (through ``xschem/xschemrc``), the layout generator and the benches all read that one file. The rules and the run behind the figures below are in the design note "Sizing". Every length is the minimum of 0.5 um except the tail.
 
-=================== ============ ==================================================
-Device              W / L (um)   Reason
-=================== ============ ==================================================
-``C`` (MIM)         11 x 11      about 250 fF, kT/C noise
-``MF`` follower     10 / 0.5     gm and pedestal sigma, minimum length for body effect
-``MTL`` tail        20 / 1       overdrive near 0.25 V, headroom at IN = 2.5 V
-``ME``, ``MEW``     10 / 0.5     small drop in the tail path
-``MT`` top switch   2 / 0.5      small charge, settles the top plate in the write
-``MBN``/``MBP``     4 / 8        bottom plate tracks ``IN``
-``MPU`` pull-up     4            bottom plate to ``VDD`` in the hold
-``MC``, ``MCW``     1            hold an idle node only
-``MRN``/``MRP``     6 / 12       read switch near 1 kOhm, little column load
-inverters           1 / 2        local delay and complements
-=================== ============ ==================================================
+=================== ============ ============== ==================================================
+Device              Hand (um)    Tool (um)      Reason
+=================== ============ ============== ==================================================
+``C`` (MIM)         11 x 11      11.06 x 11.06  kT/C noise at the low-C, hot corners
+``MF`` follower     10 / 0.5     13.5 / 0.5     scales with the tail current, minimum length for body effect
+``MTL`` tail        20 / 1       26.5 / 1       settling at ss_hot_low, overdrive near 0.25 V
+``ME``, ``MEW``     10 / 0.5     13.5 / 0.5     small drop in the tail path
+``MT`` top switch   2 / 0.5      2.5 / 0.5      a full-scale rewrite in the 20 ns strobe at ss_hot_low
+``MBN``/``MBP``     4 / 8        5 / 10         in proportion to the top switch
+``MPU`` pull-up     4            4              bottom plate to ``VDD`` in the hold
+``MC``, ``MCW``     1            1              hold an idle node only
+``MRN``/``MRP``     6 / 12       6 / 12         read switch near 1 kOhm, little column load
+inverters           1 / 2        1 / 2          local delay and complements
+``VR``              1.4 V        1.34 V         the tail's headroom at ss_hot_low
+tail current        120 uA       158 uA         reference, four times the bias branch
+=================== ============ ============== ==================================================
 
-**Storage capacitor.** The noise target in the section "Sizing" of the TUTAM architecture is 150 uV rms at 85 °C, which needs kT/C below (150 uV)^2, or C above 220 fF. An 11 um square of cap_mim_m3_1 gives 121 um^2 x 2 fF/um^2 plus 44 um x 0.19 fF/um, about 250 fF, and 141 uV rms at 85 °C. Droop does not set C (the top switch leaks about 0.16 pA at 85 °C, which needs only 3 fF for 2 mV over 34.1 us).
+The hand derivation below was the starting point of the tool, and it is kept because it shows where each size comes from.
+
+**Storage capacitor.** The noise target of the design specification is 150 uV rms at 85 °C, which needs kT/C below (150 uV)^2, or C above 220 fF. An 11 um square of cap_mim_m3_1 gives 121 um^2 x 2 fF/um^2 plus 44 um x 0.19 fF/um, about 250 fF, and 141 uV rms at 85 °C. Droop does not set C. The top switch leaks about 0.36 pA at 85 °C on the extracted cell, which needs only 12 fF for 1 mV over 34.1 us.
 
 **Tail current.** A full-scale step at the follower output is 0.83 x 2 V = 1.66 V, into the 1 pF column load plus about 0.2 pF of the bank's own column. The read has 27.5 ns, because 2.5 ns of the 30 ns go from the clock edge to the read switch. The linear time constant is C/gm plus the read switch, 1.2 pF / 0.87 mS + 1 kOhm x 1.2 pF = 2.6 ns, and settling from about 100 mV to 2 mV takes ln(50) = 3.9 of them, or 10.1 ns. The slew then has 17.4 ns, so the tail needs 1.2 pF x 1.66 V / 17.4 ns = 114 uA. We take 120 uA, which the bench sets as 30 uA into a quarter-size diode.
 
-**Write switches.** The top switch sees only 1.6 V of gate drive above ``VR`` at ss, 0 °C, 3.0 V, so the write time was measured rather than estimated. Two cells that held 0.5 V and 2.5 V are written 2.5 V with the same short strobe and read, and the difference is what the strobe failed to erase (``write_history`` below). On the schematic at ss_cold_low a 20 ns strobe leaves 0.08 mV. The drawn cell is slower, and slower still when hot, because the switch loses more to mobility than it gains in threshold. It needs about 22 ns at ss_cold_low and 25 ns at ss_hot_low to leave 0.1 mV, so 25 ns is the shortest strobe of the drawn cell with these sizes. The sizing tool will size the switches for the strobe of the design specification. The cell benches write with strobes of 1 us.
+**Write switches.** The top switch sees only 1.6 V of gate drive above ``VR`` at ss, 0 °C, 3.0 V, so the write time was measured rather than estimated. Two cells that held 0.5 V and 2.5 V are written 2.5 V with the same short strobe and read, and the difference is what the strobe failed to erase (``write_history`` below). On the schematic at ss_cold_low a 20 ns strobe leaves 0.08 mV. The drawn cell is slower, and slower still when hot, because the switch loses more to mobility than it gains in threshold. It needs about 22 ns at ss_cold_low and 25 ns at ss_hot_low to leave 0.1 mV, so 25 ns is the shortest strobe of the drawn cell with these sizes. The sizing tool now sizes the switches for the 20 ns strobe of the design specification, and every cell bench writes with that strobe.
 
 **Follower.** At 120 uA and 0.5 um, W = 10 um gives gm near 0.87 mS and an overdrive near 0.19 V. A longer follower has more body effect, which the architecture shows costs INL (0.62 % at 0.5 um against about 0.82 % at 1 um), so it stays at the minimum length. The width also sets the pedestal sigma, which is the follower's threshold mismatch: about 4.4 mV at W x L = 5 um^2 against the specification's 8 mV.
 
@@ -63,7 +67,7 @@ inverters           1 / 2        local delay and complements
 Layout
 ------
 
-``layout/sca_cell.tcl`` draws the cell in Magic with the kit's device generators and reads the same sizes file as the schematic. The pitch and the capacitor size are parameters, so the same script draws the 100 fF to 400 fF cells of the next release. With the hand sizes the cell is 24.0 um wide and 45.1 um tall (1062 um²).
+``layout/sca_cell.tcl`` draws the cell in Magic with the kit's device generators and reads the same sizes file as the schematic. The pitch and the capacitor size are parameters, so the same script draws the 100 fF to 400 fF cells of the next release. With the sizes of the tool the cell is 24.0 um wide and 49.6 um tall (1169 um²), against 45.1 um with the hand sizes.
 
 From the bottom up, the cell holds:
 
@@ -78,7 +82,7 @@ Every port is labelled on metal in the top cell, the signals at the left end of 
 
 Magic 8.3.629 names a generated device cell by a 30-bit hash of its parameters, and two parameter sets can get the same name. Here a pfet_g5v0d10v5 of "w 6.0 nf 2" and one of "w 2.0 nf 1" did, and the second device was drawn into the first one's cell. The generator therefore stops when two different parameter sets share a name.
 
-The drawn cell passes Magic's and KLayout's DRC, LVS against the schematic and the guard-ring check of ``layout/guard_ring.py`` (``make rings``), all in the sign-off run of 2026-12-22. Magic's extraction adds 211 fF of wiring capacitance over the whole cell. Two planted faults guard the drawing: an open top leg of the ring must fail the guard-ring check, and a gate of the enable switch cut from its track must fail LVS.
+The drawn cell passes Magic's and KLayout's DRC, LVS against the schematic and the guard-ring check of ``layout/guard_ring.py`` (``make rings``), all in the sign-off run of 2026-12-22. Magic's extraction adds 220 fF of wiring capacitance over the whole cell. Two planted faults guard the drawing: an open top leg of the ring must fail the guard-ring check, and a gate of the enable switch cut from its track must fail LVS.
 
 Runs
 ----
