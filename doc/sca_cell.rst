@@ -118,3 +118,24 @@ ss_hot_low    127   10.7  0.81  0.29  0.10  0.036 0.013 0.005 0.000
 ============= ===== ===== ===== ===== ===== ===== ===== ===== =====
 
 The mirror gives 130 uA to 136 uA from 30 uA, a little above four times, because the tail sees more drain voltage than the diode. The pedestal figures are in the pedestal report.
+
+Crossings of the ranges
+-----------------------
+
+Outside CI the cell's benches ran once at the three crossings of the ranges, which ``signoff/crossings.toml`` adds to the configuration as corners: ff with high R and C at 85 °C and 3.0 V (``ff_hot_low_rc_high``), ss with low R and C at 0 °C and 3.6 V (``ss_cold_high_rc_low``) and ss with high R and C at 85 °C and 3.6 V (``ss_hot_high``). The commands were ``signoff sim signoff/crossings.toml pedestal follower_gain write_history enable_history --corner ff_hot_low_rc_high,ss_cold_high_rc_low,ss_hot_high --samples 0`` and ``signoff sim signoff/crossings.toml column16 pedestal node_cap cell_hold`` at the same corners, on 2026-12-22 with the sizes of the tool.
+
+============================= ================== =================== ===========
+Figure                        ff_hot_low_rc_high ss_cold_high_rc_low ss_hot_high
+============================= ================== =================== ===========
+column16 error at 30 ns (mV)  0.63               0.34                0.72
+column16 time to 1 mV (ns)    28.1               25.6                28.7
+pedestal sigma, 30 (mV)       4.77               4.93                4.89
+write history, 20 ns (mV)     0.0007             0                   0
+enable history (mV)           0.62               1.01                0.74
+follower gain                 0.811              0.814               0.817
+node capacitance (fF)         314                248                 313
+leakage (fA)                  357                4.8                 362
+============================= ================== =================== ===========
+
+Nothing breaks there. The column settles at ss_hot_high exactly as at ss_hot_low, and the enable history reaches 1 mV at the cold crossing, well inside the misread tolerance.
+

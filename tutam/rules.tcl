@@ -77,36 +77,33 @@ proc tutam::round_down {value grid} {
     expr {double($whole) * $grid}
 }
 
-# Time for one column step to come within error of its final level, from the
-# clock edge: the delay until the new cell alone drives the column, a slew of
-# the tail current while the step is larger than the follower can take in its
-# linear range, then linear settling through the follower and the read switch.
-# A rising step needs no slew, because the follower drives it.
-proc tutam::step_time {step current gm switch column delay error falling} {
+# One column step from the clock edge: the delay until the new cell alone drives
+# the column, a slew of the tail current while the step is larger than the
+# follower can take in its linear range, then linear settling through the
+# follower and the read switch. A rising step needs no slew, because the
+# follower drives it. Returns {tau slew start}: the time constant, the slew
+# time and the error at which linear settling starts.
+proc tutam::step_phases {step current gm switch column falling} {
     set tau [expr {$column * (1.0 / $gm + $switch)}]
     set linear [expr {$current * $tau / $column}]
-    set slew 0.0
-    set start $step
     if {$falling && $step > $linear} {
-        set slew [expr {($step - $linear) * $column / $current}]
-        set start $linear
+        return [list $tau [expr {($step - $linear) * $column / $current}] $linear]
     }
+    list $tau 0.0 $step
+}
+
+# Time for the step to come within error of its final level
+proc tutam::step_time {step current gm switch column delay error falling} {
+    lassign [step_phases $step $current $gm $switch $column $falling] tau slew start
     if {$start <= $error} {
         return [expr {$delay + $slew}]
     }
     expr {$delay + $slew + $tau * log($start / $error)}
 }
 
-# Error left at a given time after the clock edge, by the same model
+# Error left at a given time after the clock edge
 proc tutam::step_error {step current gm switch column delay time falling} {
-    set tau [expr {$column * (1.0 / $gm + $switch)}]
-    set linear [expr {$current * $tau / $column}]
-    set slew 0.0
-    set start $step
-    if {$falling && $step > $linear} {
-        set slew [expr {($step - $linear) * $column / $current}]
-        set start $linear
-    }
+    lassign [step_phases $step $current $gm $switch $column $falling] tau slew start
     set left [expr {$time - $delay - $slew}]
     if {$left <= 0} {
         return [expr {$start + $current * $left / $column}]

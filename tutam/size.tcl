@@ -66,16 +66,16 @@ proc tutam::wire_lines {spec sizes index} {
 CWB$index X$index.BP 0 [expr {$plate * [dict get $cell plate_wire_cap_per_um2]}]"
 }
 
-# ---------------------------------------------------------------- VR from headroom
+# inputs that put the column low, in the middle and high (the cell inverts)
+proc tutam::read_levels {spec} {
+    list low [dict get $spec vin_max] \
+        middle [expr {([dict get $spec vin_min] + [dict get $spec vin_max]) / 2.0}] \
+        high [dict get $spec vin_min]
+}
 
-# the lowest top plate that keeps the tail saturated, and the highest that keeps
-# the follower saturated, with the buffer on and the top plate forced
-proc tutam::headroom {spec sizes corner name netlist work} {
-    set margin [dict get $spec cell sat_margin]
-    set tail_vdsat [probe mtl n vdsat]
-    set follower_vdsat [probe mf n vdsat]
-    set deck "* headroom of the buffer at $name
-[corner_header [dict get $spec kit] $corner]
+# one cell reading, its top plate forced by the source VTP
+proc tutam::buffer_harness {spec sizes corner netlist} {
+    return "[corner_header [dict get $spec kit] $corner]
 .include $netlist
 VDD VDD 0 {vdd}
 VWT WT 0 0
@@ -85,7 +85,19 @@ VEN EN 0 {vdd}
 VRD RD 0 {vdd}
 VTP X1.TP 0 2
 [bias_lines $sizes]
-X1 VDD 0 IN WT VR VBIAS EN RD COL sca_cell
+X1 VDD 0 IN WT VR VBIAS EN RD COL sca_cell"
+}
+
+# ---------------------------------------------------------------- VR from headroom
+
+# the lowest top plate that keeps the tail saturated, and the highest that keeps
+# the follower saturated, with the buffer on and the top plate forced
+proc tutam::headroom {spec sizes corner name netlist work} {
+    set margin [dict get $spec cell sat_margin]
+    set tail_vdsat [probe mtl n vdsat]
+    set follower_vdsat [probe mf n vdsat]
+    set deck "* headroom of the buffer at $name
+[buffer_harness $spec $sizes $corner $netlist]
 .control
 set num_threads=1
 save all $tail_vdsat $follower_vdsat
@@ -123,14 +135,12 @@ proc tutam::choose_vr {spec sizes netlist work} {
 # ---------------------------------------------------------------- buffer at the read levels
 
 # follower gm with its body term (the source moves, the body does not), tail
-# current, source level and read-switch resistance at the
-# ends and the middle of the input range, the top plate at its ideal hold level
+# current, source level and read-switch resistance at the ends and the middle
+# of the input range, the top plate at its ideal hold level
 proc tutam::buffer_point {spec sizes corner name netlist work} {
     set vdd [dict get $corner vdd]
     set vr [dict get $sizes vr]
-    set levels [list low [dict get $spec vin_max] \
-                    middle [expr {([dict get $spec vin_min] + [dict get $spec vin_max]) / 2.0}] \
-                    high [dict get $spec vin_min]]
+    set levels [read_levels $spec]
     set blocks {}
     set wanted {}
     set point [dict create]
@@ -149,17 +159,7 @@ print gm_$level id_$level src_$level switch_$level tail_gm_$level
         lappend wanted gm_$level id_$level src_$level switch_$level tail_gm_$level
     }
     set deck "* buffer at the read levels at $name
-[corner_header [dict get $spec kit] $corner]
-.include $netlist
-VDD VDD 0 {vdd}
-VWT WT 0 0
-VIN IN 0 0
-VR VR 0 $vr
-VEN EN 0 {vdd}
-VRD RD 0 {vdd}
-VTP X1.TP 0 2
-[bias_lines $sizes]
-X1 VDD 0 IN WT VR VBIAS EN RD COL sca_cell
+[buffer_harness $spec $sizes $corner $netlist]
 .control
 set num_threads=1
 $blocks.endc
@@ -261,9 +261,7 @@ ${blocks}.endc
 # top plate after the write and after the buffer turns on
 proc tutam::charge {spec sizes corner name netlist work} {
     set vdd [dict get $corner vdd]
-    set levels [list low [dict get $spec vin_max] \
-                    middle [expr {([dict get $spec vin_min] + [dict get $spec vin_max]) / 2.0}] \
-                    high [dict get $spec vin_min]]
+    set levels [read_levels $spec]
     set cells {}
     set measures {}
     set index 0

@@ -2,9 +2,10 @@
 
 namespace eval tutam {}
 
-proc tutam::read_sizes {path} {
+# names and values of a file, without its comment lines, each name once
+proc tutam::read_pairs {path what} {
     if {![file isfile $path] || [catch {open $path} channel]} {
-        error "can't read the sizes file $path"
+        error "can't read the $what $path"
     }
     set text [read $channel]
     close $channel
@@ -17,19 +18,25 @@ proc tutam::read_sizes {path} {
     if {![string is list $body] || [llength $body] % 2 != 0} {
         error "$path is not a list of names and values"
     }
-    if {[llength $body] == 0} {
-        error "$path holds no sizes"
-    }
-
-    set sizes [dict create]
+    set pairs [dict create]
     foreach {key value} $body {
-        if {[dict exists $sizes $key]} {
+        if {[dict exists $pairs $key]} {
             error "$path gives $key twice"
         }
+        dict set pairs $key $value
+    }
+    return $pairs
+}
+
+proc tutam::read_sizes {path} {
+    set sizes [read_pairs $path "sizes file"]
+    if {[dict size $sizes] == 0} {
+        error "$path holds no sizes"
+    }
+    dict for {key value} $sizes {
         if {![string is double -strict $value]} {
             error "$path gives $key a value that is not a number: $value"
         }
-        dict set sizes $key $value
     }
     return $sizes
 }

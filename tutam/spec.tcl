@@ -23,44 +23,11 @@ proc tutam::read_spec {path} {
     variable spec_numbers
     variable cell_numbers
 
-    if {![file isfile $path] || [catch {open $path} channel]} {
-        error "can't read the design specification $path"
-    }
-    set text [read $channel]
-    close $channel
-
-    set body {}
-    foreach line [split $text \n] {
-        if {[string match #* [string trim $line]]} continue
-        append body $line \n
-    }
-    if {![string is list $body] || [llength $body] % 2 != 0} {
-        error "$path is not a list of names and values"
-    }
-
-    set spec [dict create]
-    foreach {key value} $body {
-        if {[dict exists $spec $key]} {
-            error "$path gives $key twice"
-        }
-        dict set spec $key $value
-    }
-
-    set known [concat $spec_numbers {kit corners cell}]
-    foreach key [dict keys $spec] {
-        if {$key ni $known} {
-            error "$path gives an unknown name $key"
-        }
-    }
-    foreach key $known {
-        if {![dict exists $spec $key]} {
-            error "$path has no $key"
-        }
-    }
+    set spec [read_pairs $path "design specification"]
+    check_names $path "" $spec [concat $spec_numbers {kit corners cell}]
     foreach key $spec_numbers {
         check_number $path $key [dict get $spec $key]
     }
-
     check_kit $path [dict get $spec kit]
     check_corners $path [dict get $spec corners]
 
@@ -68,15 +35,8 @@ proc tutam::read_spec {path} {
     if {![string is list $cell] || [llength $cell] % 2 != 0} {
         error "$path: cell is not a list of names and values"
     }
-    foreach key [dict keys $cell] {
-        if {$key ni $cell_numbers} {
-            error "$path: cell gives an unknown name $key"
-        }
-    }
+    check_names $path "cell " $cell $cell_numbers
     foreach key $cell_numbers {
-        if {![dict exists $cell $key]} {
-            error "$path: cell has no $key"
-        }
         check_number $path "cell $key" [dict get $cell $key]
     }
 
@@ -92,6 +52,21 @@ proc tutam::read_spec {path} {
         }
     }
     return $spec
+}
+
+# every name known and every known name given
+proc tutam::check_names {path part pairs known} {
+    set where [expr {$part eq "" ? $path : "$path: [string trim $part]"}]
+    foreach key [dict keys $pairs] {
+        if {$key ni $known} {
+            error "$where gives an unknown name $key"
+        }
+    }
+    foreach key $known {
+        if {![dict exists $pairs $key]} {
+            error "$where has no $key"
+        }
+    }
 }
 
 proc tutam::check_number {path key value} {
