@@ -6,7 +6,8 @@ export PDK_ROOT PDK
 
 DESIGN ?= sca_bank16
 SIZES := build/sizes/$(DESIGN).tcl
-CELLS := sca_cell
+CELLS := sca_cell sr_cell pc_cell bank_bias
+DRAWN := sca_cell
 RING_CELLS := sca_cell
 PYTHON_EXE ?= python3
 
@@ -14,7 +15,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --preinit 'set tutam_sizes
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all sizes schematics layouts rings test signoff compare clean
 

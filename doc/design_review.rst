@@ -12,13 +12,17 @@ No Severity Failing case                                     Fix                
 1  serious  Follower source floats at the previous output    PMOS clamp of the source to ``VDD`` while ``EN`` ``MC`` is drawn in ``sca_cell`` and checked by LVS.
             while off; a 200 fF cell read 10 mV apart for    is low, and ``RST`` at power-up                  The pattern bench at tt and ss_cold_low is pending as
             two histories                                                                                     ``unbuilt:bench:read`` and ``tutam:spec:misread_cells``
-2  serious  OR fault tied high can't lower the current ratio Short the look-ahead input (token n+f) to        pending as ``unbuilt:fault:or_lookahead``
+2  serious  OR fault tied high can't lower the current ratio Short the look-ahead input (token n+f) to        pending as ``unbuilt:fault:or_lookahead``, which
+                                                                                                              needs the power bench of the bank
                                                              ``VSS`` in ``pc_cell``
 3  serious  Current ratio written as ``ALLON`` low over      Enables tied high over power cycling, as the     locked limit ``current_ratio`` (min 4). Power bench
             high, about 0.18                                 locked limits say                                and the swapped-runs test pending as
                                                                                                               ``unbuilt:bench:power``
-4  serious  ``ALLON`` as a set input leaves the enables      ``EN = Q OR ALLON``; ``RST`` the only            pending as ``unbuilt:cell:pc_cell`` and
-            inverted after release                           asynchronous input                               ``unbuilt:bench:power``
+4  serious  ``ALLON`` as a set input leaves the enables      ``EN = Q OR ALLON``; ``RST`` the only            ``pc_cell`` has it so, and ``toggle`` raises and
+            inverted after release                           asynchronous input                               releases ``ALLON`` in mid-readout and resets in
+                                                                                                              mid-readout with no wrong period at five corners
+                                                                                                              (row ``toggle_errors``). The bank sequence is
+                                                                                                              pending as ``unbuilt:bench:power``
 5  serious  Banks can't be chained                           ``TLAST`` and ``TFIRST`` outputs, chain rule     pending as ``unbuilt:cell:sca_bank16`` and
                                                                                                               ``unbuilt:bench:two_bank``
 6  serious  Nothing in the storage-C rule set C; leakage of  Noise target, charge-sharing bound, 100 fF       tests/cases/rules.test (every bound, the plate at
@@ -38,8 +42,12 @@ No Severity Failing case                                     Fix                
                                                                                                               ``unbuilt:fault:quarter_bias``
 8  serious  f = 2 for any hold-off, ratio near 4             ``f = 1 + ceil(max(0, t_holdoff - t_enable_off)  rules.test: a 2 ns hold-off against a 3 ns enable
                                                              / T_clk)`` and a quarter-size bias branch        delay gives f = 1, a 4 ns one f = 2, and the current
-                                                                                                              ratio against (16 + x)/(2 + x). tutam size predicts
-                                                                                                              7.19. The power bench at ff_hot_high is pending as
+                                                                                                              ratio against (16 + x)/(2 + x). ``timing`` measures
+                                                                                                              t_enable_off at least 1.0 ns past t_holdoff (row
+                                                                                                              ``enable_margin_ns``), so f = 1, and ``make compare``
+                                                                                                              checks that the measured times give the tool's b, f
+                                                                                                              and b_bias. tutam size predicts a ratio of 7.19. The
+                                                                                                              power bench at ff_hot_high is pending as
                                                                                                               ``unbuilt:bench:power``
 9  serious  Clocked 34.1 us hold takes 30 to 36 minutes a    Stopped clock in the CI hold bench, INL and      ``.ci/run`` prints its wall time. Stopped-clock hold
             corner                                           pattern in one transient, clocked hold outside   pending as ``unbuilt:bench:hold``, clocked hold as
@@ -79,8 +87,9 @@ R2-3  serious  The tail rule spent all of 2 mV on an isolated   Read buffer brea
                step, and overlapping read switches double the   isolated step counted from the clock edge, rule  edge at all five corners and reports the corner that
                error                                            at every CI corner                               set the tail (rules.test, ss_hot_low in this run). The
                                                                                                                  16-cell column holds 1 mV (row ``column_settle_mv``,
-                                                                                                                 0.72 mV at ss_hot_low). The break before make and the
-                                                                                                                 read bench are pending as ``unbuilt:cell:sr_cell`` and
+                                                                                                                 0.72 mV at ss_hot_low). ``sr_cell`` breaks before make,
+                                                                                                                 0.39 ns at ff_hot_high in ``timing`` (row
+                                                                                                                 ``read_gap_ns``). The read bench is pending as
                                                                                                                  ``unbuilt:bench:read``
 R2-4  serious  The CI budget did not close on two cores         The read bench carries settling, turn-on, INL    ``.ci/run`` prints its wall time. The read bench is
                                                                 and pattern; measured run times replace the      pending as ``unbuilt:bench:read``

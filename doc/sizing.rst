@@ -23,7 +23,7 @@ The tool runs ngspice on the schematic netlist of the cell, which it writes with
 The specification
 -----------------
 
-``spec/sca_bank16.tcl`` holds the supply and temperature range, the clock, the hold time, the shortest write strobe, the input range, the column load, the noise target and the limits of the specification, each with the share of it that the sizing may spend. It also lists the corners, which are the five CI corners, and the fixed devices of the cell. The power-cycling times (``turn_on``, ``turn_on_bias``, ``holdoff``, ``enable_off`` and ``read_delay``) are inputs until the power-cycling cells are measured.
+``spec/sca_bank16.tcl`` holds the supply and temperature range, the clock, the hold time, the shortest write strobe, the input range, the column load, the noise target and the limits of the specification, each with the share of it that the sizing may spend. It also lists the corners, which are the five CI corners, and the fixed devices of the cell. The delay from the clock edge until the new cell alone drives the column (``read_delay``) is an input, and the power-cycling times are predicted from the gates that the logic cells draw, as the design note "Power-cycling cells" describes.
 
 Four inputs describe the drawn cell rather than the circuit. They were read from the extraction of the hand-sized cell, ``signoff extract signoff/tutam.toml sca_cell`` of 2026-12-22, and the comparison below checks the capacitances that depend on them.
 
@@ -52,7 +52,7 @@ The tool sizes in three steps and repeats each until it stops moving.
 
 **Write switches.** The top switch, with the bottom-plate gate in proportion, is the smallest width on a 0.5 um grid for which a full-scale rewrite in both directions, with the 20 ns strobe of the specification, leaves at most 0.1 mV of the cell's history on the top plate. This is checked at the corners with slow transistors at the lowest supply, ss_cold_low and ss_hot_low, and the worse one decides. The decks add the wiring of the drawn plates, without which the schematic wrote about 1.3 times faster than the extracted cell.
 
-**Power cycling.** b = ceil(t_on / T), b_bias = ceil(t_on_bias / T) + b, f = 1 + ceil(max(0, t_holdoff - t_enable_off) / T), and the current ratio (16 I + I_fixed) / ((b + f) I + I_fixed), with the bias branch and the logic in I_fixed.
+**Power cycling.** The times come from the tool's own equations (design note "Power-cycling cells"). b = ceil(t_on / T), b_bias = ceil(t_on_bias / T) + b, f = 1 + ceil(max(0, t_holdoff - t_enable_off) / T), and the current ratio (16 I + I_fixed) / ((b + f) I + I_fixed), with the bias branch and the logic in I_fixed.
 
 The sizes of this run
 ---------------------
@@ -68,7 +68,7 @@ plate                           11.06 um square (219.9 fF at the low-C corners, 
 tail reference current          158 uA, set by ss_hot_low (139 uA at ss_cold_low, 144 uA at tt)
 follower, enable, tail          13.5 um, 13.5 um, 26.5 um
 top switch, bottom-plate gate   2.5 um, 5 um and 10 um
-b, f, b_bias, current ratio     1, 1, 3, 7.19
+b, f, b_bias, current ratio     1, 1, 2, 7.19
 =============================== ======================================================
 
 The hot corners set the tail, as the architecture expected, because the follower loses gm with mobility while the tail current is fixed by the mirror. The hand sizes (120 uA, 10 um follower) left 3.7 mV at ss_hot_low on the 16-cell column and now leave 0.72 mV. ss_hot_low also sets the top switch, which lost more to mobility than it gained in threshold. Droop does not come near setting C.

@@ -29,12 +29,8 @@ charge_share     0.25
 write_error      0.1e-3
 pedestal_max     8e-3
 
-# times of the power-cycling cells, taken as inputs until those cells are measured
+# clock edge to the new cell alone on the column, and the current of the logic
 read_delay       2.5e-9
-turn_on          40e-9
-turn_on_bias     100e-9
-holdoff          2e-9
-enable_off       3e-9
 logic_current    2e-6
 
 corners {
@@ -63,6 +59,17 @@ cell {
     top_w          2.0
     bot_wn         4.0
     bot_wp         8.0
+    logic_wn       1.0
+    logic_wp       2.0
+    buffer_wn      2.0
+    buffer_wp      4.0
+    bias_switch_w  4.0
+    bias_pulldown_w 1.0
+    delay_l        1.0
+    clock_stages   5
+    enable_stages  6
+    enable_off_stages 18
+    open_stages    3
     width_grid     0.5
     follower_per_ua 0.0833
     tail_per_ua    0.1667

@@ -4,7 +4,8 @@ namespace eval tutam {
     # predictions that a bench of the sign-off measures, under the same row name
     variable compared {
         node_cap_ff cell_leak_fa cell_droop_mv follower_gain column_settle_ns
-        column_settle_mv write_history_mv pedestal_sigma_mv
+        column_settle_mv write_history_mv pedestal_sigma_mv enable_off_ns
+        holdoff_ns buffer_on_ns bias_on_ns
     }
     variable agreement 0.25
 }
@@ -51,6 +52,7 @@ proc tutam::read_values {path} {
         error "$path does not start with the header of the sign-off's values.csv"
     }
     set values [dict create]
+    set drawn [dict create]
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
@@ -62,8 +64,15 @@ proc tutam::read_values {path} {
         if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             error "$path:$number has no number for $row at $corner: $line"
         }
-        if {$netlist ne "layout"} continue
+        # the extracted figure where the cell is drawn, the schematic's until then
+        if {$netlist ni {layout schematic}} {
+            error "$path:$number names neither the layout nor the schematic: $line"
+        }
+        if {$netlist eq "schematic" && [dict exists $drawn $row $corner]} continue
         dict set values $row $corner $value
+        if {$netlist eq "layout"} {
+            dict set drawn $row $corner 1
+        }
     }
     return $values
 }
@@ -118,12 +127,68 @@ proc tutam::compare {predictions values misses} {
             lappend lines [format "%-18s %-12s %12.4g %12.4g %7.1f%%  %s" $name $corner $predicted $measured [expr {$off * 100}] $verdict]
         }
     }
+    lassign [compare_cycling $predictions $values $misses] more failed
+    lappend lines {*}$more
+    lappend failures {*}$failed
     dict for {name corners} $misses {
         dict for {corner flag} $corners {
             if {![dict exists $predictions $name $corner]} {
                 lappend failures "pending lists sizing:$name:$corner, which nothing predicts"
             }
         }
+    }
+    list $lines $failures
+}
+
+# b, f and b_bias from the measured times, against the tool's
+proc tutam::compare_cycling {predictions values misses} {
+    set lines {}
+    set failures {}
+    foreach key {b f b_bias clock_period} {
+        if {![dict exists $predictions $key all]} {
+            return [list {} [list "the predictions have no $key"]]
+        }
+    }
+    set period [dict get $predictions clock_period all]
+    set buffer 0.0
+    set bias 0.0
+    set ahead 1
+    foreach name {buffer_on_ns bias_on_ns holdoff_ns enable_off_ns} {
+        if {![dict exists $values $name]} {
+            return [list {} [list "no measured $name for b, f and b_bias"]]
+        }
+    }
+    dict for {corner value} [dict get $values buffer_on_ns] {
+        set buffer [expr {max($buffer, $value * 1e-9)}]
+    }
+    dict for {corner value} [dict get $values bias_on_ns] {
+        set bias [expr {max($bias, $value * 1e-9)}]
+    }
+    dict for {corner holdoff} [dict get $values holdoff_ns] {
+        if {![dict exists $values enable_off_ns $corner]} {
+            return [list {} [list "no measured enable_off_ns at $corner"]]
+        }
+        set enable [dict get $values enable_off_ns $corner]
+        set ahead [expr {max($ahead, [look_ahead [expr {$holdoff * 1e-9}] [expr {$enable * 1e-9}] $period])}]
+    }
+    set measured [dict create b [look_behind $buffer $period] f $ahead \
+                      b_bias [bias_look_behind $bias $buffer $period]]
+    foreach key {b f b_bias} {
+        set predicted [expr {int([dict get $predictions $key all])}]
+        set found [dict get $measured $key]
+        set listed [dict exists $misses $key all]
+        if {$predicted != $found} {
+            set verdict [expr {$listed ? "miss, listed" : "MISS"}]
+            if {!$listed} {
+                lappend failures "$key: predicted $predicted, the measured times give $found, not listed as sizing:$key:all"
+            }
+        } else {
+            set verdict [expr {$listed ? "AGREES, still listed" : "agrees"}]
+            if {$listed} {
+                lappend failures "$key agrees now, so sizing:$key:all must leave the pending list"
+            }
+        }
+        lappend lines [format "%-18s %-12s %12d %12d %8s  %s" $key all $predicted $found "" $verdict]
     }
     list $lines $failures
 }

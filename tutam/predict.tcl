@@ -49,6 +49,7 @@ proc tutam::predictions {spec sizes work} {
     set error [expr {[dict get $spec settle_error] * [dict get $spec settle_share]}]
     set time [dict get $spec settle_time]
     set rows {}
+    set times [dict create]
     dict for {name corner} $corners {
         set drawn [mim_cap [mim_of $kit [dict get $corner rescap]] {*}$plate]
         set charge [charge $spec $sizes $corner $name $netlist $work]
@@ -72,30 +73,75 @@ proc tutam::predictions {spec sizes work} {
         if {$name eq "tt"} {
             lappend rows [list pedestal_sigma_mv $name [expr {[pedestal_sigma $kit $sizes $point $node] * 1e3}] mV]
         }
+        set cycling [cycling_times $spec $sizes $corner $name $point $work]
+        dict set times $name $cycling
+        foreach key {enable_off holdoff buffer_on bias_on} {
+            lappend rows [list ${key}_ns $name [expr {[dict get $cycling $key] * 1e9}] ns]
+        }
         if {$name in [write_corners $spec]} {
             set residual [write_error $spec $sizes $corner $name $netlist $work]
             lappend rows [list write_history_mv $name [expr {$residual * abs([dict get $charge gain]) / [dict get $charge divider] * 1e3}] mV]
         }
     }
-    return $rows
+    return [list $rows $times]
 }
 
-# power cycling from the times of the specification
-proc tutam::cycling {spec sizes} {
+# Times of the power cycling at one corner, from gate delays and the buffer's
+# operating point:
+#   enable off:  clock to token, token through the OR, flip-flop, the delay
+#                that holds the enable past the read switch, and the driver
+#   hold-off:    clock to token, token to the read switch open
+#   buffer on:   the same enable path, then the tail pulls the clamped source
+#                from VDD to its level and it settles to 1 mV through gm
+#   bias on:     IREF charges the bias line to the diode's threshold, then the
+#                diode settles the line to 1 % of the tail current
+proc tutam::cycling_times {spec sizes corner name point work} {
+    set cell [dict get $spec cell]
+    set gate [gate_delay $spec $sizes $corner $name $work]
+    set clock [dict get $cell clock_stages]
+    set enable_on [expr {($clock + [dict get $cell enable_stages]) * $gate}]
+    set enable [expr {($clock + [dict get $cell enable_off_stages]) * $gate}]
+    set holdoff [expr {($clock + [dict get $cell open_stages]) * $gate}]
+
+    set low [dict get $point low]
+    set current [dict get $low id]
+    set gm [dict get $low gm]
+    set source [expr {[dict get $sizes follower_w] * [dict get $cell source_cap_per_um]}]
+    set overdrive [expr {2.0 * $current / [dict get $low tail_gm]}]
+    set swing [expr {[dict get $corner vdd] - [dict get $low src]}]
+    set buffer [expr {$enable_on + $source * $swing / $current + $source / $gm * log($overdrive / 1e-3)}]
+
+    set reference [expr {[dict get $sizes i_tail] / 4.0}]
+    set line [expr {([dict get $spec cells] + 0.25) * [dict get $low tail_cgg]}]
+    set vbias [dict get $low vbias]
+    set tau [expr {$line * $overdrive / (2.0 * $reference)}]
+    set bias [expr {$line * ($vbias - $overdrive) / $reference + $tau * log(2.0 / 0.005)}]
+    dict create gate $gate enable_off $enable holdoff $holdoff buffer_on $buffer bias_on $bias
+}
+
+# look-behind, look-ahead and bias look-behind from the worst corners
+proc tutam::cycling {spec sizes times} {
     set period [dict get $spec clock_period]
-    set behind [look_behind [dict get $spec turn_on] $period]
-    set ahead [look_ahead [dict get $spec holdoff] [dict get $spec enable_off] $period]
-    set bias_behind [bias_look_behind [dict get $spec turn_on_bias] [dict get $spec turn_on] $period]
-    set buffer [dict get $sizes i_tail]
-    set fixed [expr {$buffer / 4.0 + [dict get $spec logic_current]}]
-    set ratio [current_ratio [dict get $spec cells] $buffer $fixed $behind $ahead]
-    dict create b $behind f $ahead b_bias $bias_behind ratio $ratio
+    set buffer 0.0
+    set bias 0.0
+    set ahead 1
+    dict for {name time} $times {
+        set buffer [expr {max($buffer, [dict get $time buffer_on])}]
+        set bias [expr {max($bias, [dict get $time bias_on])}]
+        set ahead [expr {max($ahead, [look_ahead [dict get $time holdoff] [dict get $time enable_off] $period])}]
+    }
+    set behind [look_behind $buffer $period]
+    set bias_behind [bias_look_behind $bias $buffer $period]
+    set current [dict get $sizes i_tail]
+    set fixed [expr {$current / 4.0 + [dict get $spec logic_current]}]
+    set ratio [current_ratio [dict get $spec cells] $current $fixed $behind $ahead]
+    dict create b $behind f $ahead b_bias $bias_behind ratio $ratio turn_on $buffer turn_on_bias $bias
 }
 
-proc tutam::write_outputs {spec spec_path folder design result rows} {
+proc tutam::write_outputs {spec spec_path folder design result rows times} {
     file mkdir $folder
     set sizes [dict get $result sizes]
-    set cycling [cycling $spec $sizes]
+    set cycling [cycling $spec $sizes $times]
     foreach key {b f b_bias} {
         dict set sizes $key [dict get $cycling $key]
     }
@@ -118,8 +164,11 @@ proc tutam::write_outputs {spec spec_path folder design result rows} {
         lassign $row name corner value unit
         puts $channel [format "%-18s %-12s %.5g %s" $name $corner $value $unit]
     }
-    lappend ratio_row current_ratio all [dict get $cycling ratio] {}
     puts $channel [format "%-18s %-12s %.5g" current_ratio all [dict get $cycling ratio]]
+    foreach key {b f b_bias} {
+        puts $channel [format "%-18s %-12s %d" $key all [dict get $cycling $key]]
+    }
+    puts $channel [format "%-18s %-12s %.5g s" clock_period all [dict get $spec clock_period]]
     close $channel
 
     set lines {}
@@ -151,6 +200,14 @@ proc tutam::write_outputs {spec spec_path folder design result rows} {
     lappend lines ""
     lappend lines [format "top switch %s um, bottom-plate gate %s / %s um" \
                        [dict get $sizes top_w] [dict get $sizes bot_wn] [dict get $sizes bot_wp]]
+    lappend lines ""
+    lappend lines "Power-cycling times (ns)"
+    lappend lines [format "%-12s %8s %8s %8s %8s %8s" corner gate enable holdoff buffer bias]
+    dict for {name time} $times {
+        lappend lines [format "%-12s %8.3f %8.2f %8.2f %8.2f %8.1f" $name [expr {[dict get $time gate] * 1e9}] \
+                           [expr {[dict get $time enable_off] * 1e9}] [expr {[dict get $time holdoff] * 1e9}] \
+                           [expr {[dict get $time buffer_on] * 1e9}] [expr {[dict get $time bias_on] * 1e9}]]
+    }
     lappend lines [format "b %d, f %d, b_bias %d, current ratio %.2f" [dict get $cycling b] \
                        [dict get $cycling f] [dict get $cycling b_bias] [dict get $cycling ratio]]
     set channel [open [file join $folder $design.report] w]

@@ -34,7 +34,8 @@ proc tutam::cell_sizes {spec reference vr plate top_w} {
 
     set sizes [dict create]
     foreach key {pitch l_min inv_wn inv_wp pullup_w clamp_w read_wn read_wp read_nf
-                 follower_nf enable_nf tail_l tail_nf} {
+                 follower_nf enable_nf tail_l tail_nf logic_wn logic_wp buffer_wn buffer_wp
+                 bias_switch_w bias_pulldown_w delay_l} {
         dict set sizes $key [dict get $cell $key]
     }
     dict set sizes cap_w $cap_w
@@ -45,6 +46,7 @@ proc tutam::cell_sizes {spec reference vr plate top_w} {
     dict set sizes follower_w $follower
     dict set sizes enable_w $follower
     dict set sizes tail_w $tail
+    dict set sizes bias_w [expr {$tail / 4.0}]
     dict set sizes i_tail $reference
     dict set sizes vr $vr
     return $sizes
@@ -154,9 +156,11 @@ let id_$level = [probe mf n id]
 let src_$level = v(x1.src)
 let switch_$level = 1 / ([probe mrn n gds] + [probe mrp p gds])
 let tail_gm_$level = [probe mtl n gm]
-print gm_$level id_$level src_$level switch_$level tail_gm_$level
+let tail_cgg_$level = [probe mtl n cgg]
+let vbias_$level = v(vbias)
+print gm_$level id_$level src_$level switch_$level tail_gm_$level tail_cgg_$level vbias_$level
 "
-        lappend wanted gm_$level id_$level src_$level switch_$level tail_gm_$level
+        lappend wanted gm_$level id_$level src_$level switch_$level tail_gm_$level tail_cgg_$level vbias_$level
     }
     set deck "* buffer at the read levels at $name
 [buffer_harness $spec $sizes $corner $netlist]
@@ -166,7 +170,7 @@ $blocks.endc
 .end"
     set figures [run_deck $work buffer_$name $deck $wanted]
     foreach {level vin} $levels {
-        foreach key {gm id src switch tail_gm} {
+        foreach key {gm id src switch tail_gm tail_cgg vbias} {
             dict set point $level $key [dict get $figures ${key}_$level]
         }
     }
@@ -526,4 +530,45 @@ proc tutam::write_switch {spec sizes work} {
         }
     }
     error "no top switch up to $top_w um settles the rewrite to [expr {$limit * 1e3}] mV in [dict get $spec write_time] s"
+}
+
+# ---------------------------------------------------------------- power-cycling times
+
+# Delay of one logic inverter driving two like it, the average of both edges.
+# Most nodes of the logic cells drive two gates: the next stage and a latch's
+# feedback or transmission gate.
+proc tutam::gate_delay {spec sizes corner name work} {
+    variable nfet
+    variable pfet
+    set l [dict get $sizes l_min]
+    set wn [dict get $sizes logic_wn]
+    set wp [dict get $sizes logic_wp]
+    set lines {}
+    for {set stage 1} {$stage <= 6} {incr stage} {
+        set in N[expr {$stage - 1}]
+        set out N$stage
+        lappend lines "XN$stage $out $in 0 0 $nfet L=$l W=$wn" "XP$stage $out $in VDD VDD $pfet L=$l W=$wp"
+        foreach load {a} {
+            lappend lines "XN$stage$load L$stage$load $out 0 0 $nfet L=$l W=$wn" \
+                "XP$stage$load L$stage$load $out VDD VDD $pfet L=$l W=$wp"
+        }
+    }
+    set deck "* gate delay at $name
+[corner_header [dict get $spec kit] $corner]
+VDD VDD 0 {vdd}
+VIN N0 0 PULSE(0 {vdd} 5n 0.5n 0.5n 20n 40n)
+[join $lines \n]
+.control
+set num_threads=1
+tran 0.01n 50n
+let half = 0.5*v(vdd)\[0\]
+meas tran fall_in when v(n3)=$&half rise=1
+meas tran fall_out when v(n4)=$&half fall=1
+meas tran rise_in when v(n3)=$&half fall=1
+meas tran rise_out when v(n4)=$&half rise=1
+let gate_delay = ((fall_out - fall_in) + (rise_out - rise_in)) / 2
+print gate_delay
+.endc
+.end"
+    dict get [run_deck $work gate_$name $deck {gate_delay}] gate_delay
 }

@@ -4,6 +4,7 @@ namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 namespace eval tutam {}
+source [file join $here .. .. tutam rules.tcl]
 source [file join $here .. .. tutam compare.tcl]
 set cases [file join $here compare]
 set work [makeDirectory compare_work]
@@ -50,6 +51,14 @@ test predictions-empty {a file of comments fails} -body {
 test values-good {the layout figure is kept and the schematic one dropped} -body {
     dict get [tutam::read_values $cases/good.csv] pedestal_sigma_mv tt
 } -result 4.42
+
+test values-schematic {a figure of a cell that has no layout comes from the schematic} -body {
+    dict get [tutam::read_values $cases/good.csv] holdoff_ns tt
+} -result 0.9675
+
+test values-netlist {a row of another netlist fails} -body {
+    tutam::read_values [write netlist.csv "row,where,value,unit,netlist\nnode_cap_ff,tt,1,fF,model\n"]
+} -returnCodes error -match glob -result {*:2 names neither the layout nor the schematic*}
 
 test values-missing {a missing file fails} -body {
     tutam::read_values $cases/none.csv
@@ -133,6 +142,51 @@ test zero {a measured zero fails} -body {
     dict set values cell_droop_mv tt 0
     lindex [tutam::compare $predictions $values {}] 1
 } -result {{the measured cell_droop_mv at tt is zero}}
+
+# b, f and b_bias from the measured times, the slowest corner deciding
+test cycling-agrees {measured times that give the predicted b, f and b_bias pass} -body {
+    lassign [good] predictions values
+    lindex [tutam::compare_cycling $predictions $values {}] 1
+} -result {}
+
+test cycling-slow-first {a turn-on past one period at the first corner gives b = 2} -body {
+    lassign [good] predictions values
+    dict set values buffer_on_ns tt 70.0
+    dict set values buffer_on_ns ss_hot_low 10.0
+    lindex [tutam::compare_cycling $predictions $values {}] 1
+} -result {{b: predicted 1, the measured times give 2, not listed as sizing:b:all} {b_bias: predicted 2, the measured times give 3, not listed as sizing:b_bias:all}}
+
+test cycling-slow-last {the same with the corners the other way round} -body {
+    lassign [good] predictions values
+    dict set values buffer_on_ns tt 10.0
+    dict set values buffer_on_ns ss_hot_low 70.0
+    llength [lindex [tutam::compare_cycling $predictions $values {}] 1]
+} -result 2
+
+# 1 ns of hold-off past the enable delay adds a period of look-ahead
+test cycling-holdoff {a hold-off past the enable delay gives f = 2} -body {
+    lassign [good] predictions values
+    dict set values holdoff_ns tt 2.2533
+    lindex [tutam::compare_cycling $predictions $values {}] 1
+} -result {{f: predicted 1, the measured times give 2, not listed as sizing:f:all}}
+
+test cycling-listed {a listed difference passes} -body {
+    lassign [good] predictions values
+    dict set values holdoff_ns tt 2.2533
+    lindex [tutam::compare_cycling $predictions $values {f {all 1}}] 1
+} -result {}
+
+test cycling-unmeasured {a missing time fails} -body {
+    lassign [good] predictions values
+    dict unset values bias_on_ns
+    lindex [tutam::compare_cycling $predictions $values {}] 1
+} -result {{no measured bias_on_ns for b, f and b_bias}}
+
+test cycling-unpredicted {predictions without b fail} -body {
+    lassign [good] predictions values
+    dict unset predictions b
+    lindex [tutam::compare_cycling $predictions $values {}] 1
+} -result {{the predictions have no b}}
 
 set failed [expr {$tcltest::numTests(Failed) > 0}]
 cleanupTests

@@ -1,0 +1,76 @@
+Power-cycling cells
+===================
+
+Three cells turn the buffers of the bank on and off around their reads. ``sr_cell`` is one stage of the one-hot readout register and drives the read switch of its storage cell. ``pc_cell`` turns the enable of its cell on when the token reaches stage n-b and off when it reaches stage n+f. ``bank_bias`` feeds the bias line of the 16 tails from ``IREF`` and turns it off while the bank is idle. All three are drawn as transistor-level schematics of nfet_g5v0d10v5 and pfet_g5v0d10v5 and read their sizes from the same parameter set as ``sca_cell``. Their layouts are not drawn yet, so the sign-off holds their rows on the schematics, with the extracted ``sca_cell`` beside them where a bench uses it.
+
+Cells
+-----
+
+========== =========================== ============================================================
+Cell       Ports                       Contents
+========== =========================== ============================================================
+sr_cell    VDD VSS CLK RST D Q RD      master-slave D flip-flop with asynchronous reset, read driver
+pc_cell    VDD VSS A B RST ALLON EN    OR of A and B clocking a toggle flip-flop with asynchronous reset, ``EN = Q OR ALLON``
+bank_bias  VDD VSS IREF BEN VBIAS      series switch from ``IREF`` into a quarter-size diode, pull-down of ``VBIAS``
+========== =========================== ============================================================
+
+**sr_cell.** Both latches are static and built from clocked inverters. A first version with transmission gates let the master's new value into the slave where the local clock phases overlap on the falling edge, and Q dipped by 0.43 V at ss_hot_low. Clocked inverters with no inversion between the master and slave inputs cannot pass data through the overlap. ``RST`` clears the master through a NOR and the slave through a NAND. The read driver makes ``RD = Q AND Q_delayed``, so ``RD`` falls with ``Q`` and rises six inverters later. On one edge ``RD[k]`` falls and ``RD[k+1]`` rises, and the delay opens the read switch of cell k before that of cell k+1 closes. The delay inverters have a length of ``delay_l`` (1 um).
+
+**pc_cell.** The OR output clocks a toggle flip-flop (a master-slave flip-flop with D = Q-bar) whose reset reaches the master through its feedback gate and the slave through its forward gate, so a reset clears Q whatever level the OR output has. ``ALLON`` only enters the gate that drives ``EN``. That gate is a NOR of ``Q``, ``ALLON`` and ``Q`` delayed by six inverters of length ``delay_l``, so ``EN`` rises with ``Q`` and falls about 1 ns after it. The delay keeps the enable, and with it the tail, on until the read switch of the cell has opened, which is what lets f stay at 1.
+
+**bank_bias.** ``IREF`` sits about 0.2 V above the diode, where a PMOS switch with its gate at ``VSS`` has almost no overdrive, so the series switch is an NMOS with its gate on ``BEN``. On the rising edge of ``BEN`` the switch closes one inverter delay before the pull-down lets go, and ``IREF`` briefly flows into the pull-down, which does no harm. The diode is a quarter of one tail (``bias_w``).
+
+Benches
+-------
+
+Each bench is a plain ngspice deck in ``benches/`` with a row of the project's own in ``signoff/tutam.toml``, run at the five CI corners.
+
+============ ================================================================== ==============================
+Bench        What it does                                                       Rows
+============ ================================================================== ==============================
+``shift``    8 ``sr_cell`` stages, each ``RD`` on a ``sca_cell``, a token from  ``shift_errors`` (0),
+             ``RST`` and a ``TIN`` pulse, every stage checked late in every     ``shift_errors_30mhz``
+             period, at 15 MHz and at 30 MHz                                    (stretch)
+``toggle``   one ``pc_cell`` driven by token pulses with b = f = 1, with        ``toggle_errors`` (0)
+             ``ALLON`` raised and released in mid-readout, a reset in
+             mid-readout and a reset while the OR output is high
+``timing``   five register stages, three ``pc_cell`` and three ``sca_cell`` on  ``read_gap_ns`` (> 0),
+             one column, fed from ``bank_bias`` and a PMOS mirror, with a       ``enable_margin_ns`` (> 0),
+             full-scale falling step at the read edge of interest               times (stretch)
+``bias_on``  ``bank_bias`` with 16 ``sca_cell`` tails on ``VBIAS``, ``IREF``    ``bias_on_ns``,
+             from a PMOS mirror, ``BEN`` raised after an idle period            ``idle_tail_na`` (stretch)
+============ ================================================================== ==============================
+
+In ``timing`` a read switch counts as open once ``RD`` is below 10 % of ``VDD`` and its complement inside ``sca_cell`` above 90 %, because neither device then conducts at any column level of the range. It counts as closed as soon as either side has crossed those levels. ``read_gap_ns`` is the time from the switch of cell n open to that of cell n+1 closing. ``enable_margin_ns`` is t_enable_off - t_holdoff, from the edge that ends period n to ``EN[n]`` falling and to the switch of cell n open. ``buffer_on_ns`` (t_on) runs from the edge that loads token n-1 to the follower source of cell n within 1 mV of its level at its read edge.
+
+Timing
+------
+
+``signoff run signoff/tutam.toml --only spec`` of 2026-12-22 gave the following on the schematics of the three cells, with the extracted ``sca_cell`` where a bench uses it. ``shift_errors``, ``shift_errors_30mhz`` and ``toggle_errors`` were 0 at every corner.
+
+====================== ============ ============ ============ ============ ============
+Figure                 tt           ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low
+====================== ============ ============ ============ ============ ============
+t_enable_off (ns)      2.53         2.88         3.41         2.44         2.92
+t_holdoff (ns)         1.49         1.70         1.97         1.44         1.67
+enable margin (ns)     1.04         1.18         1.43         1.00         1.25
+read gap (ns)          0.39         0.45         0.59         0.39         0.53
+t_on (ns)              8.2          7.9          9.8          9.2          9.2
+t_on_bias (ns)         59.1         59.0         64.7         61.7         62.9
+idle tail (nA)         0.51         0.05         0.73         1.13         1.06
+====================== ============ ============ ============ ============ ============
+
+The slowest turn-on is 9.8 ns at ss_hot_low, far inside one period, so b = 1. The enable of cell n falls at least 1.0 ns after its read switch has opened (ff_hot_high), so the clamp never pulls the column while cell n+1 settles it, and f = 1. The bias line needs 64.7 ns at ss_hot_low, so b_bias = ceil(64.7 / 66.7) + b = 2, one less than the architecture expected. That leaves only 2 ns of the period, and the time depends strongly on the capacitance of the ``IREF`` wire. A probe at tt with the quarter diode gave 48 ns with no wire, 13 ns with 0.5 pF and 95 ns with 2 pF, because the idle branch sits at ``VDD`` and dumps its charge on the line when ``BEN`` rises. The datasheet must therefore state the ``IREF`` capacitance that the bank accepts, and b_bias has to be checked there. This stands in ``signoff/pending`` as ``unbuilt:check:iref_cap``.
+
+The turn-on of a buffer is not set by the logic but by the bias line. When ``EN`` rises, the drain of the tail jumps from near ``VSS`` to about 2 V and kicks ``VBIAS`` up by about 60 mV at tt through the tail's gate-drain capacitance. The follower source follows the tail current and rings for several ns before it is within 1 mV. The same kick reaches the cell that is being read at that edge, which the bank's read bench will measure.
+
+``idle_tail_na`` is the whole supply current of one cell while ``BEN`` is low, so it includes the leakage of its other devices. It is an upper bound for the tail.
+
+The figures of the stretch rows came from ``signoff sim`` as well. One run of a bench at one corner took about 4 s (``toggle``), 18 s (``shift`` and ``bias_on``) and 38 s (``timing``) on this machine.
+
+Sizing
+------
+
+``tutam size`` predicts the four times from its own equations. A logic inverter driving two like it is simulated at each corner (0.096 ns at tt, 0.128 ns at ss_hot_low), and each logic path is counted in such gates: 5 from the clock to the token, 6 from the token to ``EN`` rising, 18 to ``EN`` falling (the six 1 um delay inverters count double), and 3 to the read switch open. The turn-on adds the tail pulling the clamped source down and gm settling it to 1 mV, and the bias turn-on has ``IREF`` charge the line to the diode's threshold and the diode settle it to 1 % of the current. b, f and b_bias come from the slowest corner of the predicted times, and ``make compare`` checks that the measured times give the same numbers.
+
+The predicted t_enable_off agrees within 15 % at every corner. The hold-off, the turn-on and the bias turn-on are listed as misses in ``signoff/pending`` with their reasons: the hold-off leaves out the read complement inside the drawn ``sca_cell``, the turn-on leaves out the bias-line kick, and the bias turn-on leaves out the Miller charge of the tails. All three misses are on the short side, but each time is far from the period boundary that would change b or f, and b, f and b_bias agree (1, 1 and 2).
