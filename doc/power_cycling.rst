@@ -14,7 +14,7 @@ pc_cell    VDD VSS A B RST ALLON EN    OR of A and B clocking a toggle flip-flop
 bank_bias  VDD VSS IREF BEN VBIAS      series switch from ``IREF`` into a quarter-size diode, pull-down of ``VBIAS``
 ========== =========================== ============================================================
 
-**sr_cell.** Both latches are static and built from clocked inverters. A first version with transmission gates let the master's new value into the slave where the local clock phases overlap on the falling edge, and Q dipped by 0.43 V at ss_hot_low. Clocked inverters with no inversion between the master and slave inputs cannot pass data through the overlap. ``RST`` clears the master through a NOR and the slave through a NAND. The read driver makes ``RD = Q AND Q_delayed``, so ``RD`` falls with ``Q`` and rises six inverters later. On one edge ``RD[k]`` falls and ``RD[k+1]`` rises, and the delay opens the read switch of cell k before that of cell k+1 closes. The delay inverters have a length of ``delay_l`` (1 um).
+**sr_cell.** Both latches are static and built from clocked inverters. A first version with transmission gates let the master's new value into the slave where the local clock phases overlap on the falling edge, and Q dipped by 0.43 V at ss_hot_low in the ``shift`` bench. Clocked inverters with no inversion between the master and slave inputs cannot pass data through the overlap. ``RST`` clears the master through a NOR and the slave through a NAND. The read driver makes ``RD = Q AND Q_delayed``, so ``RD`` falls with ``Q`` and rises six inverters later. On one edge ``RD[k]`` falls and ``RD[k+1]`` rises, and the delay opens the read switch of cell k before that of cell k+1 closes. The delay inverters have a length of ``delay_l`` (1 um).
 
 **pc_cell.** The OR output clocks a toggle flip-flop (a master-slave flip-flop with D = Q-bar) whose reset reaches the master through its feedback gate and the slave through its forward gate, so a reset clears Q whatever level the OR output has. ``ALLON`` only enters the gate that drives ``EN``. That gate is a NOR of ``Q``, ``ALLON`` and ``Q`` delayed by six inverters of length ``delay_l``, so ``EN`` rises with ``Q`` and falls about 1 ns after it. The delay keeps the enable, and with it the tail, on until the read switch of the cell has opened, which is what lets f stay at 1.
 
@@ -60,9 +60,9 @@ t_on_bias (ns)         59.1         59.0         64.7         61.7         62.9
 idle tail (nA)         0.51         0.05         0.73         1.13         1.06
 ====================== ============ ============ ============ ============ ============
 
-The slowest turn-on is 9.8 ns at ss_hot_low, far inside one period, so b = 1. The enable of cell n falls at least 1.0 ns after its read switch has opened (ff_hot_high), so the clamp never pulls the column while cell n+1 settles it, and f = 1. The bias line needs 64.7 ns at ss_hot_low, so b_bias = ceil(64.7 / 66.7) + b = 2, one less than the architecture expected. That leaves only 2 ns of the period, and the time depends strongly on the capacitance of the ``IREF`` wire. A probe at tt with the quarter diode gave 48 ns with no wire, 13 ns with 0.5 pF and 95 ns with 2 pF, because the idle branch sits at ``VDD`` and dumps its charge on the line when ``BEN`` rises. The datasheet must therefore state the ``IREF`` capacitance that the bank accepts, and b_bias has to be checked there. This stands in ``signoff/pending`` as ``unbuilt:check:iref_cap``.
+The slowest turn-on is 9.8 ns at ss_hot_low, far inside one period, so b = 1. The enable of cell n falls at least 1.0 ns after its read switch has opened (ff_hot_high), so the clamp never pulls the column while cell n+1 settles it, and f = 1. The bias line needs 64.7 ns at ss_hot_low, so b_bias = ceil(64.7 / 66.7) + b = 2, one less than the architecture expected. That leaves only 2 ns of the period, and the time depends strongly on the capacitance of the ``IREF`` wire. Plain ngspice runs of copies of the ``bias_on`` deck at tt, with the quarter diode and a capacitor added on ``IREF``, gave 48 ns with no wire, 13 ns with 0.5 pF and 95 ns with 2 pF, because the idle branch sits at ``VDD`` and dumps its charge on the line when ``BEN`` rises. The datasheet must therefore state the ``IREF`` capacitance that the bank accepts, and b_bias has to be checked there. This stands in ``signoff/pending`` as ``unbuilt:check:iref_cap``.
 
-The turn-on of a buffer is not set by the logic but by the bias line. When ``EN`` rises, the drain of the tail jumps from near ``VSS`` to about 2 V and kicks ``VBIAS`` up by about 60 mV at tt through the tail's gate-drain capacitance. The follower source follows the tail current and rings for several ns before it is within 1 mV. The same kick reaches the cell that is being read at that edge, which the bank's read bench will measure.
+The turn-on of a buffer is not set by the logic but by the bias line. When ``EN`` rises, the drain of the tail jumps from near ``VSS`` to about 2 V and kicks ``VBIAS`` up through the tail's gate-drain capacitance, by 60 mV at tt in a run of the ``timing`` deck with the schematic ``sca_cell`` and its waveforms written out. The follower source follows the tail current and rings for several ns before it is within 1 mV. The same kick reaches the cell that is being read at that edge, which the bank's read bench will measure.
 
 ``idle_tail_na`` is the whole supply current of one cell while ``BEN`` is low, so it includes the leakage of its other devices. It is an upper bound for the tail.
 

@@ -39,7 +39,6 @@ proc tutam::pedestal_sigma {kit sizes point node_cap} {
 
 # every prediction at every corner that its rule evaluates, as {name corner value unit}
 proc tutam::predictions {spec sizes work} {
-    variable write_errors
     set kit [dict get $spec kit]
     set corners [dict get $spec corners]
     set plate [list [dict get $sizes cap_w] [dict get $sizes cap_l]]
@@ -70,7 +69,7 @@ proc tutam::predictions {spec sizes work} {
         lappend rows [list tail_ua $name [expr {$current * 1e6}] uA]
         lappend rows [list column_settle_ns $name [expr {$settle * 1e9}] ns]
         lappend rows [list column_settle_mv $name [expr {[largest_error $steps $current $column $delay $time] * 1e3}] mV]
-        if {$name eq "tt"} {
+        if {[dict get $corner process] eq "tt"} {
             lappend rows [list pedestal_sigma_mv $name [expr {[pedestal_sigma $kit $sizes $point $node] * 1e3}] mV]
         }
         set cycling [cycling_times $spec $sizes $corner $name $point $work]

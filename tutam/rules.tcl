@@ -59,22 +59,23 @@ proc tutam::mim_plate {mims cap grid w_max} {
     list $w [round_up $l $grid]
 }
 
-proc tutam::round_up {value grid} {
+# a value on the grid, rounded up or down with ceil or floor; a value within
+# rounding noise of a grid step stays on that step
+proc tutam::snap {value grid direction} {
     set steps [expr {$value / $grid}]
     set whole [expr {round($steps)}]
     if {abs($steps - $whole) > 1e-9} {
-        set whole [expr {int(ceil($steps))}]
+        set whole [expr {$direction eq "ceil" ? int(ceil($steps)) : int(floor($steps))}]
     }
     expr {double($whole) * $grid}
 }
 
+proc tutam::round_up {value grid} {
+    snap $value $grid ceil
+}
+
 proc tutam::round_down {value grid} {
-    set steps [expr {$value / $grid}]
-    set whole [expr {round($steps)}]
-    if {abs($steps - $whole) > 1e-9} {
-        set whole [expr {int(floor($steps))}]
-    }
-    expr {double($whole) * $grid}
+    snap $value $grid floor
 }
 
 # One column step from the clock edge: the delay until the new cell alone drives

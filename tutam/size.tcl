@@ -496,7 +496,6 @@ proc tutam::size_cell {spec work} {
 # smallest top switch on the width grid, with the bottom-plate gate in proportion,
 # that settles a full-scale rewrite in the shortest strobe at every write corner
 proc tutam::write_switch {spec sizes work} {
-    variable write_errors
     set grid [dict get $spec cell width_grid]
     set limit [dict get $spec write_error]
     set corners [dict get $spec corners]
@@ -516,14 +515,12 @@ proc tutam::write_switch {spec sizes work} {
         if {$largest <= $limit} {
             set smaller [expr {$top_w - $grid}]
             if {$smaller < $grid || ([dict exists $tried $smaller] && ![lindex [dict get $tried $smaller] 0])} {
-                set write_errors $errors
                 return $top_w
             }
             set top_w $smaller
         } else {
             set larger [expr {$top_w + $grid}]
             if {[dict exists $tried $larger] && [lindex [dict get $tried $larger] 0]} {
-                set write_errors [lindex [dict get $tried $larger] 1]
                 return $larger
             }
             set top_w $larger
