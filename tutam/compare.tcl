@@ -5,9 +5,15 @@ namespace eval tutam {
     variable compared {
         node_cap_ff cell_leak_fa cell_droop_mv follower_gain column_settle_ns
         column_settle_mv write_history_mv pedestal_sigma_mv enable_off_ns
-        holdoff_ns buffer_on_ns bias_on_ns
+        holdoff_ns buffer_on_ns bias_on_ns current_ratio
     }
     variable agreement 0.25
+
+    # figures of two benches that must agree: name, other, corner, tolerance
+    variable pairs {
+        {read_settle_ns column_settle_ns ss_hot_low 0.15}
+        {current_ratio current_ratio_hand tt 0.10}
+    }
 }
 
 proc tutam::read_lines {path what} {
@@ -130,6 +136,9 @@ proc tutam::compare {predictions values misses} {
     lassign [compare_cycling $predictions $values $misses] more failed
     lappend lines {*}$more
     lappend failures {*}$failed
+    lassign [compare_pairs $values] more failed
+    lappend lines {*}$more
+    lappend failures {*}$failed
     dict for {name corners} $misses {
         dict for {corner flag} $corners {
             if {![dict exists $predictions $name $corner]} {
@@ -189,6 +198,42 @@ proc tutam::compare_cycling {predictions values misses} {
             }
         }
         lappend lines [format "%-18s %-12s %12d %12d %8s  %s" $key all $predicted $found "" $verdict]
+    }
+    list $lines $failures
+}
+
+# a bench's figure beside the same figure from a second bench or a hand value
+proc tutam::compare_pairs {values} {
+    variable pairs
+    set lines {}
+    set failures {}
+    foreach pair $pairs {
+        lassign $pair name other corner tolerance
+        set missing {}
+        foreach figure [list $name $other] {
+            if {![dict exists $values $figure $corner]} {
+                lappend missing $figure
+            }
+        }
+        if {[llength $missing] > 0} {
+            lappend failures "no measured [join $missing { or }] at $corner"
+            continue
+        }
+        set first [dict get $values $name $corner]
+        set second [dict get $values $other $corner]
+        if {$second == 0} {
+            lappend failures "$other at $corner is zero"
+            continue
+        }
+        set off [expr {abs($first - $second) / abs($second)}]
+        set verdict agrees
+        if {$off > $tolerance} {
+            set verdict DIFFERS
+            lappend failures [format "%s %.4g and %s %.4g at %s are %.0f %% apart, more than %.0f %%" \
+                                  $name $first $other $second $corner [expr {$off * 100}] [expr {$tolerance * 100}]]
+        }
+        lappend lines [format "%-18s %-12s %12.4g %12.4g %7.1f%%  %s (against %s)" $name $corner $first $second \
+                           [expr {$off * 100}] $verdict $other]
     }
     list $lines $failures
 }

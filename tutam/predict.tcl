@@ -145,6 +145,7 @@ proc tutam::write_outputs {spec spec_path folder design result rows times} {
         dict set sizes $key [dict get $cycling $key]
     }
     dict set sizes write_time [dict get $spec write_time]
+    dict set sizes cells [dict get $spec cells]
     write_sizes [file join $folder $design.tcl] $sizes "Written by tutam size from $spec_path; do not edit"
 
     set channel [open [file join $folder $design.spice] w]
@@ -155,6 +156,8 @@ proc tutam::write_outputs {spec spec_path folder design result rows times} {
     puts $channel [format "+ c_load=%.4g tclk=%.4g thold=%.4g vin_lo=%s vin_hi=%s" \
                        [dict get $spec column_load] [dict get $spec clock_period] \
                        [dict get $spec hold_time] [dict get $spec vin_min] [dict get $spec vin_max]]
+    puts $channel [format "+ cells=%d b=%d f=%d b_bias=%d" [dict get $spec cells] \
+                       [dict get $cycling b] [dict get $cycling f] [dict get $cycling b_bias]]
     close $channel
 
     set channel [open [file join $folder $design.predictions] w]
@@ -163,7 +166,7 @@ proc tutam::write_outputs {spec spec_path folder design result rows times} {
         lassign $row name corner value unit
         puts $channel [format "%-18s %-12s %.5g %s" $name $corner $value $unit]
     }
-    puts $channel [format "%-18s %-12s %.5g" current_ratio all [dict get $cycling ratio]]
+    puts $channel [format "%-18s %-12s %.5g" current_ratio tt [dict get $cycling ratio]]
     foreach key {b f b_bias} {
         puts $channel [format "%-18s %-12s %d" $key all [dict get $cycling $key]]
     }

@@ -2,6 +2,10 @@
 source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
 set tutam_xschem [file dirname [file normalize [info script]]]
 append XSCHEM_LIBRARY_PATH :$tutam_xschem
+# the generated bank ahead of its committed copy
+if {[info exists tutam_bank]} {
+    set XSCHEM_LIBRARY_PATH [file normalize $tutam_bank]:$XSCHEM_LIBRARY_PATH
+}
 set top_is_subckt 1
 set lvs_netlist 1
 

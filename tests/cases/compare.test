@@ -188,6 +188,55 @@ test cycling-unpredicted {predictions without b fail} -body {
     lindex [tutam::compare_cycling $predictions $values {}] 1
 } -result {{the predictions have no b}}
 
+# pairs of figures: 27.0 ns against 30.0 ns is 10.0 % apart, against 32.0 ns 15.6 %
+test pairs-agree {pairs within their tolerance pass} -body {
+    lassign [good] predictions values
+    lindex [tutam::compare_pairs $values] 1
+} -result {}
+
+test pairs-just-inside {10 % apart, inside 15 %, passes} -body {
+    lassign [good] predictions values
+    dict set values column_settle_ns ss_hot_low 30.0
+    lindex [tutam::compare_pairs $values] 1
+} -result {}
+
+test pairs-just-outside {15.6 % apart fails} -body {
+    lassign [good] predictions values
+    dict set values column_settle_ns ss_hot_low 32.0
+    lindex [tutam::compare_pairs $values] 1
+} -result {{read_settle_ns 27 and column_settle_ns 32 at ss_hot_low are 16 % apart, more than 15 %}}
+
+test pairs-other-way {the bench figure high instead of low fails too} -body {
+    lassign [good] predictions values
+    dict set values read_settle_ns ss_hot_low 32.0
+    dict set values column_settle_ns ss_hot_low 27.0
+    llength [lindex [tutam::compare_pairs $values] 1]
+} -result 1
+
+test pairs-ratio {a ratio 11 % under its hand value fails} -body {
+    lassign [good] predictions values
+    dict set values current_ratio tt 6.3
+    lindex [tutam::compare_pairs $values] 1
+} -result {{current_ratio 6.3 and current_ratio_hand 7.1 at tt are 11 % apart, more than 10 %}}
+
+test pairs-swapped {a ratio of the two runs taken the wrong way round fails} -body {
+    lassign [good] predictions values
+    dict set values current_ratio tt [expr {1.0 / 6.9}]
+    llength [lindex [tutam::compare_pairs $values] 1]
+} -result 1
+
+test pairs-missing {a pair with a figure missing fails} -body {
+    lassign [good] predictions values
+    dict unset values current_ratio_hand
+    lindex [tutam::compare_pairs $values] 1
+} -result {{no measured current_ratio_hand at tt}}
+
+test pairs-zero {a zero to compare against fails} -body {
+    lassign [good] predictions values
+    dict set values column_settle_ns ss_hot_low 0
+    lindex [tutam::compare_pairs $values] 1
+} -result {{column_settle_ns at ss_hot_low is zero}}
+
 set failed [expr {$tcltest::numTests(Failed) > 0}]
 cleanupTests
 exit $failed
