@@ -1,8 +1,8 @@
 * bank hold: write, stop the clock, hold, read once
 .include $ROOT/build/sizes/sca_bank16.spice
 .include $ROOT/build/xschem/bank/sca_bank16_chain.spice
-.param tedge=1n slot=30n mirror_w=16 mirror_l=1
-.param write=200n hold0={write + 16*slot + 20n} hold1={hold0 + thold}
+.param tedge=1n slot={tw + 7n} mirror_w=16 mirror_l=1
+.param write=60n hold0={write + 16*slot + 20n} hold1={hold0 + thold}
 .param read={hold1 + tclk} tstop={read + (b_bias + 16 + f)*tclk}
 .csparam tclk={tclk} b_bias={b_bias} hold0={hold0} hold1={hold1} read={read} tstop={tstop}
 .csparam vin_lo={vin_lo} vin_hi={vin_hi}
@@ -19,7 +19,7 @@
 
 VDD VDD 0 {vdd}
 VR VR 0 {vr}
-VRST RST 0 PWL(0 {vdd} 150n {vdd} {150n+tedge} 0)
+VRST RST 0 PWL(0 {vdd} 40n {vdd} {40n+tedge} 0)
 VALLON ALLON 0 0
 
 * no clock edge until the read

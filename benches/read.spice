@@ -1,12 +1,17 @@
 * bank read: pattern, readout stopped at stage 15, complement, reset, full readout
 .include $ROOT/build/sizes/sca_bank16.spice
 .include $ROOT/build/xschem/bank/sca_bank16_chain.spice
-.param tedge=1n slot=30n mirror_w=16 mirror_l=1
-.param write1=200n read1={write1 + 16*slot + tclk}
+.param tedge=1n slot={tw + 7n} mirror_w=16 mirror_l=1
+.param write1=60n read1={write1 + 16*slot + tclk}
 .param write2={read1 + (b_bias + 16)*tclk + 20n} reset2={write2 + 16*slot + 10n}
 .param read2={reset2 + 20n + tclk} tstop={read2 + (b_bias + 16 + f)*tclk}
 .csparam tclk={tclk} b_bias={b_bias} b={b} read1={read1} read2={read2} tstop={tstop}
 .csparam vin_lo={vin_lo} vin_hi={vin_hi}
+
+* Integrate with Gear, because the trapezoidal rule rings by 5 mV from step to step on
+* a follower source that has just turned on, which no real node does. Twice the default
+* truncation tolerance moved no settling figure by more than 2 uV.
+.option method=gear trtol=14
 
 * the pattern: ends of the range, and mid-scale samples between them
 .param p0=0.5 p1=2.5 p2=0.5 p3=1 p4=2.5 p5=1.2 p6=0.5 p7=1.4
@@ -17,7 +22,7 @@
 
 VDD VDD 0 {vdd}
 VR VR 0 {vr}
-VRST RST 0 PWL(0 {vdd} 150n {vdd} {150n+tedge} 0 {reset2} 0 {reset2+tedge} {vdd} {reset2+20n} {vdd} {reset2+20n+tedge} 0)
+VRST RST 0 PWL(0 {vdd} 40n {vdd} {40n+tedge} 0 {reset2} 0 {reset2+tedge} {vdd} {reset2+20n} {vdd} {reset2+20n+tedge} 0)
 VALLON ALLON 0 0
 
 * clock: rising edge j of a readout at readN + j*tclk, stopped after its last edge
@@ -125,9 +130,9 @@ foreach readout 1 2
         meas tran col30 find v(col) at=$&t30
         meas tran colend find v(col) at=$&tend
         let settle = max(settle, abs(col30 - colend))
-        meas tran coledge find v(col) at=$&te
-        if abs(coledge - colend) > 1m
-            let col_error = abs(v(col) - colend)
+        let col_error = abs(v(col) - colend)
+        meas tran col_far max col_error from=$&te to=$&tend
+        if col_far > 1m
             meas tran col_in when col_error=1m cross=last from=$&te to=$&tend
             let settle_time = max(settle_time, col_in - te)
         end

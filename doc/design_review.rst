@@ -10,21 +10,31 @@ Review of the architecture
 No Severity Failing case                                     Fix                                              Test or run
 == ======== ================================================ ================================================ ======================================================
 1  serious  Follower source floats at the previous output    PMOS clamp of the source to ``VDD`` while ``EN`` ``MC`` is drawn in ``sca_cell`` and checked by LVS.
-            while off; a 200 fF cell read 10 mV apart for    is low, and ``RST`` at power-up                  The pattern bench at tt and ss_cold_low is pending as
-            two histories                                                                                     ``unbuilt:bench:read`` and ``tutam:spec:misread_cells``
-2  serious  OR fault tied high can't lower the current ratio Short the look-ahead input (token n+f) to        pending as ``unbuilt:fault:or_lookahead``, which
-                                                                                                              needs the power bench of the bank
-                                                             ``VSS`` in ``pc_cell``
-3  serious  Current ratio written as ``ALLON`` low over      Enables tied high over power cycling, as the     locked limit ``current_ratio`` (min 4). Power bench
-            high, about 0.18                                 locked limits say                                and the swapped-runs test pending as
-                                                                                                              ``unbuilt:bench:power``
+            while off; a 200 fF cell read 10 mV apart for    is low, and ``RST`` at power-up                  The bank's ``read`` bench writes the pattern, reads,
+            two histories                                                                                     writes the complement and reads again, and no cell is
+                                                                                                              misread at any of the five corners on the schematic
+                                                                                                              (row ``misread_cells``). The extracted bank is pending
+                                                                                                              as ``tutam:spec:misread_cells``
+2  serious  OR fault tied high can't lower the current ratio Short the look-ahead input (token n+f) to        fault ``or_lookahead`` in the ``pc_cell`` master
+                                                             ``VSS`` in ``pc_cell``                           schematic; the ``power`` bench then gives a ratio of
+                                                                                                              1.6 and fails ``current_ratio`` (figures in the design
+                                                                                                              note "The 16-cell bank"). The layout half waits for
+                                                                                                              the layout of ``pc_cell``
+3  serious  Current ratio written as ``ALLON`` low over      Enables tied high over power cycling, as the     the ``power`` bench divides the readout with ``ALLON``
+            high, about 0.18                                 locked limits say                                high by the cycled one (row ``current_ratio``, min 4).
+                                                                                                              ``make compare`` holds it within 10 % of the bench's
+                                                                                                              own hand value (16 + x)/(2 + x) at tt, and
+                                                                                                              compare.test fails the two runs swapped
 4  serious  ``ALLON`` as a set input leaves the enables      ``EN = Q OR ALLON``; ``RST`` the only            ``pc_cell`` has it so, and ``toggle`` raises and
             inverted after release                           asynchronous input                               releases ``ALLON`` in mid-readout and resets in
                                                                                                               mid-readout with no wrong period at five corners
-                                                                                                              (row ``toggle_errors``). The bank sequence is
-                                                                                                              pending as ``unbuilt:bench:power``
-5  serious  Banks can't be chained                           ``TLAST`` and ``TFIRST`` outputs, chain rule     pending as ``unbuilt:cell:sca_bank16`` and
-                                                                                                              ``unbuilt:bench:two_bank``
+                                                                                                              (row ``toggle_errors``). The ``power`` bench runs
+                                                                                                              ``ALLON`` high, ``RST`` inside it, ``ALLON`` low and a
+                                                                                                              readout of alternate full-scale cells (row
+                                                                                                              ``release_settle_mv``, max 2 mV)
+5  serious  Banks can't be chained                           ``TLAST`` and ``TFIRST`` outputs, chain rule     ``sca_bank16`` has the ports, buffered, with widths from
+                                                                                                              b_bias and f (bank.test checks the taps). The two-bank
+                                                                                                              bench is pending as ``unbuilt:bench:two_bank``
 6  serious  Nothing in the storage-C rule set C; leakage of  Noise target, charge-sharing bound, 100 fF       tests/cases/rules.test (every bound, the plate at
             a schematic switch has no junction               floor, leakage with drawn junctions              every corner's MIM figures) and
                                                                                                               tests/cases/measure.test (a top switch of no width
@@ -37,36 +47,42 @@ No Severity Failing case                                     Fix                
                                                                                                               1 kOhm of switch different currents. The 16-cell
                                                                                                               column bench ``column16`` holds it within 1 mV at 30
                                                                                                               ns at every corner (row ``column_settle_mv``). The
-                                                                                                              bank's read bench and the quarter-bias fault are
-                                                                                                              pending as ``unbuilt:bench:read`` and
-                                                                                                              ``unbuilt:fault:quarter_bias``
+                                                                                                              bank's ``read`` bench alternates 0.5 V and 2.5 V cells
+                                                                                                              and holds 2 mV at every corner, and the fault
+                                                                                                              ``quarter_bias`` makes it fail ``settle_error_mv`` by
+                                                                                                              hundreds of mV
 8  serious  f = 2 for any hold-off, ratio near 4             ``f = 1 + ceil(max(0, t_holdoff - t_enable_off)  rules.test: a 2 ns hold-off against a 3 ns enable
                                                              / T_clk)`` and a quarter-size bias branch        delay gives f = 1, a 4 ns one f = 2, and the current
                                                                                                               ratio against (16 + x)/(2 + x). ``timing`` measures
                                                                                                               t_enable_off at least 1.0 ns past t_holdoff (row
                                                                                                               ``enable_margin_ns``), so f = 1, and ``make compare``
                                                                                                               checks that the measured times give the tool's b, f
-                                                                                                              and b_bias. tutam size predicts a ratio of 7.19. The
-                                                                                                              power bench at ff_hot_high is pending as
-                                                                                                              ``unbuilt:bench:power``
-9  serious  Clocked 34.1 us hold takes 30 to 36 minutes a    Stopped clock in the CI hold bench, INL and      ``.ci/run`` prints its wall time. Stopped-clock hold
-            corner                                           pattern in one transient, clocked hold outside   pending as ``unbuilt:bench:hold``, clocked hold as
-                                                             CI                                               ``unbuilt:bench:clocked_hold``
+                                                                                                              and b_bias. tutam size predicts a ratio of 7.19, and
+                                                                                                              the ``power`` bench gives 6.4 to 6.7 over the five
+                                                                                                              corners
+9  serious  Clocked 34.1 us hold takes 30 to 36 minutes a    Stopped clock in the CI hold bench, INL and      ``.ci/run`` prints its wall time. The ``hold`` bench
+            corner                                           pattern in one transient, clocked hold outside   stops ``CLK`` with a 20 ns maximum step, and the
+                                                             CI                                               ``read`` bench carries INL and the pattern; their wall
+                                                                                                              times are in the design note "The 16-cell bank". The
+                                                                                                              clocked hold is pending as
+                                                                                                              ``unbuilt:bench:clocked_hold``
 10 minor    Default gmin gives about 4 pA of numerical       ``gmin=1e-15`` in the ``[spice]`` options of the ``signoff/tutam.toml`` and every deck of tutam size
             leakage on the storage node                      configuration                                    use ``gmin=1e-17``, because measure.test showed the
                                                                                                               leakage at tt moving from 7.9 fA to 4.2 fA between
                                                                                                               1e-15 and 1e-16. Between 1e-17 and 1e-18 it moves by
                                                                                                               under 10 % at tt and ss_hot_low (measure.test). The
-                                                                                                              bank's hold figure is pending with
-                                                                                                              ``unbuilt:bench:hold``
+                                                                                                              bank's ``hold`` bench has not been run a decade lower
 11 minor    Negative thermal noise of an on nfet_g5v0d10v5,  On switches replaced by their operating-point    pending as ``unbuilt:bench:noise``
             trnoise differs between runs                     resistance, statistical tolerance
 12 minor    INL grows with follower length                   Minimum follower length, ``VR`` near 1.4 V       the follower stays at ``l_min`` in the schematic and
                                                                                                               in tutam size (rules.test), ``VR`` comes from headroom
-                                                                                                              at every corner (1.34 V). The INL bench at both
-                                                                                                              lengths is pending with ``unbuilt:bench:read``
+                                                                                                              at every corner (1.34 V). The bank's INL is under
+                                                                                                              1 % at every corner (row ``inl_pct``); a run at both
+                                                                                                              follower lengths has not been made
 13 minor    A negative figure meets a lone max               Benches print magnitudes, turn-on and leakage    the pedestal row is a sigma of a positive level. The
-                                                             from node voltages and source currents           benches with a lone max are pending with the bank
+                                                             from node voltages and source currents           bank benches print magnitudes of node voltages and
+                                                                                                              supply currents, and bank_benches.sh runs them on
+                                                                                                              fake banks with known figures
 == ======== ================================================ ================================================ ======================================================
 
 Second round
@@ -77,9 +93,9 @@ The second round added the lead-in and tail stages, the ``IREF`` statement, the 
 ===== ======== ================================================ ================================================ ======================================================
 No    Severity Failing case                                     Fix                                              Test or run
 ===== ======== ================================================ ================================================ ======================================================
-R2-1  serious  The first bank has nothing to drive ``TPREV``,   ``sca_leadin`` of b_bias stages in front of the  pending as ``unbuilt:cell:sca_bank16`` and with every
-               so its bias turns on only after its last read    first bank, ``sca_leadout`` of f stages behind   bank bench (``unbuilt:bench:read``, ``hold``,
-                                                                the last                                         ``power``)
+R2-1  serious  The first bank has nothing to drive ``TPREV``,   ``sca_leadin`` of b_bias stages in front of the  ``read``, ``hold`` and ``power`` drive the bank through
+               so its bias turns on only after its last read    first bank, ``sca_leadout`` of f stages behind   ``sca_leadin`` and ``sca_leadout``, as the first and
+                                                                the last                                         only bank of a chip
 R2-2  serious  The next bank's ``IREF`` branch kicks the        The datasheet states the branch error 25 ns      pending as ``unbuilt:bench:two_bank`` and
                shared gate line, about 3.4 mV at 30 ns          after another branch steps, and the ``IREF``     ``unbuilt:check:cace``
                                                                 wire capacitance
@@ -89,11 +105,13 @@ R2-3  serious  The tail rule spent all of 2 mV on an isolated   Read buffer brea
                                                                                                                  16-cell column holds 1 mV (row ``column_settle_mv``,
                                                                                                                  0.72 mV at ss_hot_low). ``sr_cell`` breaks before make,
                                                                                                                  0.39 ns at ff_hot_high in ``timing`` (row
-                                                                                                                 ``read_gap_ns``). The read bench is pending as
-                                                                                                                 ``unbuilt:bench:read``
-R2-4  serious  The CI budget did not close on two cores         The read bench carries settling, turn-on, INL    ``.ci/run`` prints its wall time. The read bench is
-                                                                and pattern; measured run times replace the      pending as ``unbuilt:bench:read``
-                                                                estimates
+                                                                                                                 ``read_gap_ns``). The bank's ``read`` bench reads
+                                                                                                                 cell 1 at 2.5 V between cells 0 and 2 at 0.5 V, so
+                                                                                                                 the neighbours that turn on and off on its edge
+                                                                                                                 are at the other end of the range
+R2-4  serious  The CI budget did not close on two cores         The read bench carries settling, turn-on, INL    ``.ci/run`` prints its wall time. The wall time of
+                                                                and pattern; measured run times replace the      each bank bench at one corner and the sum for two
+                                                                estimates                                        cores are in the design note "The 16-cell bank"
 R2-5  minor    Write switches sized cold are slow hot           Size them at ss, 3.0 V, at both 0 °C and 85 °C,  tutam size sizes the top switch at ss_cold_low and
                                                                 keeping the wider result                         ss_hot_low for the 20 ns strobe, and ss_hot_low set it
                                                                                                                  (2.5 um). ``write_history`` with that strobe on the
@@ -110,17 +128,17 @@ No Failing case                                     Fix                         
 == ================================================ ================================================ ======================================================
 1  Reads only from the ends of the range, where     Step from each end of the range to mid-scale     the tail rule of tutam size settles both end-to-middle
    one device of the read switch is well on;        samples of 1.0 V to 2.0 V and report the worst   steps with the switch's resistance at mid-scale, and
-   mid-scale reads may miss 2 mV at 30 ns           error at 30 ns                                   ``column16`` reads six of them. The bank's read
-                                                                                                     bench is pending as ``unbuilt:bench:read``
+   mid-scale reads may miss 2 mV at 30 ns           error at 30 ns                                   ``column16`` reads six of them. The bank's ``read``
+                                                                                                     bench steps from both ends to mid-scale and back
 2  A cell written while its enable is still high    The write gate (``MEW``, ``MCW``) holds the      handled in ``sca_cell``. ``enable_history`` on the
    samples with its clamp off and reads with an     buffer off while ``WT`` is high, and ``RST``     extracted cell gives 0.52 mV to 0.81 mV over the five
    offset                                           follows every readout                            CI corners, against about 40 mV without the gate. The
-                                                                                                     stop at stage 15 is in ``unbuilt:bench:read``
+                                                                                                     ``read`` bench stops at stage 15 and writes cell 15
+                                                                                                     with its enable high and its read switch closed
 3  No write strobe is specified, and nothing sizes  The shortest strobe is an input of the design    fixed. The design specification holds a 20 ns strobe,
    the write switches for speed                     specification, and the switches are sized for    tutam size sizes the switches for it, and every cell
                                                     it at the slow corners                           bench writes with it
 4  Slow transistors at 85 °C are in no run, though  ss_hot_low is now a CI corner of the locked      fixed for the cell. Every row and cell bench runs
    settling is slower there                         specification, and the tail is sized at every    there, and ss_hot_low set the tail, ``VR`` and the top
-                                                    corner                                           switch. The bank's read bench is pending as
-                                                                                                     ``unbuilt:bench:read``
+                                                    corner                                           switch. The bank benches run there too
 == ================================================ ================================================ ======================================================

@@ -9,9 +9,12 @@ namespace eval tutam {
     }
     variable agreement 0.25
 
-    # figures of two benches that must agree: name, other, corner, tolerance
+    # Figures that must agree with a second bench or a hand value: name, other, corner,
+    # tolerance. The bank's settling runs on schematics with two tails on, the column
+    # bench on the extracted cell with all sixteen, so they differ by about 15 %; a
+    # factor of 2 or a read edge taken a period off still stands far outside 25 %.
     variable pairs {
-        {read_settle_ns column_settle_ns ss_hot_low 0.15}
+        {read_settle_ns column_settle_ns ss_hot_low 0.25}
         {current_ratio current_ratio_hand tt 0.10}
     }
 }

@@ -188,27 +188,27 @@ test cycling-unpredicted {predictions without b fail} -body {
     lindex [tutam::compare_cycling $predictions $values {}] 1
 } -result {{the predictions have no b}}
 
-# pairs of figures: 27.0 ns against 30.0 ns is 10.0 % apart, against 32.0 ns 15.6 %
+# pairs of figures: 27.0 ns against 35.5 ns is 23.9 % apart, against 36.5 ns 26.0 %
 test pairs-agree {pairs within their tolerance pass} -body {
     lassign [good] predictions values
     lindex [tutam::compare_pairs $values] 1
 } -result {}
 
-test pairs-just-inside {10 % apart, inside 15 %, passes} -body {
+test pairs-just-inside {23.9 % apart, inside 25 %, passes} -body {
     lassign [good] predictions values
-    dict set values column_settle_ns ss_hot_low 30.0
+    dict set values column_settle_ns ss_hot_low 35.5
     lindex [tutam::compare_pairs $values] 1
 } -result {}
 
-test pairs-just-outside {15.6 % apart fails} -body {
+test pairs-just-outside {26.0 % apart fails} -body {
     lassign [good] predictions values
-    dict set values column_settle_ns ss_hot_low 32.0
+    dict set values column_settle_ns ss_hot_low 36.5
     lindex [tutam::compare_pairs $values] 1
-} -result {{read_settle_ns 27 and column_settle_ns 32 at ss_hot_low are 16 % apart, more than 15 %}}
+} -result {{read_settle_ns 27 and column_settle_ns 36.5 at ss_hot_low are 26 % apart, more than 25 %}}
 
 test pairs-other-way {the bench figure high instead of low fails too} -body {
     lassign [good] predictions values
-    dict set values read_settle_ns ss_hot_low 32.0
+    dict set values read_settle_ns ss_hot_low 36.5
     dict set values column_settle_ns ss_hot_low 27.0
     llength [lindex [tutam::compare_pairs $values] 1]
 } -result 1

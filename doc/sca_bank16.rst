@@ -1,0 +1,86 @@
+The 16-cell bank ``sca_bank16``
+===============================
+
+A bank is 16 column slices on one column, with one bias cell and one bias enable. Each slice ``sca_slice`` holds a storage cell ``sca_cell``, its enable ``pc_cell`` and one register stage ``sr_cell``. The register passes a single token from stage to stage on each rising edge of ``CLK``, the token of stage n reads cell n onto ``COL``, and the enable of cell n is on from the token of stage n-b until the token of stage n+f. So only b+f buffers draw current at a time, and the bias of the bank is on only from b_bias periods before its first read until f periods after its last. The sizes are b = 1, f = 1 and b_bias = 2 (design note "Power cycling").
+
+The bank is a schematic only. Its layout, and with it every row on the extracted bank, is pending.
+
+Slice
+-----
+
+``sca_slice`` is a plain xschem schematic of the three cells.
+
+======== ========== ================================================================
+Port     Direction  Function
+======== ========== ================================================================
+VDD, VSS supply     3.3 V and ground
+IN       analog in  write bus
+WT       in         write strobe of this cell
+VR       analog in  top-plate reset level
+VBIAS    analog in  bias line of the tails
+CLK      in         readout clock
+RST      in         clears the register stage and the toggle flip-flop
+ALLON    in         forces the enable high
+D        in         token of the stage before (n-1)
+A        in         token n-b, turns the enable on
+B        in         token n+f, turns the enable off
+Q        out        token of this stage (n)
+COL      analog out column
+======== ========== ================================================================
+
+Bank
+----
+
+The ports of ``sca_bank16`` are those of the architecture: ``VDD VSS IN WT[15:0] VR IREF CLK RST ALLON TPREV[b_bias-1:0] TIN TNEXT[f-1:0] TOUT TLAST[b_bias-1:0] TFIRST[f-1:0] COL``. The widths of the token buses and the taps of every enable follow b, f and b_bias, which xschem can't express, so ``tutam bank`` writes the bank from the parameter set:
+
+.. code-block:: sh
+
+   tutam/tutam bank build/sizes/sca_bank16.tcl -o build/xschem/bank
+
+It writes ``sca_bank16``, ``sca_leadin`` and ``sca_leadout`` as xschem schematics and symbols, and ``sca_bank16_chain.spice`` for the benches. ``make`` runs it whenever the sizes change and netlists the result. The copies in ``xschem/`` are committed so that the bank can be opened without a build, and the sign-off's ``rebuilt`` check fails when they differ from the ones just written. After a new specification changes b, f or b_bias, copy the new files from ``build/xschem/bank`` into ``xschem/``.
+
+Token k of the bank is the output of stage k for 0 to 15. Tokens before 0 come from ``TPREV``, the earliest at index 0, and tokens after 15 from ``TNEXT``. With b = 1, f = 1 and b_bias = 2:
+
+============== ============= ======================== ==========================
+Enable         On (A)        Off (B)                  Register input (D)
+============== ============= ======================== ==========================
+bias           ``TPREV[0]``  ``TNEXT[0]``
+cell 0         ``TPREV[1]``  token 1                  ``TIN``
+cell n, 1-14   token n-1     token n+1                token n-1
+cell 15        token 14      ``TNEXT[0]``             token 14
+============== ============= ======================== ==========================
+
+``TOUT`` is the output of stage 15 itself. ``TLAST`` and ``TFIRST`` go to the neighbouring banks, so each is a copy of its token through two logic inverters. Taking them straight from the stages would have joined ``TOUT`` and ``TLAST[b_bias-1]`` into one net with two port names. The buffers delay the neighbour's toggles by two gate delays, which lengthens the enable margin of the next bank's last cell and shortens the bias turn-on of the next bank by the same amount.
+
+``sca_leadin`` holds b_bias register stages and ``sca_leadout`` f stages, with their read outputs left open. In the benches the lead-in takes the chip's start token and drives ``TPREV`` and ``TIN``, and the lead-out follows ``TOUT`` and drives ``TNEXT``, as for the first and only bank of a chip. A readout therefore takes 16 + b_bias periods to the end of the last read, and f more until the bias and the last buffer are off.
+
+Benches
+-------
+
+Each bench drives the bank through the lead-in and lead-out, writes with the 20 ns strobe of the design specification and feeds ``IREF`` from a pfet_g5v0d10v5 mirror with an ideal reference. ``COL`` carries 1 pF.
+
+========= ========================================================================= =================================
+Bench     What it does                                                              Rows
+========= ========================================================================= =================================
+``read``  writes 0.5 V and 2.5 V samples with mid-scale samples of 1.0 V to 2.0 V   ``settle_error_mv``,
+          between them, reads them with the readout stopped at stage 15, writes     ``turn_on_ns``, ``inl_pct``,
+          the complement, pulses ``RST`` and reads again                            ``misread_cells``,
+                                                                                    ``read_settle_ns`` (stretch)
+``hold``  writes the same pattern, holds 34.1 us with the clock stopped, reads once ``droop_mv``,
+          and probes each top plate at both ends of the hold                        ``hold_misread_cells``
+``power`` writes alternate full-scale samples and reads them with ``ALLON`` high,   ``current_ratio``,
+          pulses ``RST`` with ``ALLON`` still high, drops ``ALLON`` and reads the   ``allon_settle_mv``,
+          same samples with power cycling, then clocks two idle periods             ``release_settle_mv``,
+                                                                                    ``current_ratio_hand`` and
+                                                                                    ``buffers_on`` (stretch)
+========= ========================================================================= =================================
+
+The pattern of the read bench is 0.5, 2.5, 0.5, 1.0, 2.5, 1.2, 0.5, 1.4, 2.5, 1.6, 0.5, 1.8, 2.5, 2.0, 0.5 and 2.5 V for cells 0 to 15. It has full-scale falling and rising steps, with cells 0 and 2 at the other end of the range from cell 1, and steps from both ends of the range to mid-scale and back. The readout that stops at stage 15 leaves the enable of cell 15, the bias and the read switch of cell 15 on, so cell 15 is written with its enable high and its read switch closed.
+
+Each read is judged 30 ns after its clock edge against the column 1 ns before the next edge. ``turn_on_ns`` runs from the edge that loads token n-b to the follower source of cell n staying within 1 mV of its level at the end of its read. A source still outside that band at its own read edge is followed into the read, so that the figure then exceeds b periods. INL and misreads use the 32 end levels against the endpoint line through the mean levels of the 0.5 V and 2.5 V reads, and a cell is misread when any of its reads lies more than 1 % of the span off that line. The droop is the largest move of a top plate over the hold.
+
+The power bench averages the supply current of the bank, its clock buffer and its ``IREF`` branch over the 16 read periods of each readout. Its fixed current is the ``IREF`` branch during the cycled reads plus the current of the clocked idle periods after the token has left, where neither a buffer nor the bias is on. The buffer current is the rest of the readout with ``ALLON`` high, divided by 16. From these the bench works out the hand value (16 + x)/(b + f + x) for its own share x = I_fixed / I_buf, and the number of buffers that were on on average while cycling.
+
+The read and power benches integrate with Gear. With the trapezoidal rule the follower source of a cell that had just turned on swung by 5 mV from step to step until the next forced step at a clock edge, which made ``turn_on_ns`` 32.9 ns at every corner. With Gear the same source settles within a few ns of its last disturbance.
+
+``tests/cases/bank_benches.sh`` runs the three decks on fake banks built from ideal sources, whose figures are known by hand: each limit just met and just missed, the worst read and the worst cell first and last, and banks with a slice or a net missing, which must fail.

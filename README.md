@@ -28,6 +28,8 @@ The sign-off is `signoff run signoff/tutam.toml` (or `make signoff`). Only a run
 
 `signoff/tutam.limits.toml` is a copy of the locked specification. It is refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from a checkout that has the shared folder beside it.
 
-The sizes come from the sizing tool. `tutam/tutam size spec/sca_bank16.tcl` reads the design specification and writes one parameter set to `build/sizes/sca_bank16.tcl`, which the schematic, the layout generator and the benches all read, together with its predictions and a report of every bound (see the design note "Sizing" in `doc/`). `make` runs it whenever the specification or the tool changes, which takes about two and a half minutes. After a sign-off, `make compare` sets each prediction beside the figure that the sign-off measured.
+The sizes come from the sizing tool. `tutam/tutam size spec/sca_bank16.tcl` reads the design specification and writes one parameter set to `build/sizes/sca_bank16.tcl`, which the schematic, the layout generator and the benches all read, together with its predictions and a report of every bound (see the design note "Sizing" in `doc/`). `make` runs it whenever the specification or the tool changes, which takes about two and a half minutes. After a sign-off, `make compare` sets each prediction beside the figure that the sign-off measured, and checks the figures that must agree with a second bench or a hand value.
+
+The bank schematic follows b, f and b_bias of the parameter set, which xschem can't express, so `tutam/tutam bank build/sizes/sca_bank16.tcl -o build/xschem/bank` writes `sca_bank16`, `sca_leadin` and `sca_leadout` and the chain that the bank benches instantiate (design note "The 16-cell bank"). `make` runs it after the sizing. The copies in `xschem/` are committed, and the sign-off fails when they differ from the ones just written; after a new specification, copy the new files into `xschem/`.
 
 To open a schematic in xschem, run `make` once and start xschem from the repository root with `xschem --rcfile xschem/xschemrc xschem/sca_cell.sch`.
