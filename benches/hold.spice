@@ -17,6 +17,9 @@
 * step to step on the floating top plates, which is more than a droop at tt.
 .option method=gear
 
+* KLU, as in the read bench
+.option klu
+
 VDD VDD 0 {vdd}
 VR VR 0 {vr}
 VRST RST 0 PWL(0 {vdd} 40n {vdd} {40n+tedge} 0)

@@ -8,7 +8,9 @@
 .csparam tclk={tclk} b_bias={b_bias} b={b} f={f} read_all={read_all} read={read} idle={idle} tstop={tstop}
 
 * Integrate with Gear, as in the read bench, and with twice the default truncation
-* tolerance, which moved no settling figure of the read bench by more than 2 uV.
+* tolerance, which moved no settling figure of the read bench by more than 2 uV. Keep
+* the default solver: with KLU the readout with ALLON high took four times its Newton
+* iterations at ff_hot_high.
 .option method=gear trtol=14
 
 VDD VDD 0 {vdd}

@@ -10,8 +10,9 @@
 
 * Integrate with Gear, because the trapezoidal rule rings by 5 mV from step to step on
 * a follower source that has just turned on, which no real node does. Twice the default
-* truncation tolerance moved no settling figure by more than 2 uV.
-.option method=gear trtol=14
+* truncation tolerance moved no settling figure by more than 2 uV. KLU gave the same
+* figures as the default solver at ss_cold_low in about half the time.
+.option method=gear trtol=14 klu
 
 * the pattern: ends of the range, and mid-scale samples between them
 .param p0=0.5 p1=2.5 p2=0.5 p3=1 p4=2.5 p5=1.2 p6=0.5 p7=1.4

@@ -84,3 +84,47 @@ The power bench averages the supply current of the bank, its clock buffer and it
 The read and power benches integrate with Gear. With the trapezoidal rule the follower source of a cell that had just turned on swung by 5 mV from step to step until the next forced step at a clock edge, which made ``turn_on_ns`` 32.9 ns at every corner. With Gear the same source settles within a few ns of its last disturbance.
 
 ``tests/cases/bank_benches.sh`` runs the three decks on fake banks built from ideal sources, whose figures are known by hand: each limit just met and just missed, the worst read and the worst cell first and last, and banks with a slice or a net missing, which must fail.
+
+Results
+-------
+
+``signoff run signoff/tutam.toml`` of 2026-12-22 gave the following on the schematics (commit c5a9a84 with the solver lines of the decks as now, whose figures at ss_cold_low are the same to the printed digits). Every row of the bank is met on the schematic at every corner, and each stands in ``signoff/pending`` for the extracted bank.
+
+====================== ========= ============ ============ ============ ============ ============
+Row                    Limit     tt           ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low
+====================== ========= ============ ============ ============ ============ ============
+settle error (mV)      < 2       0.263        0.208        0.409        0.433        0.411
+turn-on (ns)           < 66.7    18.0         17.9         19.9         19.2         19.7
+INL (%)                < 1       0.356        0.593        0.562        0.325        0.488
+misread cells          0         0            0            0            0            0
+droop (mV)             < 2       0.0015       0.0012       0.0012       0.0023       0.0015
+current ratio          > 4       6.63         6.73         6.70         6.49         6.64
+misread after hold     0         0            0            0            0            0
+settle, ALLON (mV)     < 2       0.132        0.126        0.173        0.167        0.176
+settle, release (mV)   < 2       0.273        0.220        0.414        0.447        0.424
+read settle time (ns)            22.5         22.4         24.3         23.3         23.6
+hand ratio                       6.79         6.86         6.85         6.68         6.78
+buffers on                       2.06         2.04         2.05         2.07         2.05
+====================== ========= ============ ============ ============ ============ ============
+
+The worst readout error is 0.43 mV, so the 1 mV share that the sizing gave the isolated step, and the rest for neighbours and extraction, leave the 2 mV limit with a wide margin on the schematic. The slowest turn-on is that of cell 0 after the reset, because its bias has had only one period to settle when the buffer turns on.
+
+**Checks against a second bench.** ``make compare`` sets the read bench's settling time beside that of ``column16`` at ss_hot_low (24.3 ns against 28.7 ns on the extracted cell with all 16 tails on) within 25 %, and the current ratio beside the bench's own hand value at tt (6.63 against 6.79, 2.3 % apart) within 10 %. A factor of 2 or a read edge taken a period off would fail both. The tool's predicted ratio of 7.19 is 8 % above the bench, because it counts the logic at 2 uA, while the bench draws about 33 uA in its clocked idle periods, clock buffer included.
+
+**Cell written with its read switch closed.** The readout that stops at stage 15 leaves the read switch of cell 15 closed while the complement is written. That cell then reads 6.0 mV (ff_hot_high) to 9.3 mV (ss_hot_low) above the other 0.5 V cells of the second readout, against 1 mV or less in ``enable_history``, where only the enable is high during the write. So the rest comes with the closed read switch, which loads the follower source with the column while the write gate clamps it. It stays inside the 1 % misread tolerance (16 mV) and sets most of the INL figure. Gating the read switch with ``WT`` in ``sca_cell`` would remove it.
+
+**Droop on the schematic.** A schematic switch has no drain junction, so the hold bench gives only a few uV. The extracted cell's own hold bench gives 0.04 mV to 0.05 mV at the hot corners (design note "Sizing"), which is still far inside 2 mV. The droop of the extracted bank waits for its layout.
+
+Faults
+------
+
+============== ==================================================== ===========================================
+Fault          Change                                               Result at the five corners
+============== ==================================================== ===========================================
+or_lookahead   token n+f input of the ``pc_cell`` OR tied to        ``current_ratio`` 1.65 to 1.66, fails 4
+               ``VSS`` in the master, so every enable stays on
+quarter_bias   diode of ``bank_bias`` as wide as a tail, so each    ``settle_error_mv`` 517 mV to 584 mV,
+               tail gets a quarter of its current                   fails 2
+============== ==================================================== ===========================================
+
+The figures come from the fault runs of the same sign-off run. Both faults are judged on the rows held on the schematic, ``current_ratio/schematic`` and ``settle_error_mv/schematic``. Their layout halves wait for the layouts of ``pc_cell`` and ``bank_bias``.
