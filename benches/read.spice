@@ -11,7 +11,7 @@
 * Integrate with Gear, because the trapezoidal rule rings by 5 mV from step to step on
 * a follower source that has just turned on, which no real node does. Twice the default
 * truncation tolerance moved no settling figure by more than 2 uV. KLU gave the same
-* figures as the default solver at ss_cold_low in about half the time.
+* figures as the default solver at ss_cold_low in about a quarter less time.
 .option method=gear trtol=14 klu
 
 * the pattern: ends of the range, and mid-scale samples between them

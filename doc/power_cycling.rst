@@ -62,7 +62,7 @@ idle tail (nA)         0.51         0.05         0.73         1.13         1.06
 
 The slowest turn-on is 9.8 ns at ss_hot_low, far inside one period, so b = 1. The enable of cell n falls at least 1.0 ns after its read switch has opened (ff_hot_high), so the clamp never pulls the column while cell n+1 settles it, and f = 1. The bias line needs 64.7 ns at ss_hot_low, so b_bias = ceil(64.7 / 66.7) + b = 2, one less than the architecture expected. That leaves only 2 ns of the period, and the time depends strongly on the capacitance of the ``IREF`` wire. Plain ngspice runs of copies of the ``bias_on`` deck at tt, with the quarter diode and a capacitor added on ``IREF``, gave 48 ns with no wire, 13 ns with 0.5 pF and 95 ns with 2 pF, because the idle branch sits at ``VDD`` and dumps its charge on the line when ``BEN`` rises. The datasheet must therefore state the ``IREF`` capacitance that the bank accepts, and b_bias has to be checked there. This stands in ``signoff/pending`` as ``unbuilt:check:iref_cap``.
 
-The turn-on of a buffer is not set by the logic but by the bias line. When ``EN`` rises, the drain of the tail jumps from near ``VSS`` to about 2 V and kicks ``VBIAS`` up through the tail's gate-drain capacitance, by 60 mV at tt in a run of the ``timing`` deck with the schematic ``sca_cell`` and its waveforms written out. The follower source follows the tail current and rings for several ns before it is within 1 mV. The same kick reaches the cell that is being read at that edge, which the bank's read bench will measure.
+The turn-on of a buffer is not set by the logic but by the bias line. When ``EN`` rises, the drain of the tail jumps from near ``VSS`` to about 2 V and kicks ``VBIAS`` up through the tail's gate-drain capacitance, by 60 mV at tt in a run of the ``timing`` deck with the schematic ``sca_cell`` and its waveforms written out. The follower source follows the tail current and rings for several ns before it is within 1 mV. The same kick reaches the cell that is being read at that edge. The bank's read bench includes it, and its worst readout error at 30 ns is 0.43 mV (design note "The 16-cell bank").
 
 ``idle_tail_na`` is the whole supply current of one cell while ``BEN`` is low, so it includes the leakage of its other devices. It is an upper bound for the tail.
 

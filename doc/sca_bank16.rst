@@ -128,3 +128,18 @@ quarter_bias   diode of ``bank_bias`` as wide as a tail, so each    ``settle_err
 ============== ==================================================== ===========================================
 
 The figures come from the fault runs of the same sign-off run. Both faults are judged on the rows held on the schematic, ``current_ratio/schematic`` and ``settle_error_mv/schematic``. Their layout halves wait for the layouts of ``pc_cell`` and ``bank_bias``.
+
+Run time
+--------
+
+A bank run holds about 2,000 transistors, nearly twice the architecture's estimate, because each ``sr_cell`` and ``pc_cell`` carries a delay chain and static latches. ``signoff sim signoff/tutam.toml read hold power --schematic --corner ss_cold_low -j 3``, with two fault runs of the sign-off on the same 8-core machine, took the following for one corner.
+
+======== ========================= ===========================
+Bench    Simulated time (us)       Wall time of one run (s)
+======== ========================= ===========================
+read     3.6                       206
+hold     36.0, 34.1 of it stopped  151
+power    3.4                       267
+======== ========================= ===========================
+
+The read and hold benches use the KLU solver. It took about a quarter less time than the default solver on the first 1.2 us of the read bench, run side by side, and gave the same figures at ss_cold_low to the printed digits. The power bench keeps the default solver, because with KLU the readout with ``ALLON`` high needed four times the Newton iterations at ff_hot_high. At five corners the three benches take about 52 core-minutes, and the two simulated faults rerun the read and power benches at five corners for about 40 more, one corner after another. With the cell benches (about 16 core-minutes), the layout faults and the build, a two-core machine needs about 58 minutes, over the 45 minutes that the architecture aims for and close to its 60. On this 8-core machine the whole ``signoff run`` of the results above took 2517 s, of which the faults took 1478 s, while other runs shared the cores.
