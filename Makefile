@@ -12,6 +12,9 @@ GENERATED := $(DESIGN) sca_leadin sca_leadout
 DRAWN := sca_cell
 RING_CELLS := sca_cell
 PYTHON_EXE ?= python3
+CONFIG := signoff/tutam.toml signoff/tutam.limits.toml
+CACE_VERSION := 2.13.0
+CACE_VENV ?= build/cace/venv
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --preinit 'set tutam_sizes $(SIZES); set tutam_bank $(BANK)' -o build/xschem
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -19,7 +22,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 NETLISTS := $(CELLS:%=build/xschem/%.spice) $(GENERATED:%=build/xschem/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all sizes schematics layouts rings test signoff compare clean
+CACE := $(CACE_VENV)/bin/cace
+CACE_JOBS ?= 4
+VALUES := build/signoff/tutam/spec/values.csv
+
+.PHONY: all sizes schematics layouts rings test signoff compare agreement characterise clean
 
 all: sizes schematics layouts
 
@@ -31,7 +38,7 @@ layouts: $(LAYOUTS)
 
 # The tool netlists the schematics itself with trial sizes. They are not listed
 # here, so that a planted schematic fault does not resize the cell.
-build/sizes/%.tcl build/sizes/%.spice build/sizes/%.predictions &: spec/%.tcl tutam/tutam $(filter-out tutam/bank.tcl,$(wildcard tutam/*.tcl))
+build/sizes/%.tcl build/sizes/%.spice build/sizes/%.predictions build/sizes/%.yaml build/sizes/%_ci.yaml &: spec/%.tcl tutam/tutam $(filter-out tutam/bank.tcl,$(wildcard tutam/*.tcl)) $(CONFIG) $(wildcard cace/templates/*)
 	@mkdir -p build/sizes $(HOME)/.xschem
 	tutam/tutam size $< -o build/sizes
 
@@ -68,7 +75,7 @@ rings: $(LAYOUTS)
 	    echo "$$cell:"; $(PYTHON_EXE) layout/guard_ring.py build/gds/$$cell.gds $$cell || exit 1; \
 	done
 
-test: all
+test: all $(CACE)
 	bash tests/run
 
 signoff: all
@@ -77,6 +84,27 @@ signoff: all
 # predictions of the sizing beside the figures of the last sign-off
 compare:
 	tutam/tutam compare build/sizes/$(DESIGN).predictions build/signoff/tutam/spec/values.csv signoff/pending
+
+# CACE in a virtual environment of its own, at the pinned version
+$(CACE):
+	python3 -m venv $(CACE_VENV)
+	$(CACE_VENV)/bin/pip install --quiet cace==$(CACE_VERSION)
+
+# CACE on one bench at one corner, beside the figures of the last sign-off. The decks
+# read $$ROOT, which the sign-off sets for its own runs.
+agreement: all $(CACE)
+	rm -rf build/cace/agreement
+	ROOT=$(CURDIR) $(CACE) cace/$(DESIGN)_ci.yaml --source schematic --no-progress-bar -j 1
+	tutam/tutam agree build/cace/agreement spec/$(DESIGN).tcl signoff/tutam.toml $(VALUES)
+
+# The whole datasheet, outside CI. The pedestal row is extracted in the sign-off, so its
+# schematic figure comes from a run of its own.
+characterise: all $(CACE)
+	rm -rf build/cace/runs build/cace/pedestal
+	signoff sim signoff/tutam.toml pedestal --schematic --samples 30 --out build/cace/pedestal > build/cace/pedestal.txt
+	ROOT=$(CURDIR) $(CACE) cace/$(DESIGN).yaml --source schematic --no-progress-bar -j $(CACE_JOBS) --nofail
+	tutam/tutam agree build/cace/runs spec/$(DESIGN).tcl signoff/tutam.toml $(VALUES) \
+	    build/cace/pedestal/spec/values.csv | tee build/cace/agreement.txt
 
 clean:
 	rm -rf build

@@ -11,7 +11,8 @@ set lvs_netlist 1
 
 # xschem netlists on after a Tcl error and writes '?', so a bad size ends the run here
 source [file join $tutam_xschem .. tutam sizes.tcl]
-if {![info exists tutam_sizes]} {set tutam_sizes build/sizes/sca_bank16.tcl}
+# CACE netlists from inside xschem/, so the default is found from here
+if {![info exists tutam_sizes]} {set tutam_sizes [file join $tutam_xschem .. build sizes sca_bank16.tcl]}
 if {[catch {tutam::read_sizes $tutam_sizes} sizes]} {
     puts stderr $sizes
     exit 1

@@ -1,0 +1,14 @@
+* ss transistors, high resistors and capacitors
+.include $PDK_ROOT/$PDK/libs.tech/combined/continuous/parameters_fet_ss.spice
+.include $PDK_ROOT/$PDK/libs.tech/combined/continuous/parameters_res_high.spice
+.include $PDK_ROOT/$PDK/libs.tech/combined/continuous/parameters_cap_high.spice
+.include $PDK_ROOT/$PDK/libs.tech/combined/continuous/models_global.spice
+.include $PDK_ROOT/$PDK/libs.tech/combined/continuous/models_fet.spice
+.include $PDK_ROOT/$PDK/libs.tech/combined/continuous/models_bjt.spice
+.include $PDK_ROOT/$PDK/libs.tech/combined/continuous/models_diodes.spice
+.include $PDK_ROOT/$PDK/libs.tech/combined/continuous/models_resistors.spice
+.include $PDK_ROOT/$PDK/libs.tech/combined/continuous/models_capacitors.spice
+.include $PDK_ROOT/$PDK/libs.tech/combined/corners/ss.spice
+.include $PDK_ROOT/$PDK/libs.tech/combined/corners/ss/specialized_cells.spice
+.include $PDK_ROOT/$PDK/libs.tech/combined/rescap/res_high__cap_high.spice
+.include $PDK_ROOT/$PDK/libs.tech/combined/rescap/res_high__cap_high__lin.spice
