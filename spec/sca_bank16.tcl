@@ -29,6 +29,11 @@ charge_share     0.25
 write_error      0.1e-3
 pedestal_max     8e-3
 
+# what the bank needs from its branch of the chip's IREF source: the branch's error 25 ns
+# after another branch on its gate line steps from zero to full current, and the wire on IREF
+iref_step_error  1e-3
+iref_wire_cap    0.9e-12
+
 # clock edge to the new cell alone on the column, and the current of the logic
 read_delay       2.5e-9
 logic_current    2e-6

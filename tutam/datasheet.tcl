@@ -290,6 +290,10 @@ proc tutam::datasheet {spec sizes rows templates design source {only {}}} {
             error "no description of the port $port"
         }
         lassign [dict get $pin_text $base] type direction text
+        if {$base eq "IREF"} {
+            append text [format ". The bank needs the branch's current within %.3g %% 25 ns after another branch on its gate line steps from zero to full current, and at most %.3g pF of wire from IREF to ground" \
+                             [expr {[dict get $spec iref_step_error] * 100}] [expr {[dict get $spec iref_wire_cap] * 1e12}]]
+        }
         lappend lines "  $port:" "    description: [yaml_string $text]" "    type: $type" "    direction: $direction"
         if {$type ni {power ground}} {
             lappend lines "    Vmin: 0" "    Vmax: [dict get $spec vdd_max]"

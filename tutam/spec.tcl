@@ -5,7 +5,7 @@ namespace eval tutam {
         cells vdd_min vdd_max temp_min temp_max clock_period hold_time write_time
         vin_min vin_max column_load noise_rms droop_max droop_share settle_time settle_margin
         settle_error settle_share inl_max charge_share write_error pedestal_max
-        read_delay logic_current
+        read_delay logic_current iref_step_error iref_wire_cap
     }
     variable cell_numbers {
         pitch l_min inv_wn inv_wp pullup_w clamp_w read_wn read_wp read_nf
@@ -48,7 +48,7 @@ proc tutam::read_spec {path} {
         }
     }
     foreach key {clock_period hold_time write_time column_load noise_rms droop_max
-                 settle_time settle_error inl_max write_error} {
+                 settle_time settle_error inl_max write_error iref_step_error iref_wire_cap} {
         if {[dict get $spec $key] <= 0} {
             error "$path: $key must be positive"
         }

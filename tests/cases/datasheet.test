@@ -173,6 +173,13 @@ test datasheet-ports {the pins follow b_bias and f} -body {
     list [regexp {\n  TPREV\[1:0\]:} $text] [regexp {\n  TFIRST\[0\]:} $text] [regexp {\n  WT\[15:0\]:} $text]
 } -result {1 1 1}
 
+test datasheet-iref {the statement of the IREF source comes from the specification} -body {
+    set odd $spec
+    dict set odd iref_wire_cap 1.5e-12
+    regexp {within 0.1 % 25 ns after another branch.*at most 1.5 pF of wire} \
+        [tutam::datasheet $odd $sizes $rows $work/templates sca_bank16 test]
+} -result 1
+
 test datasheet-one {one bench at one corner of the specification} -body {
     set text [datasheet {read ss_hot_low}]
     list [regexp -all {\n  [a-z_]+:\n    display: "} $text] [regexp {runs: build/cace/agreement} $text] \
