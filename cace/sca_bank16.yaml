@@ -130,9 +130,8 @@ default_conditions:
     typical: 1
 
 # Rows of the specification without a CACE template yet, so not characterised here:
-# cell_pitch_um (sca_slice.width_um), ktc_noise_uv (noise.ktc_noise_uv),
-# gc_read_margin_ua (gc_read.margin_ua), gc_retention_us (gc_hold.retention_us),
-# gc_pattern_errors (gc_pattern.errors)
+# cell_pitch_um (sca_slice.width_um), gc_read_margin_ua (gc_read.margin_ua),
+# gc_retention_us (gc_hold.retention_us), gc_pattern_errors (gc_pattern.errors)
 parameters:
   hold:
     display: "hold bench"
@@ -334,3 +333,45 @@ parameters:
         enumerate: [1]
       seed:
         enumerate: [1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30]
+  noise:
+    display: "noise bench at the typical corner"
+    spec:
+      ktc_noise_uv:
+        display: "kT/C noise of a held sample (uV)"
+        description: "sign-off row ktc_noise_uv, stretch"
+        typical:
+          value: any
+    tool:
+      ngspice:
+        template: noise.sch
+        format: ascii
+        suffix: .data
+        jobs: 1
+        variables: [ktc_noise_uv]
+    conditions:
+      corner:
+        enumerate: [tt]
+      temperature:
+        enumerate: [27]
+      vdd:
+        enumerate: [3.3]
+  noise_static:
+    display: "noise_static bench"
+    spec:
+      static_noise_uv:
+        display: "kT/C noise of the static case, each write switch replaced by its operating-point resistance, by .noise (uV)"
+        description: "sign-off row static_noise_uv, stretch"
+        typical:
+          value: any
+      static_error_pct:
+        display: "the static case against sqrt(kT/C) of the storage node in the write phase (%)"
+        description: "sign-off row static_error_pct"
+        maximum:
+          value: 2
+    tool:
+      ngspice:
+        template: noise_static.sch
+        format: ascii
+        suffix: .data
+        jobs: 1
+        variables: [static_noise_uv, static_error_pct, top_switch_ohm, bottom_switch_ohm, write_cap_ff]

@@ -14,6 +14,7 @@ namespace eval tutam {
         droop_mv           {0.02 2e-5  "droop of a few uV, 20 nV floor"}
         misread_cells      {0 0        "a count"}
         hold_misread_cells {0 0        "a count"}
+        ktc_noise_uv       {0.15 0     "trnoise draws anew in every run, and two rms of 400 samples differ by about 5 % (one sigma)"}
     }
     variable compared_netlist schematic
 }

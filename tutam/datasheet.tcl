@@ -9,6 +9,10 @@ namespace eval tutam {
     # CI runs one bench at one corner: the read bench, at the corner that sets the settling
     variable ci_bench {read ss_hot_low}
 
+    # The trnoise transient takes minutes and now and then stops on too small a time step,
+    # so the datasheet runs it at the typical corner only. Its static case sweeps.
+    variable typical_benches {noise}
+
     # figures plotted against temperature and supply
     variable plots {
         read {settle_error_mv inl_pct}
@@ -268,6 +272,7 @@ proc tutam::datasheet {spec sizes rows templates design source {only {}}} {
     variable samples
     variable pin_text
     variable plots
+    variable typical_benches
 
     set processes [corner_processes $spec $templates]
     set typical [corner_conditions $spec tt]
@@ -370,7 +375,10 @@ proc tutam::datasheet {spec sizes rows templates design source {only {}}} {
             lappend lines {*}[parameter_lines $bench "$bench bench at $corner" $bench $figures $plain $conditions]
             continue
         }
-        if {[llength $plain] > 0} {
+        if {[llength $plain] > 0 && $bench in $typical_benches} {
+            set conditions [dict map {key value} $typical {list $value}]
+            lappend lines {*}[parameter_lines $bench "$bench bench at the typical corner" $bench $figures $plain $conditions]
+        } elseif {[llength $plain] > 0} {
             set plotted [expr {[dict exists $plots $bench] ? [dict get $plots $bench] : {}}]
             lappend lines {*}[parameter_lines $bench "$bench bench" $bench $figures $plain {} "" "" $plotted]
             if {$bench in $mismatch_benches} {
