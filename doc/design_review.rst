@@ -32,9 +32,14 @@ No Severity Failing case                                     Fix                
                                                                                                               ``ALLON`` high, ``RST`` inside it, ``ALLON`` low and a
                                                                                                               readout of alternate full-scale cells (row
                                                                                                               ``release_settle_mv``, max 2 mV)
-5  serious  Banks can't be chained                           ``TLAST`` and ``TFIRST`` outputs, chain rule     ``sca_bank16`` has the ports, buffered, with widths from
-                                                                                                              b_bias and f (bank.test checks the taps). The two-bank
-                                                                                                              bench is pending as ``unbuilt:bench:two_bank``
+5  serious  Banks can't be chained                           ``TLAST`` and ``TFIRST`` outputs, chain rule     ``sca_bank16`` has the ports, buffered, with widths
+                                                                                                              from b_bias and f (bank.test checks the taps). The
+                                                                                                              bench ``two_bank`` chains two banks through a lead-in
+                                                                                                              and a tail on one IREF source model and reads every
+                                                                                                              cell within 2 mV at the five corners on the
+                                                                                                              schematics, worst 0.83 mV at ss_hot_low (outside CI,
+                                                                                                              design note "Two banks on one IREF source"). The
+                                                                                                              extracted run waits for the layout
 6  serious  Nothing in the storage-C rule set C; leakage of  Noise target, charge-sharing bound, 100 fF       tests/cases/rules.test (every bound, the plate at
             a schematic switch has no junction               floor, leakage with drawn junctions              every corner's MIM figures) and
                                                                                                               tests/cases/measure.test (a top switch of no width
@@ -64,16 +69,24 @@ No Severity Failing case                                     Fix                
             corner                                           pattern in one transient, clocked hold outside   stops ``CLK`` with a 20 ns maximum step, and the
                                                              CI                                               ``read`` bench carries INL and the pattern; their wall
                                                                                                               times are in the design note "The 16-cell bank". The
-                                                                                                              clocked hold is pending as
-                                                                                                              ``unbuilt:bench:clocked_hold``
+                                                                                                              clocked hold ran outside CI at the three hot corners
+                                                                                                              on the schematic in 13.5 to 15 minutes a corner, and
+                                                                                                              its droop is within 0.06 uV of the stopped-clock hold
+                                                                                                              (design note "Characterisation of the bank")
 10 minor    Default gmin gives about 4 pA of numerical       ``gmin=1e-15`` in the ``[spice]`` options of the ``signoff/tutam.toml`` and every deck of tutam size
             leakage on the storage node                      configuration                                    use ``gmin=1e-17``, because measure.test showed the
                                                                                                               leakage at tt moving from 7.9 fA to 4.2 fA between
                                                                                                               1e-15 and 1e-16. Between 1e-17 and 1e-18 it moves by
                                                                                                               under 10 % at tt and ss_hot_low (measure.test). The
                                                                                                               bank's ``hold`` bench has not been run a decade lower
-11 minor    Negative thermal noise of an on nfet_g5v0d10v5,  On switches replaced by their operating-point    pending as ``unbuilt:bench:noise``
-            trnoise differs between runs                     resistance, statistical tolerance
+11 minor    Negative thermal noise of an on nfet_g5v0d10v5,  On switches replaced by their operating-point    ``noise_static`` holds the resistor case within 2 % of
+            trnoise differs between runs                     resistance, statistical tolerance                sqrt(kT/C) in CI (0.006 % or less), and a negative or
+                                                                                                              nan density stops it (noise_bench.sh). The trnoise
+                                                                                                              figure runs outside CI, 108 to 143 uV, and CACE gave
+                                                                                                              121.6 uV at tt against the sign-off's 127.0 uV, inside
+                                                                                                              the 15 % statistical tolerance. ``noise_switch`` stays
+                                                                                                              as the real-switch case, 11 % to 24 % low (design note
+                                                                                                              "kT/C noise of a held sample")
 12 minor    INL grows with follower length                   Minimum follower length, ``VR`` near 1.4 V       the follower stays at ``l_min`` in the schematic and
                                                                                                               in tutam size (rules.test), ``VR`` comes from headroom
                                                                                                               at every corner (1.34 V). The bank's INL is under
@@ -96,9 +109,13 @@ No    Severity Failing case                                     Fix             
 R2-1  serious  The first bank has nothing to drive ``TPREV``,   ``sca_leadin`` of b_bias stages in front of the  ``read``, ``hold`` and ``power`` drive the bank through
                so its bias turns on only after its last read    first bank, ``sca_leadout`` of f stages behind   ``sca_leadin`` and ``sca_leadout``, as the first and
                                                                 the last                                         only bank of a chip
-R2-2  serious  The next bank's ``IREF`` branch kicks the        The datasheet states the branch error 25 ns      pending as ``unbuilt:bench:two_bank`` and
-               shared gate line, about 3.4 mV at 30 ns          after another branch steps, and the ``IREF``     ``unbuilt:check:cace``
-                                                                wire capacitance
+R2-2  serious  The next bank's ``IREF`` branch kicks the        The datasheet states the branch error 25 ns      The datasheet's ``IREF`` pin states at most 0.1 % of
+               shared gate line, about 3.4 mV at 30 ns          after another branch steps, and the ``IREF``     branch error 25 ns after another branch steps, and 0.9
+                                                                wire capacitance                                 pF of wire. ``two_bank`` on a 32-branch source model
+                                                                                                                 reads bank B's cells 0 and 14 within 0.21 mV at the
+                                                                                                                 five corners on the schematics (design note "Two banks
+                                                                                                                 on one IREF source"). The kick measured there is about
+                                                                                                                 a tenth of the reviewed 3.4 mV
 R2-3  serious  The tail rule spent all of 2 mV on an isolated   Read buffer breaks before make, 1 mV for the     tutam size gives the isolated step 1 mV from the clock
                step, and overlapping read switches double the   isolated step counted from the clock edge, rule  edge at all five corners and reports the corner that
                error                                            at every CI corner                               set the tail (rules.test, ss_hot_low in this run). The
