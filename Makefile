@@ -97,14 +97,21 @@ agreement: all $(CACE)
 	ROOT=$(CURDIR) $(CACE) cace/$(DESIGN)_ci.yaml --source schematic --no-progress-bar -j 1
 	tutam/tutam agree build/cace/agreement spec/$(DESIGN).tcl signoff/tutam.toml $(VALUES)
 
-# The whole datasheet, outside CI. The pedestal row is extracted in the sign-off, so its
-# schematic figure comes from a run of its own.
+# The whole datasheet, outside CI. The pedestal row is extracted in the sign-off and the
+# trnoise bench runs outside it, so their schematic figures come from runs of their own.
 characterise: all $(CACE)
-	rm -rf build/cace/runs build/cace/pedestal
-	signoff sim signoff/tutam.toml pedestal --schematic --samples 30 --out build/cace/pedestal > build/cace/pedestal.txt
+	rm -rf build/cace/runs build/cace/outside
+	signoff sim signoff/tutam.toml pedestal --schematic --samples 30 --out build/cace/outside/pedestal
+	signoff sim signoff/tutam.toml noise_static --schematic --out build/cace/outside/static
+	signoff sim signoff/characterise.toml noise --schematic --corner tt --out build/cace/outside/noise
 	ROOT=$(CURDIR) $(CACE) cace/$(DESIGN).yaml --source schematic --no-progress-bar -j $(CACE_JOBS) --nofail
 	tutam/tutam agree build/cace/runs spec/$(DESIGN).tcl signoff/tutam.toml $(VALUES) \
-	    build/cace/pedestal/spec/values.csv | tee build/cace/agreement.txt
+	    build/cace/outside/*/spec/values.csv | tee build/cace/agreement.txt
+	mkdir -p doc/cace
+	for plot in build/cace/runs/RUN_*/parameters/*/*.png; do \
+	    cp $$plot doc/cace/$$(basename $$(dirname $$plot))_$$(basename $$plot); \
+	done
+	tutam/tutam summary build/cace/runs cace > doc/cace_sweep.rst
 
 clean:
 	rm -rf build

@@ -277,3 +277,78 @@ proc tutam::agree {runs rows corners values} {
     }
     list $lines $failures
 }
+
+proc tutam::rst_table {header rows} {
+    set widths {}
+    foreach cell $header {
+        lappend widths [string length $cell]
+    }
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set border [join [lmap width $widths {string repeat = $width}] " "]
+    set lines [list $border]
+    foreach row [concat [list $header] $rows] {
+        set cells {}
+        foreach cell $row width $widths {
+            lappend cells [format "%-*s" $width $cell]
+        }
+        lappend lines [string trimright [join $cells " "]]
+        if {$row eq $header} {
+            lappend lines $border
+        }
+    }
+    lappend lines $border
+}
+
+# The figures of a CACE run as reStructuredText: a line for each run of a sweep, and the
+# least, mean and largest figure over the samples of a mismatch run.
+proc tutam::summary {folder plots} {
+    set run [only_file [file join $folder RUN_*] "CACE run folder"]
+    set by_parameter [dict create]
+    foreach item [read_cace_run $folder] {
+        dict lappend by_parameter [lindex $item 0] $item
+    }
+    set title "CACE run [file tail $run]"
+    set lines [list ".. Written by tutam summary from the CACE run [file tail $run]; do not edit" "" \
+                   $title [string repeat = [string length $title]] ""]
+    dict for {parameter runs} $by_parameter {
+        lappend lines $parameter [string repeat - [string length $parameter]] ""
+        set figures [dict keys [lindex $runs 0 3]]
+        if {[dict get [lindex $runs 0 2] mc] != 0} {
+            set table {}
+            foreach figure $figures {
+                set values [lmap item $runs {dict get [lindex $item 3] $figure}]
+                set sum 0.0
+                foreach value $values {
+                    set sum [expr {$sum + $value}]
+                }
+                lappend table [list $figure [format %.4g [tcl::mathfunc::min {*}$values]] \
+                                   [format %.4g [expr {$sum / [llength $values]}]] \
+                                   [format %.4g [tcl::mathfunc::max {*}$values]]]
+            }
+            set first [lindex $runs 0 2]
+            lappend lines "[llength $runs] mismatch samples at [dict get $first corner], [dict get $first temperature] °C and [dict get $first vdd] V." ""
+            lappend lines {*}[rst_table {figure least mean largest} $table] ""
+        } else {
+            set table {}
+            foreach item $runs {
+                lassign $item name bench conditions data
+                set row [list [dict get $conditions corner] [dict get $conditions temperature] [dict get $conditions vdd]]
+                foreach figure $figures {
+                    lappend row [format %.4g [dict get $data $figure]]
+                }
+                lappend table $row
+            }
+            lappend lines {*}[rst_table [list corner "temp (°C)" "vdd (V)" {*}$figures] $table] ""
+        }
+        foreach plot [lsort [glob -nocomplain -tails -directory [file join $run parameters $parameter] *.png]] {
+            lappend lines ".. image:: $plots/${parameter}_$plot" ""
+        }
+    }
+    return [join $lines \n]
+}

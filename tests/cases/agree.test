@@ -212,6 +212,25 @@ test input-values-all {every netlist of a row is kept} -body {
     list [dict get $values x tt schematic] [dict get $values x tt layout] [dict get $values y tt layout]
 } -result {1.0 2.0 3.0}
 
+# the summary for the design note
+test summary-sweep {a sweep gives a line a run, with its conditions} -body {
+    set folder [cace_run [list [list read read $hot "0.40 0 20.0 7"] [list read read {ff 0 3.6 0 1} "0.5 0 19 7"]]]
+    set text [tutam::summary $folder plots]
+    list [regexp {\nss\s+85\s+3.0\s+0.4\s+0\s+20\s+7\n} $text] [regexp {\nff\s+0\s+3.6\s+0.5\s+0\s+19\s+7\n} $text]
+} -result {1 1}
+
+test summary-samples {samples give their least, mean and largest} -body {
+    set folder [cace_run [pedestal_runs {14 10 16 12}]]
+    set text [tutam::summary $folder plots]
+    list [regexp {4 mismatch samples at tt, 27 °C and 3.3 V} $text] [regexp {\npedestal_mv\s+10\s+13\s+16\n} $text]
+} -result {1 1}
+
+test summary-plots {each plot of a parameter is named} -body {
+    set folder [cace_run [list [list read read $hot "0.40 0 20.0 7"]]]
+    write [glob $folder/RUN_*/parameters/read]/settle_error_mv_vdd.png ""
+    regexp {\.\. image:: plots/read_settle_error_mv_vdd.png} [tutam::summary $folder plots]
+} -result 1
+
 file delete -force $work
 set failed [expr {$tcltest::numTests(Failed) > 0}]
 cleanupTests
