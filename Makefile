@@ -106,7 +106,8 @@ characterise: all $(CACE)
 	signoff sim signoff/characterise.toml noise --schematic --corner tt --out build/cace/outside/noise
 	ROOT=$(CURDIR) $(CACE) cace/$(DESIGN).yaml --source schematic --no-progress-bar -j $(CACE_JOBS) --nofail
 	tutam/tutam agree build/cace/runs spec/$(DESIGN).tcl signoff/tutam.toml $(VALUES) \
-	    build/cace/outside/*/spec/values.csv | tee build/cace/agreement.txt
+	    build/cace/outside/*/spec/values.csv > build/cace/agreement.txt; \
+	    status=$$?; cat build/cace/agreement.txt; exit $$status
 	mkdir -p doc/cace
 	for plot in build/cace/runs/RUN_*/parameters/*/*.png; do \
 	    cp $$plot doc/cace/$$(basename $$(dirname $$plot))_$$(basename $$plot); \
