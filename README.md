@@ -34,4 +34,6 @@ The bank schematic follows b, f and b_bias of the parameter set, which xschem ca
 
 `tutam size` also writes the CACE datasheet of the bank from the same parameter set, with every row of `signoff/tutam.toml` and of the locked limits whose bench has a CACE template in `cace/templates/`. The datasheet `cace/sca_bank16.yaml` sweeps the corners tt, ss and ff (each with its passives), 0, 27 and 85 °C and 3.0, 3.3 and 3.6 V, and runs 30 mismatch samples of the read and pedestal benches. `cace/sca_bank16_ci.yaml` holds the read bench at ss_hot_low alone. Both are committed, and the sign-off's rebuilt check compares them with the ones just written. The templates include the decks of `benches/` rather than copies of them. CACE is installed at a pinned version into `build/cace/venv` (`make build/cace/venv/bin/cace`). `make agreement` runs the one-corner datasheet and checks each figure against the last sign-off (`tutam agree`), which CI does after the sign-off. `make characterise` runs the whole datasheet outside CI and checks the five sign-off corners in it the same way (design note "CACE characterisation").
 
+Benches too long for CI (the clocked hold, the two-bank chain, the bias turn-on with wire on `IREF` and the trnoise transient of the kT/C noise) are in `signoff/characterise.toml`, which also holds the crossings of the ranges as corners. Run one with `signoff sim signoff/characterise.toml BENCH --schematic --corner CORNER`. Their figures are in the design notes "Characterisation of the bank", "Two banks on one IREF source" and "kT/C noise of a held sample".
+
 To open a schematic in xschem, run `make` once and start xschem from the repository root with `xschem --rcfile xschem/xschemrc xschem/sca_cell.sch`.
