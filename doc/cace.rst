@@ -16,9 +16,11 @@ read_mismatch     ``read.sch``         tt, 27 °C, 3.3 V, mismatch on, seeds 1 t
 hold              ``hold.sch``         corner, temperature and supply, 27 runs
 power             ``power.sch``        corner, temperature and supply, 27 runs
 pedestal_mismatch ``pedestal.sch``     tt, 27 °C, 3.3 V, mismatch on, seeds 1 to 30, sigma by ``sigma.py``
+noise             ``noise.sch``        tt, 27 °C, 3.3 V: the trnoise transient, one run
+noise_static      ``noise_static.sch`` corner, temperature and supply, 27 runs
 ================= ==================== =========================================================================
 
-The default conditions come from the specification: 0, 27 and 85 °C, 3.0, 3.3 and 3.6 V, and the processes of the sign-off corners, each with the passives that its corners give it (tt typical, ss high, ff low). The datasheet names the rows of the specification that have no template yet (the cell pitch, the kT/C noise and the gain-cell rows) in a comment, and each has its row in ``signoff/pending``.
+The default conditions come from the specification: 0, 27 and 85 °C, 3.0, 3.3 and 3.6 V, and the processes of the sign-off corners, each with the passives that its corners give it (tt typical, ss high, ff low). The datasheet names the rows of the specification that have no template yet (the cell pitch and the gain-cell rows) in a comment, and each has its row in ``signoff/pending``.
 
 ``cace/sca_bank16_ci.yaml`` is the same datasheet cut down to the read bench at ss_hot_low, the corner that sets the settling. Both files are committed, and the sign-off's rebuilt check fails when they differ from the ones that ``tutam size`` has just written. After a change of the specification, of the rows or of a template, copy ``build/sizes/sca_bank16*.yaml`` into ``cace/``.
 
@@ -42,6 +44,8 @@ most figures         2 % of the sign-off figure         same deck and netlist, t
 settling errors      2 % and 20 uV                      read at one instant, so a moved time step shows
 droop                2 % and 20 nV                      a droop of a few uV
 misread counts       exact                              a count
+kT/C noise           15 %                               trnoise draws anew in every run, and two rms figures of 400
+                                                        samples differ by about 5 % (one sigma)
 ==================== ================================== =============================================================
 
 A swapped corner moves the turn-on time or the INL by 5 % or more, so it stands far outside 2 %. The first comparisons were exact: the read bench at ss_hot_low gave the same five figures in CACE as in the sign-off to the six digits CACE keeps (``make agreement`` on commit 2cc565c against the sign-off figures of the last full ``signoff run``).
