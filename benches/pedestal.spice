@@ -1,6 +1,7 @@
 * sca_cell pedestal: write mid-scale, read it back into the column load
 .include $ROOT/build/sizes/sca_bank16.spice
-.param vin=1.5
+.param vin=1.5 tstop=1.6u
+.csparam tstop={tstop}
 
 VDD VDD 0 {vdd}
 VIN IN 0 {vin}
@@ -18,7 +19,7 @@ CL COL 0 1p
 
 .control
 set num_threads=1
-tran 0.5n 1.6u
+tran 0.5n $&tstop
 meas tran col_v find v(col) at=1.55u
 let pedestal_mv = col_v*1000
 print pedestal_mv

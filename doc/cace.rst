@@ -27,7 +27,7 @@ The default conditions come from the specification: 0, 27 and 85 °C, 3.0, 3.3 a
 Templates
 ---------
 
-CACE 2.13 substitutes its conditions only into xschem testbenches, so each template in ``cace/templates/`` is a schematic holding a single code block. The block sets the mismatch switch and the seed, includes ``corner_tt.spice``, ``corner_ss.spice`` or ``corner_ff.spice`` (the continuous models of the PDK with the passives of that process, the same files the sign-off includes), sets the temperature and ``vdd``, and includes the bank netlist that CACE has just written from ``xschem/``, the lead-in and the lead-out, and the sign-off's own deck from ``benches/``. The deck's control block runs first, and the template's own block then echoes the deck's figures into the data file that CACE reads. The echo line is the one list of a template's figures: ``tutam size`` reads it to fill ``variables``, and it fails when a row's figure is missing from it. The power template adds the average readout current with the buffers always on (``allon_ua``) and with power cycling (``cycled_ua``), for the plots.
+CACE 2.13 substitutes its conditions only into xschem testbenches, so each template in ``cace/templates/`` is a schematic holding a single code block. The block sets the mismatch switch and the seed, includes ``corner_tt.spice``, ``corner_ss.spice`` or ``corner_ff.spice`` (the continuous models of the PDK with the passives of that process, the same files the sign-off includes), sets the temperature and ``vdd``, and includes the bank netlist that CACE has just written from ``xschem/``, the lead-in and the lead-out, and the sign-off's own deck from ``benches/``. The deck's control block runs first, and the template's own block then echoes the deck's figures into the data file that CACE reads. The echo line is the one list of a template's figures: ``tutam size`` reads it to fill ``variables``, and it fails when a row's figure is missing from it. A template writes its data file only when the transient has reached the deck's ``tstop``. ngspice goes on through the deck's control block after a transient that stopped on a time step too small, and the figures that the deck set to zero before its measurements would then stand in the data file as a clean read. Without the file, CACE marks the parameter as failed and ``tutam agree`` stops on the missing file. ``tests/cases/cace_guard.sh`` runs the control block of each template on a small RC deck, once to its ``tstop`` and once to half of it. The power template adds the average readout current with the buffers always on (``allon_ua``) and with power cycling (``cycled_ua``), for the plots.
 
 The decks include their parameter files through ``$ROOT``, which the sign-off sets for its own runs. CACE doesn't, so ``make agreement`` and ``make characterise`` set ``ROOT`` to the repository before calling CACE, and ngspice expands it. CACE netlists the bank with ``xschem/xschemrc`` from inside ``xschem/``, which is why the rc file looks for the sizes relative to its own folder.
 

@@ -16,6 +16,12 @@ C {devices/code_shown.sym} 0 0 0 0 {name=bench only_toplevel=false value="
 .include CACE\{root\}/build/xschem/sca_leadout.spice
 .include CACE\{root\}/benches/hold.spice
 .control
-echo $&droop_mv $&hold_misread_cells > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+* a transient that stopped before its end writes no data file, so that CACE and
+* tutam agree fail on the run instead of reading the unset figures as zeros
+if time[length(time) - 1] < 0.999999*$&tstop
+    echo the transient stopped before $&tstop s so the run writes no figures
+else
+    echo $&droop_mv $&hold_misread_cells > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+end
 .endc
 "}

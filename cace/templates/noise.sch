@@ -14,6 +14,12 @@ C {devices/code_shown.sym} 0 0 0 0 {name=bench only_toplevel=false value="
 .include CACE\{DUT_path\}
 .include CACE\{root\}/benches/noise.spice
 .control
-echo $&ktc_noise_uv > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+* a transient that stopped before its end writes no data file, so that CACE and
+* tutam agree fail on the run instead of reading the unset figures as zeros
+if time[length(time) - 1] < 0.999999*$&tstop
+    echo the transient stopped before $&tstop s so the run writes no figures
+else
+    echo $&ktc_noise_uv > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+end
 .endc
 "}

@@ -16,8 +16,14 @@ C {devices/code_shown.sym} 0 0 0 0 {name=bench only_toplevel=false value="
 .include CACE\{root\}/build/xschem/sca_leadout.spice
 .include CACE\{root\}/benches/power.spice
 .control
-let allon_ua = abs(current_all)*1e6
-let cycled_ua = abs(current_cycled)*1e6
-echo $&current_ratio $&current_ratio_hand $&buffers_on $&fixed_ua $&buffer_ua $&allon_settle_mv $&release_settle_mv $&allon_ua $&cycled_ua > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+* a transient that stopped before its end writes no data file, so that CACE and
+* tutam agree fail on the run instead of reading the unset figures as zeros
+if time[length(time) - 1] < 0.999999*$&tstop
+    echo the transient stopped before $&tstop s so the run writes no figures
+else
+    let allon_ua = abs(current_all)*1e6
+    let cycled_ua = abs(current_cycled)*1e6
+    echo $&current_ratio $&current_ratio_hand $&buffers_on $&fixed_ua $&buffer_ua $&allon_settle_mv $&release_settle_mv $&allon_ua $&cycled_ua > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+end
 .endc
 "}
