@@ -17,7 +17,7 @@
 * step to step on the floating top plates, which is more than a droop at tt.
 .option method=gear
 
-* KLU, as in the read bench
+* KLU, for run time (the read bench left it, see there)
 .option klu
 
 VDD VDD 0 {vdd}
@@ -76,9 +76,12 @@ CL COL 0 {c_load}
 
 * Droop is the move of each top plate over the hold, read from the vectors because meas
 * rounds to seven digits. The read after the hold is judged against its own endpoint line.
+* The step is at most 5 ns: with 20 ns, the readout at ff, 27 C, 3.6 V in the CACE sweep
+* lost its token between cells 0 and 1 and misread 11 cells, with both solvers, while
+* a run with reltol 1e-4 and trtol 1 read all 16 cells.
 .control
 set num_threads=1
-tran 0.1n $&tstop 0 20n
+tran 0.1n $&tstop 0 5n
 let n0 = mean(time lt hold0)*length(time)
 let n1 = mean(time lt hold1)*length(time)
 let droop = 0

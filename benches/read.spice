@@ -10,9 +10,10 @@
 
 * Integrate with Gear, because the trapezoidal rule rings by 5 mV from step to step on
 * a follower source that has just turned on, which no real node does. Twice the default
-* truncation tolerance moved no settling figure by more than 2 uV. KLU gave the same
-* figures as the default solver at ss_cold_low in about a quarter less time.
-.option method=gear trtol=14 klu
+* truncation tolerance moved no settling figure by more than 2 uV. The default solver,
+* not KLU: with KLU the transient stopped on a time step too small at 251 ns (ss, 0 C,
+* 3.3 V, in the CACE sweep), where the default solver runs through.
+.option method=gear trtol=14
 
 * the pattern: ends of the range, and mid-scale samples between them
 .param p0=0.5 p1=2.5 p2=0.5 p3=1 p4=2.5 p5=1.2 p6=0.5 p7=1.4

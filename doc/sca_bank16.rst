@@ -142,4 +142,4 @@ hold     36.0, 34.1 of it stopped  151
 power    3.4                       267
 ======== ========================= ===========================
 
-The read and hold benches use the KLU solver. It took about a quarter less time than the default solver on the first 1.2 us of the read bench, run side by side, and gave the same figures at ss_cold_low to the printed digits. The power bench keeps the default solver, because with KLU the readout with ``ALLON`` high needed four times the Newton iterations at ff_hot_high. At five corners the three benches take about 52 core-minutes, and the two simulated faults rerun the read and power benches at five corners for about 40 more, one corner after another. With the cell benches (about 16 core-minutes), the layout faults and the build, a two-core machine needs about 58 minutes, over the 45 minutes that the architecture aims for and close to its 60. On this 8-core machine the whole ``signoff run`` of the results above took 2517 s, of which the faults took 1478 s, while other runs shared the cores. The clean-clone CI of commit 7d4b1e7 took 2048 s: its spec check ran simulations of about 70 core-minutes in 539 s, and the faults took 1383 s, because each simulated fault runs its five corners one after another. A two-core machine would need about 63 minutes, so the budget is open in ``signoff/pending`` until the bank benches and their faults get cheaper.
+The read and hold benches used the KLU solver in the runs above. It took about a quarter less time than the default solver on the first 1.2 us of the read bench, run side by side, and gave the same figures at ss_cold_low to the printed digits. The CACE sweep then found two points of the ranges where the benches went wrong (design note "CACE characterisation"): with KLU the read bench stopped on a time step too small at ss, 0 °C, 3.3 V, and the hold bench, with its 20 ns maximum step, lost the token of its readout at ff, 27 °C, 3.6 V with either solver. The read bench now uses the default solver and the hold bench a 5 ns maximum step, and the run times in the table are those of the older decks. The power bench keeps the default solver, because with KLU the readout with ``ALLON`` high needed four times the Newton iterations at ff_hot_high. At five corners the three benches take about 52 core-minutes, and the two simulated faults rerun the read and power benches at five corners for about 40 more, one corner after another. With the cell benches (about 16 core-minutes), the layout faults and the build, a two-core machine needs about 58 minutes, over the 45 minutes that the architecture aims for and close to its 60. On this 8-core machine the whole ``signoff run`` of the results above took 2517 s, of which the faults took 1478 s, while other runs shared the cores. The clean-clone CI of commit 7d4b1e7 took 2048 s: its spec check ran simulations of about 70 core-minutes in 539 s, and the faults took 1383 s, because each simulated fault runs its five corners one after another. A two-core machine would need about 63 minutes, so the budget is open in ``signoff/pending`` until the bank benches and their faults get cheaper.
