@@ -51,3 +51,39 @@ kT/C noise           15 %                               trnoise draws anew in ev
 A swapped corner moves the turn-on time or the INL by 5 % or more, so it stands far outside 2 %. The first comparisons were exact: the read bench at ss_hot_low gave the same five figures in CACE as in the sign-off to the six digits CACE keeps (``make agreement`` on commit 2cc565c against the sign-off figures of the last full ``signoff run``).
 
 CI runs ``make agreement`` after the sign-off: one CACE simulation of the read bench at ss_hot_low, then ``tutam agree`` against the ``values.csv`` that the sign-off has just written. The whole datasheet runs outside CI with ``make characterise``.
+
+Results
+-------
+
+``make characterise CACE_JOBS=6`` ran on 2026-12-23 on the tree of commit 9d8ec14, on the bank schematic. The CACE run is ``RUN_2026-12-23_05-29-04``, and its tables and plots are in the design note "CACE run RUN_2026-12-23_05-29-04" (``doc/cace_sweep.rst``, written by ``tutam summary``; the plots are in ``doc/cace/``). The whole target took 132 min 43 s of wall time and 654 core-minutes on the shared 8-core machine, with six simulations at once. A sign-off spec run shared the cores for its first 22 minutes and a clean-clone CI for its last 63, so it will be shorter on a quiet machine. Most of it is the 57 runs of the read bench, about 6 minutes each with the default solver, and the 30 mismatch samples of the read bench.
+
+Every parameter passed in CACE, at each of the 27 points of its sweep:
+
+=============================== ======================================== ====================================
+Figure                          Over the sweep                           The specification's limit
+=============================== ======================================== ====================================
+settling error at 30 ns         0.180 mV to 0.438 mV, most at ss, 85 °C,  at most 2 mV
+                                3.6 V
+turn-on time                    17.16 ns to 19.92 ns                     at most 66.7 ns
+endpoint INL                    0.243 % to 0.593 %, most at ss, 0 °C,    at most 1 %
+                                3.0 V
+misread cells                   0 in the read and in the read after       0
+                                the hold
+droop over the 34.1 us hold     1.20 uV to 2.30 uV, most at ff, 3.6 V    at most 2 mV
+current ratio                   6.49 to 6.73                             at least 4
+readout current, cycled         417 uA to 462 uA, against 2806 uA to     (no row)
+                                2997 uA with the buffers always on
+static kT/C case against        at most 0.0075 %, at ss, 85 °C, 3.0 V    at most 2 %
+sqrt(kT/C)
+=============================== ======================================== ====================================
+
+The 30 mismatch samples of the read bench at tt, 27 °C and 3.3 V give an INL of 0.377 % to 0.821 % (mean 0.581 %, against 0.356 % without mismatch) and no misread, so the worst sample keeps 0.18 % of the 1 % limit. The settling error of the samples stays within 0.219 mV to 0.303 mV. The pedestal of 30 samples of the cell has a sigma of 3.33 mV against the limit of 8 mV (the sign-off's row is judged on the extracted cell, 4.81 mV). The trnoise transient gave 117.0 uV at tt, and the static case 112.5 uV to 145.5 uV over the sweep.
+
+``tutam agree`` compared 72 figures at the five sign-off corners with the figures of a ``signoff run --only spec`` of the same commit and with the runs outside the sign-off (``build/cace/outside``). All agreed: the figures of the read, hold, power and static noise benches to the digits that CACE keeps, the pedestal sigma within 0.01 %, and the kT/C noise within 0.96 %. The other 458 figures stand at points that the sign-off doesn't run, so they have nothing to be compared with.
+
+An earlier sweep of the same datasheet (``RUN_2026-12-23_04-21-16``, stopped after 64 minutes) found two points where the sign-off's own decks went wrong, neither of them at a CI corner:
+
+- With KLU, the read bench stopped on a time step too small at 251 ns at ss, 0 °C, 3.3 V. ngspice went on through the control block, and the template wrote the zeros that the deck sets before its measurements into the data file, so CACE took the run as a clean read. The read bench now uses the default solver, which runs through there (0.199 mV, 0.427 %) and gives the figures of the CI corners to five or more digits. Each transient template now writes no data file from a transient that stopped short (see Templates).
+- With its 20 ns maximum step, the hold bench lost the token of its readout between cells 0 and 1 at ff, 27 °C, 3.6 V and misread 11 cells, with KLU and with the default solver alike. At the same point, reltol 1e-4 with trtol 1 read all 16 cells, and so did a 5 ns maximum step, which the hold bench now takes. So the loss was the integration, not the register. In the sweep above, that point reads all 16 cells with 2.29 uV of droop.
+
+The clocked hold of the design note "Characterisation of the bank" ran with the 20 ns step, and the crossings ran the read bench with KLU and the hold bench with the 20 ns step. All of them read every cell, but they were not run again with the new decks.
