@@ -77,7 +77,7 @@ static kT/C case against        at most 0.0075 %, at ss, 85 °C, 3.0 V    at mos
 sqrt(kT/C)
 =============================== ======================================== ====================================
 
-The 30 mismatch samples of the read bench at tt, 27 °C and 3.3 V give an INL of 0.377 % to 0.821 % (mean 0.581 %, against 0.356 % without mismatch) and no misread, so the worst sample keeps 0.18 % of the 1 % limit. The settling error of the samples stays within 0.219 mV to 0.303 mV. The pedestal of 30 samples of the cell has a sigma of 3.33 mV against the limit of 8 mV (the sign-off's row is judged on the extracted cell, 4.81 mV). The trnoise transient gave 117.0 uV at tt, and the static case 112.5 uV to 145.5 uV over the sweep.
+The 30 mismatch samples of the read bench at tt, 27 °C and 3.3 V give an INL of 0.377 % to 0.821 % (mean 0.581 %, against 0.356 % without mismatch) and no misread, so the worst sample stays 0.18 % below the 1 % limit. The settling error of the samples stays within 0.219 mV to 0.303 mV. The pedestal of 30 samples of the cell has a sigma of 3.33 mV against the limit of 8 mV (the sign-off's row is judged on the extracted cell, 4.81 mV). The trnoise transient gave 117.0 uV at tt, and the static case 112.5 uV to 145.5 uV over the sweep.
 
 ``tutam agree`` compared 72 figures at the five sign-off corners with the figures of a ``signoff run --only spec`` of the same commit and with the runs outside the sign-off (``build/cace/outside``). All agreed: the figures of the read, hold, power and static noise benches to the digits that CACE keeps, the pedestal sigma within 0.01 %, and the kT/C noise within 0.96 %. The other 458 figures stand at points that the sign-off doesn't run, so they have nothing to be compared with.
 

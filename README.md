@@ -32,7 +32,7 @@ The sizes come from the sizing tool. `tutam/tutam size spec/sca_bank16.tcl` read
 
 The bank schematic follows b, f and b_bias of the parameter set, which xschem can't express, so `tutam/tutam bank build/sizes/sca_bank16.tcl -o build/xschem/bank` writes `sca_bank16`, `sca_leadin` and `sca_leadout` and the chain that the bank benches instantiate (design note "The 16-cell bank"). `make` runs it after the sizing. The copies in `xschem/` are committed, and the sign-off fails when they differ from the ones just written; after a new specification, copy the new files into `xschem/`.
 
-`tutam size` also writes the CACE datasheet of the bank from the same parameter set, with every row of `signoff/tutam.toml` and of the locked limits whose bench has a CACE template in `cace/templates/`. The datasheet `cace/sca_bank16.yaml` sweeps the corners tt, ss and ff (each with its passives), 0, 27 and 85 °C and 3.0, 3.3 and 3.6 V, and runs 30 mismatch samples of the read and pedestal benches. `cace/sca_bank16_ci.yaml` holds the read bench at ss_hot_low alone. Both are committed, and the sign-off's rebuilt check compares them with the ones just written. The templates include the decks of `benches/` rather than copies of them. CACE is installed at a pinned version into `build/cace/venv` (`make build/cace/venv/bin/cace`). `make agreement` runs the one-corner datasheet and checks each figure against the last sign-off (`tutam agree`), which CI does after the sign-off. `make characterise` runs the whole datasheet outside CI and checks the five sign-off corners in it the same way (design note "CACE characterisation"). CACE serves every bench of the bank and the cell that the datasheet holds, so none falls back to a Tcl control script of ngspice.
+`tutam size` also writes the CACE datasheet of the bank from the same parameter set, with every row of `signoff/tutam.toml` and of the locked limits whose bench has a CACE template in `cace/templates/`. The datasheet `cace/sca_bank16.yaml` sweeps the corners tt, ss and ff (each with its passives), 0, 27 and 85 °C and 3.0, 3.3 and 3.6 V, and runs 30 mismatch samples of the read and pedestal benches. `cace/sca_bank16_ci.yaml` holds the read bench at ss_hot_low alone. Both are committed, and the sign-off's rebuilt check compares them with the ones just written. The templates include the decks of `benches/` rather than copies of them. CACE is installed at a pinned version into `build/cace/venv` (`make build/cace/venv/bin/cace`). `make agreement` runs the one-corner datasheet and checks each figure against the last sign-off (`tutam agree`), which CI does after the sign-off. `make characterise` runs the whole datasheet outside CI, checks the five sign-off corners in it the same way, and writes its tables to `doc/cace_sweep.rst` and its plots to `doc/cace/` (design note "CACE characterisation"; the run of 2026-12-23 took about 133 minutes on 8 shared cores). CACE serves every bench of the bank and the cell that the datasheet holds, so none falls back to a Tcl control script of ngspice.
 
 Benches too long for CI (the clocked hold, the two-bank chain, the bias turn-on with wire on `IREF` and the trnoise transient of the kT/C noise) are in `signoff/characterise.toml`, which also holds the crossings of the ranges as corners. Run one with `signoff sim signoff/characterise.toml BENCH --schematic --corner CORNER`. Their figures are in the design notes "Characterisation of the bank", "Two banks on one IREF source" and "kT/C noise of a held sample".
 
