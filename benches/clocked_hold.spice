@@ -78,9 +78,11 @@ CL COL 0 {c_load}
 
 * Droop is the move of each top plate over the hold, read from the vectors because meas
 * rounds to seven digits. The read after the hold is judged against its own endpoint line.
+* At most 5 ns a step, as in the hold bench; the runs in the design note "Characterisation
+* of the bank" were made with 20 ns.
 .control
 set num_threads=1
-tran 0.1n $&tstop 0 20n
+tran 0.1n $&tstop 0 5n
 let n0 = mean(time lt hold0)*length(time)
 let n1 = mean(time lt hold1)*length(time)
 let droop = 0
