@@ -1,6 +1,6 @@
-# The control block of each transient CACE template on a small RC deck: a transient that
-# reaches the deck's tstop writes one line with every figure, and one that stops short
-# writes no data file
+# The control block of each CACE template whose deck runs a transient, on a small RC deck:
+# a transient that reaches the deck's tstop writes one line with every figure, and one
+# that stops short of it, by half or by 1e-5, writes no data file
 set -euo pipefail
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
@@ -33,8 +33,18 @@ control_block() {
         | sed -e "s#CACE\\\\{simpath\\\\}#$work#g" -e 's#CACE\\{filename\\}#run#g' -e 's#CACE\\{N\\}#0#g'
 }
 
-for name in read hold power pedestal noise; do
-    template=cace/templates/$name.sch
+transient=0
+for template in cace/templates/*.sch; do
+    name=$(basename "$template" .sch)
+    if ! deck=$(grep -o 'benches/[a-z_0-9]*\.spice' "$template"); then
+        echo "FAILED: $template includes no deck of benches/"
+        failed=1
+        continue
+    fi
+    if ! grep -q '^ *tran ' "$deck"; then
+        continue
+    fi
+    transient=$((transient + 1))
     if ! grep -q '^\.control$' "$template"; then
         echo "FAILED: $template has no control block"
         failed=1
@@ -42,7 +52,7 @@ for name in read hold power pedestal noise; do
     fi
     figures=$(grep -o 'echo .* > ' "$template" | sed -e 's/^echo //' -e 's/ > $//' -e 's/\$&//g')
     count=$(echo "$figures" | wc -w)
-    for stop in 100n 50n; do
+    for stop in 100n 99.999n 50n; do
         rm -f "$work/run_0.data"
         { echo "* $name template on the RC deck"; fake_deck "$figures" "$stop"; echo ".end"; } > "$work/bench.spice"
         { echo "* $name template"; echo ".include $work/bench.spice"; control_block "$template"; echo ".end"; } > "$work/top.spice"
@@ -60,9 +70,13 @@ for name in read hold power pedestal noise; do
                 failed=1
             fi
         elif [ -f "$work/run_0.data" ]; then
-            echo "FAILED: the $name template wrote figures of a transient that stopped at half its tstop"
+            echo "FAILED: the $name template wrote figures of a transient that stopped at $stop, short of its tstop of 100n"
             failed=1
         fi
     done
 done
+if [ "$transient" -eq 0 ]; then
+    echo "FAILED: no template in cace/templates runs a transient deck"
+    failed=1
+fi
 exit $failed
