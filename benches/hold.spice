@@ -1,7 +1,7 @@
 * bank hold: write, stop the clock, hold, read once
 .include $ROOT/build/sizes/sca_bank16.spice
 .include $ROOT/build/xschem/bank/sca_bank16_chain.spice
-.param tedge=1n slot={tw + 7n} mirror_w=16 mirror_l=1
+.param tedge=1n tinit=20n slot={tw + 7n} mirror_w=16 mirror_l=1
 .param write=60n hold0={write + 16*slot + 20n} hold1={hold0 + thold}
 .param read={hold1 + tclk} tstop={read + (b_bias + 16 + f)*tclk}
 .csparam tclk={tclk} b_bias={b_bias} hold0={hold0} hold1={hold1} read={read} tstop={tstop}
@@ -17,13 +17,14 @@
 * step to step on the floating top plates, which is more than a droop at tt.
 .option method=gear
 
-* KLU, for run time (the read bench left it, see there)
-.option klu
+* KLU, reltol and device bypass for run time, as in the read bench
+.option klu reltol=2e-3 bypass=1
 
 VDD VDD 0 {vdd}
 VR VR 0 {vr}
 VRST RST 0 PWL(0 {vdd} 40n {vdd} {40n+tedge} 0)
-VALLON ALLON 0 0
+* every strobe and ALLON high until tinit, inside the reset, as in the read bench
+VALLON ALLON 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0)
 
 * no clock edge until the read
 VCLK CLK 0 PULSE(0 {vdd} {read-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk} {b_bias+16+f})
@@ -48,22 +49,22 @@ VIN IN 0 PWL(0 {p0}
 + {write+15*slot} {p14} {write+15*slot+tedge} {p15}
 + )
 
-VWT0 WT0 0 PWL(0 0 {write+0*slot+2n} 0 {write+0*slot+2n+tedge} {vdd} {write+0*slot+2n+tedge+tw} {vdd} {write+0*slot+2n+2*tedge+tw} 0)
-VWT1 WT1 0 PWL(0 0 {write+1*slot+2n} 0 {write+1*slot+2n+tedge} {vdd} {write+1*slot+2n+tedge+tw} {vdd} {write+1*slot+2n+2*tedge+tw} 0)
-VWT2 WT2 0 PWL(0 0 {write+2*slot+2n} 0 {write+2*slot+2n+tedge} {vdd} {write+2*slot+2n+tedge+tw} {vdd} {write+2*slot+2n+2*tedge+tw} 0)
-VWT3 WT3 0 PWL(0 0 {write+3*slot+2n} 0 {write+3*slot+2n+tedge} {vdd} {write+3*slot+2n+tedge+tw} {vdd} {write+3*slot+2n+2*tedge+tw} 0)
-VWT4 WT4 0 PWL(0 0 {write+4*slot+2n} 0 {write+4*slot+2n+tedge} {vdd} {write+4*slot+2n+tedge+tw} {vdd} {write+4*slot+2n+2*tedge+tw} 0)
-VWT5 WT5 0 PWL(0 0 {write+5*slot+2n} 0 {write+5*slot+2n+tedge} {vdd} {write+5*slot+2n+tedge+tw} {vdd} {write+5*slot+2n+2*tedge+tw} 0)
-VWT6 WT6 0 PWL(0 0 {write+6*slot+2n} 0 {write+6*slot+2n+tedge} {vdd} {write+6*slot+2n+tedge+tw} {vdd} {write+6*slot+2n+2*tedge+tw} 0)
-VWT7 WT7 0 PWL(0 0 {write+7*slot+2n} 0 {write+7*slot+2n+tedge} {vdd} {write+7*slot+2n+tedge+tw} {vdd} {write+7*slot+2n+2*tedge+tw} 0)
-VWT8 WT8 0 PWL(0 0 {write+8*slot+2n} 0 {write+8*slot+2n+tedge} {vdd} {write+8*slot+2n+tedge+tw} {vdd} {write+8*slot+2n+2*tedge+tw} 0)
-VWT9 WT9 0 PWL(0 0 {write+9*slot+2n} 0 {write+9*slot+2n+tedge} {vdd} {write+9*slot+2n+tedge+tw} {vdd} {write+9*slot+2n+2*tedge+tw} 0)
-VWT10 WT10 0 PWL(0 0 {write+10*slot+2n} 0 {write+10*slot+2n+tedge} {vdd} {write+10*slot+2n+tedge+tw} {vdd} {write+10*slot+2n+2*tedge+tw} 0)
-VWT11 WT11 0 PWL(0 0 {write+11*slot+2n} 0 {write+11*slot+2n+tedge} {vdd} {write+11*slot+2n+tedge+tw} {vdd} {write+11*slot+2n+2*tedge+tw} 0)
-VWT12 WT12 0 PWL(0 0 {write+12*slot+2n} 0 {write+12*slot+2n+tedge} {vdd} {write+12*slot+2n+tedge+tw} {vdd} {write+12*slot+2n+2*tedge+tw} 0)
-VWT13 WT13 0 PWL(0 0 {write+13*slot+2n} 0 {write+13*slot+2n+tedge} {vdd} {write+13*slot+2n+tedge+tw} {vdd} {write+13*slot+2n+2*tedge+tw} 0)
-VWT14 WT14 0 PWL(0 0 {write+14*slot+2n} 0 {write+14*slot+2n+tedge} {vdd} {write+14*slot+2n+tedge+tw} {vdd} {write+14*slot+2n+2*tedge+tw} 0)
-VWT15 WT15 0 PWL(0 0 {write+15*slot+2n} 0 {write+15*slot+2n+tedge} {vdd} {write+15*slot+2n+tedge+tw} {vdd} {write+15*slot+2n+2*tedge+tw} 0)
+VWT0 WT0 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+0*slot+2n} 0 {write+0*slot+2n+tedge} {vdd} {write+0*slot+2n+tedge+tw} {vdd} {write+0*slot+2n+2*tedge+tw} 0)
+VWT1 WT1 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+1*slot+2n} 0 {write+1*slot+2n+tedge} {vdd} {write+1*slot+2n+tedge+tw} {vdd} {write+1*slot+2n+2*tedge+tw} 0)
+VWT2 WT2 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+2*slot+2n} 0 {write+2*slot+2n+tedge} {vdd} {write+2*slot+2n+tedge+tw} {vdd} {write+2*slot+2n+2*tedge+tw} 0)
+VWT3 WT3 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+3*slot+2n} 0 {write+3*slot+2n+tedge} {vdd} {write+3*slot+2n+tedge+tw} {vdd} {write+3*slot+2n+2*tedge+tw} 0)
+VWT4 WT4 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+4*slot+2n} 0 {write+4*slot+2n+tedge} {vdd} {write+4*slot+2n+tedge+tw} {vdd} {write+4*slot+2n+2*tedge+tw} 0)
+VWT5 WT5 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+5*slot+2n} 0 {write+5*slot+2n+tedge} {vdd} {write+5*slot+2n+tedge+tw} {vdd} {write+5*slot+2n+2*tedge+tw} 0)
+VWT6 WT6 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+6*slot+2n} 0 {write+6*slot+2n+tedge} {vdd} {write+6*slot+2n+tedge+tw} {vdd} {write+6*slot+2n+2*tedge+tw} 0)
+VWT7 WT7 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+7*slot+2n} 0 {write+7*slot+2n+tedge} {vdd} {write+7*slot+2n+tedge+tw} {vdd} {write+7*slot+2n+2*tedge+tw} 0)
+VWT8 WT8 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+8*slot+2n} 0 {write+8*slot+2n+tedge} {vdd} {write+8*slot+2n+tedge+tw} {vdd} {write+8*slot+2n+2*tedge+tw} 0)
+VWT9 WT9 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+9*slot+2n} 0 {write+9*slot+2n+tedge} {vdd} {write+9*slot+2n+tedge+tw} {vdd} {write+9*slot+2n+2*tedge+tw} 0)
+VWT10 WT10 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+10*slot+2n} 0 {write+10*slot+2n+tedge} {vdd} {write+10*slot+2n+tedge+tw} {vdd} {write+10*slot+2n+2*tedge+tw} 0)
+VWT11 WT11 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+11*slot+2n} 0 {write+11*slot+2n+tedge} {vdd} {write+11*slot+2n+tedge+tw} {vdd} {write+11*slot+2n+2*tedge+tw} 0)
+VWT12 WT12 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+12*slot+2n} 0 {write+12*slot+2n+tedge} {vdd} {write+12*slot+2n+tedge+tw} {vdd} {write+12*slot+2n+2*tedge+tw} 0)
+VWT13 WT13 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+13*slot+2n} 0 {write+13*slot+2n+tedge} {vdd} {write+13*slot+2n+tedge+tw} {vdd} {write+13*slot+2n+2*tedge+tw} 0)
+VWT14 WT14 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+14*slot+2n} 0 {write+14*slot+2n+tedge} {vdd} {write+14*slot+2n+tedge+tw} {vdd} {write+14*slot+2n+2*tedge+tw} 0)
+VWT15 WT15 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+15*slot+2n} 0 {write+15*slot+2n+tedge} {vdd} {write+15*slot+2n+tedge+tw} {vdd} {write+15*slot+2n+2*tedge+tw} 0)
 
 * IREF from a PMOS mirror fed by an ideal current
 IREF0 PG 0 {ibias}

@@ -1,7 +1,7 @@
 * bank supply current with ALLON high and with power cycling
 .include $ROOT/build/sizes/sca_bank16.spice
 .include $ROOT/build/xschem/bank/sca_bank16_chain.spice
-.param tedge=1n slot={tw + 7n} mirror_w=16 mirror_l=1 idle=2
+.param tedge=1n tinit=20n slot={tw + 7n} mirror_w=16 mirror_l=1 idle=2
 .param write=60n read_all={write + 16*slot + tclk}
 .param reset={read_all + (b_bias + 16 + f)*tclk + 20n} allon_off={reset + 40n}
 .param read={allon_off + tclk} tstop={read + (b_bias + 16 + f + idle)*tclk}
@@ -44,22 +44,24 @@ VIN IN 0 PWL(0 {vin_lo}
 + {write+13*slot} {vin_lo} {write+13*slot+tedge} {vin_hi}
 + {write+14*slot} {vin_hi} {write+14*slot+tedge} {vin_lo}
 + {write+15*slot} {vin_lo} {write+15*slot+tedge} {vin_hi})
-VWT0 WT0 0 PWL(0 0 {write+0*slot+2n} 0 {write+0*slot+2n+tedge} {vdd} {write+0*slot+2n+tedge+tw} {vdd} {write+0*slot+2n+2*tedge+tw} 0)
-VWT1 WT1 0 PWL(0 0 {write+1*slot+2n} 0 {write+1*slot+2n+tedge} {vdd} {write+1*slot+2n+tedge+tw} {vdd} {write+1*slot+2n+2*tedge+tw} 0)
-VWT2 WT2 0 PWL(0 0 {write+2*slot+2n} 0 {write+2*slot+2n+tedge} {vdd} {write+2*slot+2n+tedge+tw} {vdd} {write+2*slot+2n+2*tedge+tw} 0)
-VWT3 WT3 0 PWL(0 0 {write+3*slot+2n} 0 {write+3*slot+2n+tedge} {vdd} {write+3*slot+2n+tedge+tw} {vdd} {write+3*slot+2n+2*tedge+tw} 0)
-VWT4 WT4 0 PWL(0 0 {write+4*slot+2n} 0 {write+4*slot+2n+tedge} {vdd} {write+4*slot+2n+tedge+tw} {vdd} {write+4*slot+2n+2*tedge+tw} 0)
-VWT5 WT5 0 PWL(0 0 {write+5*slot+2n} 0 {write+5*slot+2n+tedge} {vdd} {write+5*slot+2n+tedge+tw} {vdd} {write+5*slot+2n+2*tedge+tw} 0)
-VWT6 WT6 0 PWL(0 0 {write+6*slot+2n} 0 {write+6*slot+2n+tedge} {vdd} {write+6*slot+2n+tedge+tw} {vdd} {write+6*slot+2n+2*tedge+tw} 0)
-VWT7 WT7 0 PWL(0 0 {write+7*slot+2n} 0 {write+7*slot+2n+tedge} {vdd} {write+7*slot+2n+tedge+tw} {vdd} {write+7*slot+2n+2*tedge+tw} 0)
-VWT8 WT8 0 PWL(0 0 {write+8*slot+2n} 0 {write+8*slot+2n+tedge} {vdd} {write+8*slot+2n+tedge+tw} {vdd} {write+8*slot+2n+2*tedge+tw} 0)
-VWT9 WT9 0 PWL(0 0 {write+9*slot+2n} 0 {write+9*slot+2n+tedge} {vdd} {write+9*slot+2n+tedge+tw} {vdd} {write+9*slot+2n+2*tedge+tw} 0)
-VWT10 WT10 0 PWL(0 0 {write+10*slot+2n} 0 {write+10*slot+2n+tedge} {vdd} {write+10*slot+2n+tedge+tw} {vdd} {write+10*slot+2n+2*tedge+tw} 0)
-VWT11 WT11 0 PWL(0 0 {write+11*slot+2n} 0 {write+11*slot+2n+tedge} {vdd} {write+11*slot+2n+tedge+tw} {vdd} {write+11*slot+2n+2*tedge+tw} 0)
-VWT12 WT12 0 PWL(0 0 {write+12*slot+2n} 0 {write+12*slot+2n+tedge} {vdd} {write+12*slot+2n+tedge+tw} {vdd} {write+12*slot+2n+2*tedge+tw} 0)
-VWT13 WT13 0 PWL(0 0 {write+13*slot+2n} 0 {write+13*slot+2n+tedge} {vdd} {write+13*slot+2n+tedge+tw} {vdd} {write+13*slot+2n+2*tedge+tw} 0)
-VWT14 WT14 0 PWL(0 0 {write+14*slot+2n} 0 {write+14*slot+2n+tedge} {vdd} {write+14*slot+2n+tedge+tw} {vdd} {write+14*slot+2n+2*tedge+tw} 0)
-VWT15 WT15 0 PWL(0 0 {write+15*slot+2n} 0 {write+15*slot+2n+tedge} {vdd} {write+15*slot+2n+tedge+tw} {vdd} {write+15*slot+2n+2*tedge+tw} 0)
+* Every strobe is high until tinit, with ALLON and inside the reset, so that the
+* operating point has every node of the cells driven (see the read bench).
+VWT0 WT0 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+0*slot+2n} 0 {write+0*slot+2n+tedge} {vdd} {write+0*slot+2n+tedge+tw} {vdd} {write+0*slot+2n+2*tedge+tw} 0)
+VWT1 WT1 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+1*slot+2n} 0 {write+1*slot+2n+tedge} {vdd} {write+1*slot+2n+tedge+tw} {vdd} {write+1*slot+2n+2*tedge+tw} 0)
+VWT2 WT2 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+2*slot+2n} 0 {write+2*slot+2n+tedge} {vdd} {write+2*slot+2n+tedge+tw} {vdd} {write+2*slot+2n+2*tedge+tw} 0)
+VWT3 WT3 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+3*slot+2n} 0 {write+3*slot+2n+tedge} {vdd} {write+3*slot+2n+tedge+tw} {vdd} {write+3*slot+2n+2*tedge+tw} 0)
+VWT4 WT4 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+4*slot+2n} 0 {write+4*slot+2n+tedge} {vdd} {write+4*slot+2n+tedge+tw} {vdd} {write+4*slot+2n+2*tedge+tw} 0)
+VWT5 WT5 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+5*slot+2n} 0 {write+5*slot+2n+tedge} {vdd} {write+5*slot+2n+tedge+tw} {vdd} {write+5*slot+2n+2*tedge+tw} 0)
+VWT6 WT6 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+6*slot+2n} 0 {write+6*slot+2n+tedge} {vdd} {write+6*slot+2n+tedge+tw} {vdd} {write+6*slot+2n+2*tedge+tw} 0)
+VWT7 WT7 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+7*slot+2n} 0 {write+7*slot+2n+tedge} {vdd} {write+7*slot+2n+tedge+tw} {vdd} {write+7*slot+2n+2*tedge+tw} 0)
+VWT8 WT8 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+8*slot+2n} 0 {write+8*slot+2n+tedge} {vdd} {write+8*slot+2n+tedge+tw} {vdd} {write+8*slot+2n+2*tedge+tw} 0)
+VWT9 WT9 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+9*slot+2n} 0 {write+9*slot+2n+tedge} {vdd} {write+9*slot+2n+tedge+tw} {vdd} {write+9*slot+2n+2*tedge+tw} 0)
+VWT10 WT10 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+10*slot+2n} 0 {write+10*slot+2n+tedge} {vdd} {write+10*slot+2n+tedge+tw} {vdd} {write+10*slot+2n+2*tedge+tw} 0)
+VWT11 WT11 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+11*slot+2n} 0 {write+11*slot+2n+tedge} {vdd} {write+11*slot+2n+tedge+tw} {vdd} {write+11*slot+2n+2*tedge+tw} 0)
+VWT12 WT12 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+12*slot+2n} 0 {write+12*slot+2n+tedge} {vdd} {write+12*slot+2n+tedge+tw} {vdd} {write+12*slot+2n+2*tedge+tw} 0)
+VWT13 WT13 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+13*slot+2n} 0 {write+13*slot+2n+tedge} {vdd} {write+13*slot+2n+tedge+tw} {vdd} {write+13*slot+2n+2*tedge+tw} 0)
+VWT14 WT14 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+14*slot+2n} 0 {write+14*slot+2n+tedge} {vdd} {write+14*slot+2n+tedge+tw} {vdd} {write+14*slot+2n+2*tedge+tw} 0)
+VWT15 WT15 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+15*slot+2n} 0 {write+15*slot+2n+tedge} {vdd} {write+15*slot+2n+tedge+tw} {vdd} {write+15*slot+2n+2*tedge+tw} 0)
 
 * The bank, its clock buffer and its IREF branch draw from their own supply, which
 * the averages measure. The master of the mirror sits on the common VDD.

@@ -1,7 +1,7 @@
 * bank read: pattern, readout stopped at stage 15, complement, reset, full readout
 .include $ROOT/build/sizes/sca_bank16.spice
 .include $ROOT/build/xschem/bank/sca_bank16_chain.spice
-.param tedge=1n slot={tw + 7n} mirror_w=16 mirror_l=1
+.param tedge=1n tinit=20n slot={tw + 7n} mirror_w=16 mirror_l=1
 .param write1=60n read1={write1 + 16*slot + tclk}
 .param write2={read1 + (b_bias + 16)*tclk + 20n} reset2={write2 + 16*slot + 10n}
 .param read2={reset2 + 20n + tclk} tstop={read2 + (b_bias + 16 + f)*tclk}
@@ -10,10 +10,10 @@
 
 * Integrate with Gear, because the trapezoidal rule rings by 5 mV from step to step on
 * a follower source that has just turned on, which no real node does. Twice the default
-* truncation tolerance moved no settling figure by more than 2 uV. The default solver,
-* not KLU: with KLU the transient stopped on a time step too small at 251 ns (ss, 0 C,
-* 3.3 V, in the CACE sweep), where the default solver runs through.
-.option method=gear trtol=14
+* truncation tolerance moved no settling figure by more than 2 uV. KLU, a relative
+* tolerance of 2e-3 and device bypass for run time: at the five corners none of them
+* moved a figure by more than a tenth of its margin (design note "The 16-cell bank").
+.option method=gear trtol=14 klu reltol=2e-3 bypass=1
 
 * the pattern: ends of the range, and mid-scale samples between them
 .param p0=0.5 p1=2.5 p2=0.5 p3=1 p4=2.5 p5=1.2 p6=0.5 p7=1.4
@@ -25,7 +25,11 @@
 VDD VDD 0 {vdd}
 VR VR 0 {vr}
 VRST RST 0 PWL(0 {vdd} 40n {vdd} {40n+tedge} 0 {reset2} 0 {reset2+tedge} {vdd} {reset2+20n} {vdd} {reset2+20n+tedge} 0)
-VALLON ALLON 0 0
+* Every strobe and ALLON are high until tinit, inside the reset, so that the operating
+* point has each top plate at VR and each tail node driven. With the storage nodes
+* floating the operating point failed, and its transient fallback left a top plate at
+* 615 V (ss, 0 C, 3.3 V), which stopped KLU at the first write of that cell.
+VALLON ALLON 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0)
 
 * clock: rising edge j of a readout at readN + j*tclk, stopped after its last edge
 VCLK1 CLK1 0 PULSE(0 {vdd} {read1-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk} {b_bias+16})
@@ -68,37 +72,37 @@ VIN IN 0 PWL(0 {p0}
 + {write2+15*slot} {vfull-p14} {write2+15*slot+tedge} {vfull-p15}
 + )
 
-VWT0 WT0 0 PWL(0 0 {write1+0*slot+2n} 0 {write1+0*slot+2n+tedge} {vdd} {write1+0*slot+2n+tedge+tw} {vdd} {write1+0*slot+2n+2*tedge+tw} 0
+VWT0 WT0 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+0*slot+2n} 0 {write1+0*slot+2n+tedge} {vdd} {write1+0*slot+2n+tedge+tw} {vdd} {write1+0*slot+2n+2*tedge+tw} 0
 + {write2+0*slot+2n} 0 {write2+0*slot+2n+tedge} {vdd} {write2+0*slot+2n+tedge+tw} {vdd} {write2+0*slot+2n+2*tedge+tw} 0)
-VWT1 WT1 0 PWL(0 0 {write1+1*slot+2n} 0 {write1+1*slot+2n+tedge} {vdd} {write1+1*slot+2n+tedge+tw} {vdd} {write1+1*slot+2n+2*tedge+tw} 0
+VWT1 WT1 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+1*slot+2n} 0 {write1+1*slot+2n+tedge} {vdd} {write1+1*slot+2n+tedge+tw} {vdd} {write1+1*slot+2n+2*tedge+tw} 0
 + {write2+1*slot+2n} 0 {write2+1*slot+2n+tedge} {vdd} {write2+1*slot+2n+tedge+tw} {vdd} {write2+1*slot+2n+2*tedge+tw} 0)
-VWT2 WT2 0 PWL(0 0 {write1+2*slot+2n} 0 {write1+2*slot+2n+tedge} {vdd} {write1+2*slot+2n+tedge+tw} {vdd} {write1+2*slot+2n+2*tedge+tw} 0
+VWT2 WT2 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+2*slot+2n} 0 {write1+2*slot+2n+tedge} {vdd} {write1+2*slot+2n+tedge+tw} {vdd} {write1+2*slot+2n+2*tedge+tw} 0
 + {write2+2*slot+2n} 0 {write2+2*slot+2n+tedge} {vdd} {write2+2*slot+2n+tedge+tw} {vdd} {write2+2*slot+2n+2*tedge+tw} 0)
-VWT3 WT3 0 PWL(0 0 {write1+3*slot+2n} 0 {write1+3*slot+2n+tedge} {vdd} {write1+3*slot+2n+tedge+tw} {vdd} {write1+3*slot+2n+2*tedge+tw} 0
+VWT3 WT3 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+3*slot+2n} 0 {write1+3*slot+2n+tedge} {vdd} {write1+3*slot+2n+tedge+tw} {vdd} {write1+3*slot+2n+2*tedge+tw} 0
 + {write2+3*slot+2n} 0 {write2+3*slot+2n+tedge} {vdd} {write2+3*slot+2n+tedge+tw} {vdd} {write2+3*slot+2n+2*tedge+tw} 0)
-VWT4 WT4 0 PWL(0 0 {write1+4*slot+2n} 0 {write1+4*slot+2n+tedge} {vdd} {write1+4*slot+2n+tedge+tw} {vdd} {write1+4*slot+2n+2*tedge+tw} 0
+VWT4 WT4 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+4*slot+2n} 0 {write1+4*slot+2n+tedge} {vdd} {write1+4*slot+2n+tedge+tw} {vdd} {write1+4*slot+2n+2*tedge+tw} 0
 + {write2+4*slot+2n} 0 {write2+4*slot+2n+tedge} {vdd} {write2+4*slot+2n+tedge+tw} {vdd} {write2+4*slot+2n+2*tedge+tw} 0)
-VWT5 WT5 0 PWL(0 0 {write1+5*slot+2n} 0 {write1+5*slot+2n+tedge} {vdd} {write1+5*slot+2n+tedge+tw} {vdd} {write1+5*slot+2n+2*tedge+tw} 0
+VWT5 WT5 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+5*slot+2n} 0 {write1+5*slot+2n+tedge} {vdd} {write1+5*slot+2n+tedge+tw} {vdd} {write1+5*slot+2n+2*tedge+tw} 0
 + {write2+5*slot+2n} 0 {write2+5*slot+2n+tedge} {vdd} {write2+5*slot+2n+tedge+tw} {vdd} {write2+5*slot+2n+2*tedge+tw} 0)
-VWT6 WT6 0 PWL(0 0 {write1+6*slot+2n} 0 {write1+6*slot+2n+tedge} {vdd} {write1+6*slot+2n+tedge+tw} {vdd} {write1+6*slot+2n+2*tedge+tw} 0
+VWT6 WT6 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+6*slot+2n} 0 {write1+6*slot+2n+tedge} {vdd} {write1+6*slot+2n+tedge+tw} {vdd} {write1+6*slot+2n+2*tedge+tw} 0
 + {write2+6*slot+2n} 0 {write2+6*slot+2n+tedge} {vdd} {write2+6*slot+2n+tedge+tw} {vdd} {write2+6*slot+2n+2*tedge+tw} 0)
-VWT7 WT7 0 PWL(0 0 {write1+7*slot+2n} 0 {write1+7*slot+2n+tedge} {vdd} {write1+7*slot+2n+tedge+tw} {vdd} {write1+7*slot+2n+2*tedge+tw} 0
+VWT7 WT7 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+7*slot+2n} 0 {write1+7*slot+2n+tedge} {vdd} {write1+7*slot+2n+tedge+tw} {vdd} {write1+7*slot+2n+2*tedge+tw} 0
 + {write2+7*slot+2n} 0 {write2+7*slot+2n+tedge} {vdd} {write2+7*slot+2n+tedge+tw} {vdd} {write2+7*slot+2n+2*tedge+tw} 0)
-VWT8 WT8 0 PWL(0 0 {write1+8*slot+2n} 0 {write1+8*slot+2n+tedge} {vdd} {write1+8*slot+2n+tedge+tw} {vdd} {write1+8*slot+2n+2*tedge+tw} 0
+VWT8 WT8 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+8*slot+2n} 0 {write1+8*slot+2n+tedge} {vdd} {write1+8*slot+2n+tedge+tw} {vdd} {write1+8*slot+2n+2*tedge+tw} 0
 + {write2+8*slot+2n} 0 {write2+8*slot+2n+tedge} {vdd} {write2+8*slot+2n+tedge+tw} {vdd} {write2+8*slot+2n+2*tedge+tw} 0)
-VWT9 WT9 0 PWL(0 0 {write1+9*slot+2n} 0 {write1+9*slot+2n+tedge} {vdd} {write1+9*slot+2n+tedge+tw} {vdd} {write1+9*slot+2n+2*tedge+tw} 0
+VWT9 WT9 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+9*slot+2n} 0 {write1+9*slot+2n+tedge} {vdd} {write1+9*slot+2n+tedge+tw} {vdd} {write1+9*slot+2n+2*tedge+tw} 0
 + {write2+9*slot+2n} 0 {write2+9*slot+2n+tedge} {vdd} {write2+9*slot+2n+tedge+tw} {vdd} {write2+9*slot+2n+2*tedge+tw} 0)
-VWT10 WT10 0 PWL(0 0 {write1+10*slot+2n} 0 {write1+10*slot+2n+tedge} {vdd} {write1+10*slot+2n+tedge+tw} {vdd} {write1+10*slot+2n+2*tedge+tw} 0
+VWT10 WT10 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+10*slot+2n} 0 {write1+10*slot+2n+tedge} {vdd} {write1+10*slot+2n+tedge+tw} {vdd} {write1+10*slot+2n+2*tedge+tw} 0
 + {write2+10*slot+2n} 0 {write2+10*slot+2n+tedge} {vdd} {write2+10*slot+2n+tedge+tw} {vdd} {write2+10*slot+2n+2*tedge+tw} 0)
-VWT11 WT11 0 PWL(0 0 {write1+11*slot+2n} 0 {write1+11*slot+2n+tedge} {vdd} {write1+11*slot+2n+tedge+tw} {vdd} {write1+11*slot+2n+2*tedge+tw} 0
+VWT11 WT11 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+11*slot+2n} 0 {write1+11*slot+2n+tedge} {vdd} {write1+11*slot+2n+tedge+tw} {vdd} {write1+11*slot+2n+2*tedge+tw} 0
 + {write2+11*slot+2n} 0 {write2+11*slot+2n+tedge} {vdd} {write2+11*slot+2n+tedge+tw} {vdd} {write2+11*slot+2n+2*tedge+tw} 0)
-VWT12 WT12 0 PWL(0 0 {write1+12*slot+2n} 0 {write1+12*slot+2n+tedge} {vdd} {write1+12*slot+2n+tedge+tw} {vdd} {write1+12*slot+2n+2*tedge+tw} 0
+VWT12 WT12 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+12*slot+2n} 0 {write1+12*slot+2n+tedge} {vdd} {write1+12*slot+2n+tedge+tw} {vdd} {write1+12*slot+2n+2*tedge+tw} 0
 + {write2+12*slot+2n} 0 {write2+12*slot+2n+tedge} {vdd} {write2+12*slot+2n+tedge+tw} {vdd} {write2+12*slot+2n+2*tedge+tw} 0)
-VWT13 WT13 0 PWL(0 0 {write1+13*slot+2n} 0 {write1+13*slot+2n+tedge} {vdd} {write1+13*slot+2n+tedge+tw} {vdd} {write1+13*slot+2n+2*tedge+tw} 0
+VWT13 WT13 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+13*slot+2n} 0 {write1+13*slot+2n+tedge} {vdd} {write1+13*slot+2n+tedge+tw} {vdd} {write1+13*slot+2n+2*tedge+tw} 0
 + {write2+13*slot+2n} 0 {write2+13*slot+2n+tedge} {vdd} {write2+13*slot+2n+tedge+tw} {vdd} {write2+13*slot+2n+2*tedge+tw} 0)
-VWT14 WT14 0 PWL(0 0 {write1+14*slot+2n} 0 {write1+14*slot+2n+tedge} {vdd} {write1+14*slot+2n+tedge+tw} {vdd} {write1+14*slot+2n+2*tedge+tw} 0
+VWT14 WT14 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+14*slot+2n} 0 {write1+14*slot+2n+tedge} {vdd} {write1+14*slot+2n+tedge+tw} {vdd} {write1+14*slot+2n+2*tedge+tw} 0
 + {write2+14*slot+2n} 0 {write2+14*slot+2n+tedge} {vdd} {write2+14*slot+2n+tedge+tw} {vdd} {write2+14*slot+2n+2*tedge+tw} 0)
-VWT15 WT15 0 PWL(0 0 {write1+15*slot+2n} 0 {write1+15*slot+2n+tedge} {vdd} {write1+15*slot+2n+tedge+tw} {vdd} {write1+15*slot+2n+2*tedge+tw} 0
+VWT15 WT15 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+15*slot+2n} 0 {write1+15*slot+2n+tedge} {vdd} {write1+15*slot+2n+tedge+tw} {vdd} {write1+15*slot+2n+2*tedge+tw} 0
 + {write2+15*slot+2n} 0 {write2+15*slot+2n+tedge} {vdd} {write2+15*slot+2n+tedge+tw} {vdd} {write2+15*slot+2n+2*tedge+tw} 0)
 
 * IREF from a PMOS mirror fed by an ideal current

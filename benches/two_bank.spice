@@ -1,7 +1,7 @@
 * two banks in one chain, fed from a 32-branch IREF source
 .include $ROOT/build/sizes/sca_bank16.spice
 .include $ROOT/benches/iref32.spice
-.param tedge=1n slot={tw + 7n} ratio=4 c_gate=0 c_wire=0
+.param tedge=1n tinit=20n slot={tw + 7n} ratio=4 c_gate=0 c_wire=0
 .param write1=60n read1={write1 + 16*slot + tclk} tstop={read1 + (b_bias + 32 + f)*tclk}
 .param tstep=200n tstep_off=1.5u v_branch=1.2
 .csparam tclk={tclk} b={b} f={f} b_bias={b_bias} read1={read1} tstop={tstop}
@@ -19,7 +19,8 @@
 VDD VDD 0 {vdd}
 VR VR 0 {vr}
 VRST RST 0 PWL(0 {vdd} 40n {vdd} {40n+tedge} 0)
-VALLON ALLON 0 0
+* every strobe and ALLON high until tinit, inside the reset, as in the read bench
+VALLON ALLON 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0)
 
 * clock: rising edge j of the readout at read1 + j*tclk
 VCLK CLK 0 PULSE(0 {vdd} {read1-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk} {b_bias+32+f})
@@ -44,22 +45,22 @@ VIN IN 0 PWL(0 {p_even}
 + {write1+15*slot} {p_even} {write1+15*slot+tedge} {p_odd}
 + )
 
-VWT0 WT0 0 PWL(0 0 {write1+0*slot+2n} 0 {write1+0*slot+2n+tedge} {vdd} {write1+0*slot+2n+tedge+tw} {vdd} {write1+0*slot+2n+2*tedge+tw} 0)
-VWT1 WT1 0 PWL(0 0 {write1+1*slot+2n} 0 {write1+1*slot+2n+tedge} {vdd} {write1+1*slot+2n+tedge+tw} {vdd} {write1+1*slot+2n+2*tedge+tw} 0)
-VWT2 WT2 0 PWL(0 0 {write1+2*slot+2n} 0 {write1+2*slot+2n+tedge} {vdd} {write1+2*slot+2n+tedge+tw} {vdd} {write1+2*slot+2n+2*tedge+tw} 0)
-VWT3 WT3 0 PWL(0 0 {write1+3*slot+2n} 0 {write1+3*slot+2n+tedge} {vdd} {write1+3*slot+2n+tedge+tw} {vdd} {write1+3*slot+2n+2*tedge+tw} 0)
-VWT4 WT4 0 PWL(0 0 {write1+4*slot+2n} 0 {write1+4*slot+2n+tedge} {vdd} {write1+4*slot+2n+tedge+tw} {vdd} {write1+4*slot+2n+2*tedge+tw} 0)
-VWT5 WT5 0 PWL(0 0 {write1+5*slot+2n} 0 {write1+5*slot+2n+tedge} {vdd} {write1+5*slot+2n+tedge+tw} {vdd} {write1+5*slot+2n+2*tedge+tw} 0)
-VWT6 WT6 0 PWL(0 0 {write1+6*slot+2n} 0 {write1+6*slot+2n+tedge} {vdd} {write1+6*slot+2n+tedge+tw} {vdd} {write1+6*slot+2n+2*tedge+tw} 0)
-VWT7 WT7 0 PWL(0 0 {write1+7*slot+2n} 0 {write1+7*slot+2n+tedge} {vdd} {write1+7*slot+2n+tedge+tw} {vdd} {write1+7*slot+2n+2*tedge+tw} 0)
-VWT8 WT8 0 PWL(0 0 {write1+8*slot+2n} 0 {write1+8*slot+2n+tedge} {vdd} {write1+8*slot+2n+tedge+tw} {vdd} {write1+8*slot+2n+2*tedge+tw} 0)
-VWT9 WT9 0 PWL(0 0 {write1+9*slot+2n} 0 {write1+9*slot+2n+tedge} {vdd} {write1+9*slot+2n+tedge+tw} {vdd} {write1+9*slot+2n+2*tedge+tw} 0)
-VWT10 WT10 0 PWL(0 0 {write1+10*slot+2n} 0 {write1+10*slot+2n+tedge} {vdd} {write1+10*slot+2n+tedge+tw} {vdd} {write1+10*slot+2n+2*tedge+tw} 0)
-VWT11 WT11 0 PWL(0 0 {write1+11*slot+2n} 0 {write1+11*slot+2n+tedge} {vdd} {write1+11*slot+2n+tedge+tw} {vdd} {write1+11*slot+2n+2*tedge+tw} 0)
-VWT12 WT12 0 PWL(0 0 {write1+12*slot+2n} 0 {write1+12*slot+2n+tedge} {vdd} {write1+12*slot+2n+tedge+tw} {vdd} {write1+12*slot+2n+2*tedge+tw} 0)
-VWT13 WT13 0 PWL(0 0 {write1+13*slot+2n} 0 {write1+13*slot+2n+tedge} {vdd} {write1+13*slot+2n+tedge+tw} {vdd} {write1+13*slot+2n+2*tedge+tw} 0)
-VWT14 WT14 0 PWL(0 0 {write1+14*slot+2n} 0 {write1+14*slot+2n+tedge} {vdd} {write1+14*slot+2n+tedge+tw} {vdd} {write1+14*slot+2n+2*tedge+tw} 0)
-VWT15 WT15 0 PWL(0 0 {write1+15*slot+2n} 0 {write1+15*slot+2n+tedge} {vdd} {write1+15*slot+2n+tedge+tw} {vdd} {write1+15*slot+2n+2*tedge+tw} 0)
+VWT0 WT0 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+0*slot+2n} 0 {write1+0*slot+2n+tedge} {vdd} {write1+0*slot+2n+tedge+tw} {vdd} {write1+0*slot+2n+2*tedge+tw} 0)
+VWT1 WT1 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+1*slot+2n} 0 {write1+1*slot+2n+tedge} {vdd} {write1+1*slot+2n+tedge+tw} {vdd} {write1+1*slot+2n+2*tedge+tw} 0)
+VWT2 WT2 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+2*slot+2n} 0 {write1+2*slot+2n+tedge} {vdd} {write1+2*slot+2n+tedge+tw} {vdd} {write1+2*slot+2n+2*tedge+tw} 0)
+VWT3 WT3 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+3*slot+2n} 0 {write1+3*slot+2n+tedge} {vdd} {write1+3*slot+2n+tedge+tw} {vdd} {write1+3*slot+2n+2*tedge+tw} 0)
+VWT4 WT4 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+4*slot+2n} 0 {write1+4*slot+2n+tedge} {vdd} {write1+4*slot+2n+tedge+tw} {vdd} {write1+4*slot+2n+2*tedge+tw} 0)
+VWT5 WT5 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+5*slot+2n} 0 {write1+5*slot+2n+tedge} {vdd} {write1+5*slot+2n+tedge+tw} {vdd} {write1+5*slot+2n+2*tedge+tw} 0)
+VWT6 WT6 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+6*slot+2n} 0 {write1+6*slot+2n+tedge} {vdd} {write1+6*slot+2n+tedge+tw} {vdd} {write1+6*slot+2n+2*tedge+tw} 0)
+VWT7 WT7 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+7*slot+2n} 0 {write1+7*slot+2n+tedge} {vdd} {write1+7*slot+2n+tedge+tw} {vdd} {write1+7*slot+2n+2*tedge+tw} 0)
+VWT8 WT8 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+8*slot+2n} 0 {write1+8*slot+2n+tedge} {vdd} {write1+8*slot+2n+tedge+tw} {vdd} {write1+8*slot+2n+2*tedge+tw} 0)
+VWT9 WT9 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+9*slot+2n} 0 {write1+9*slot+2n+tedge} {vdd} {write1+9*slot+2n+tedge+tw} {vdd} {write1+9*slot+2n+2*tedge+tw} 0)
+VWT10 WT10 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+10*slot+2n} 0 {write1+10*slot+2n+tedge} {vdd} {write1+10*slot+2n+tedge+tw} {vdd} {write1+10*slot+2n+2*tedge+tw} 0)
+VWT11 WT11 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+11*slot+2n} 0 {write1+11*slot+2n+tedge} {vdd} {write1+11*slot+2n+tedge+tw} {vdd} {write1+11*slot+2n+2*tedge+tw} 0)
+VWT12 WT12 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+12*slot+2n} 0 {write1+12*slot+2n+tedge} {vdd} {write1+12*slot+2n+tedge+tw} {vdd} {write1+12*slot+2n+2*tedge+tw} 0)
+VWT13 WT13 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+13*slot+2n} 0 {write1+13*slot+2n+tedge} {vdd} {write1+13*slot+2n+tedge+tw} {vdd} {write1+13*slot+2n+2*tedge+tw} 0)
+VWT14 WT14 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+14*slot+2n} 0 {write1+14*slot+2n+tedge} {vdd} {write1+14*slot+2n+tedge+tw} {vdd} {write1+14*slot+2n+2*tedge+tw} 0)
+VWT15 WT15 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write1+15*slot+2n} 0 {write1+15*slot+2n+tedge} {vdd} {write1+15*slot+2n+tedge+tw} {vdd} {write1+15*slot+2n+2*tedge+tw} 0)
 
 * source: bank A on branch 0, bank B on branch 1, an idle bank_bias on every other branch
 XSOURCE VDD 0 BRANCHA BRANCHB SPARE2 SPARE3 SPARE4 SPARE5 SPARE6 SPARE7 SPARE8 SPARE9 SPARE10 SPARE11 SPARE12 SPARE13 SPARE14 SPARE15 SPARE16 SPARE17 SPARE18 SPARE19 SPARE20 SPARE21 SPARE22 SPARE23 SPARE24 SPARE25 SPARE26 SPARE27 SPARE28 SPARE29 SPARE30 SPARE31
