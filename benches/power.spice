@@ -8,10 +8,11 @@
 .csparam tclk={tclk} b_bias={b_bias} b={b} f={f} read_all={read_all} read={read} idle={idle} tstop={tstop}
 
 * Integrate with Gear, as in the read bench, and with twice the default truncation
-* tolerance, which moved no settling figure of the read bench by more than 2 uV. Keep
-* the default solver: with KLU the readout with ALLON high took four times its Newton
-* iterations at ff_hot_high.
-.option method=gear trtol=14
+* tolerance, which moved no settling figure of the read bench by more than 2 uV, and
+* reltol 2e-3 for run time. Keep the default solver and no device bypass: with KLU the
+* transient stopped at the first strobe edge with ALLON high at every corner, and
+* bypass moved allon_settle_mv by up to 0.42 mV (design note "The 16-cell bank").
+.option method=gear trtol=14 reltol=2e-3
 
 VDD VDD 0 {vdd}
 VR VR 0 {vr}

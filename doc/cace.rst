@@ -83,7 +83,7 @@ The 30 mismatch samples of the read bench at tt, 27 °C and 3.3 V give an INL of
 
 An earlier sweep of the same datasheet (``RUN_2026-12-23_04-21-16``, stopped after 64 minutes) found two points where the sign-off's own decks went wrong, neither of them at a CI corner:
 
-- With KLU, the read bench stopped on a time step too small at 251 ns at ss, 0 °C, 3.3 V. ngspice went on through the control block, and the template wrote the zeros that the deck sets before its measurements into the data file, so CACE took the run as a clean read. The read bench now uses the default solver, which runs through there (0.199 mV, 0.427 %) and gives the figures of the CI corners within 2e-5 of those with KLU (the INL at ss_cold_low moved most, from 0.592821 % to 0.592811 %). Each transient template now writes no data file from a transient that stopped short (see Templates).
+- With KLU, the read bench stopped on a time step too small at 251 ns at ss, 0 °C, 3.3 V. ngspice went on through the control block, and the template wrote the zeros that the deck sets before its measurements into the data file, so CACE took the run as a clean read. The read bench now uses the default solver, which runs through there (0.199 mV, 0.427 %) and gives the figures of the CI corners within 2e-5 of those with KLU (the INL at ss_cold_low moved most, from 0.592821 % to 0.592811 %). Each transient template now writes no data file from a transient that stopped short (see Templates). The stop came from the operating point, not from KLU as such: KLU found none with the storage nodes floating, and the transient fallback left a top plate at 615 V. The bank benches now start with every strobe and ``ALLON`` high, and the read and hold benches run with KLU again (design note "The 16-cell bank", Solver). This sweep has not been run again with those decks; the read bench ran through at ss, 0 °C, 3.3 V and its neighbours with ``signoff sim``.
 - With its 20 ns maximum step, the hold bench lost the token of its readout between cells 0 and 1 at ff, 27 °C, 3.6 V and misread 11 cells, with KLU and with the default solver alike. At the same point, reltol 1e-4 with trtol 1 read all 16 cells, and so did a 5 ns maximum step, which the hold bench now takes. So the loss was the integration, not the register. In the sweep above, that point reads all 16 cells with 2.29 uV of droop.
 
 The clocked hold of the design note "Characterisation of the bank" ran with the 20 ns step, and the crossings ran the read bench with KLU and the hold bench with the 20 ns step. All of them read every cell, but they were not run again with the new decks.

@@ -6,7 +6,7 @@ The sign-off judges the bank at the five CI corners with benches that CI can aff
 Clocked hold
 ------------
 
-``benches/clocked_hold.spice`` is the hold bench with the clock left running. It writes the pattern of the read bench (0.5, 2.5, 0.5, 1.0, 2.5, 1.2, 0.5, 1.4, 2.5, 1.6, 0.5, 1.8, 2.5, 2.0, 0.5 and 2.5 V for cells 0 to 15) with the same strobes, holds for 34.1 us and reads once, as ``hold`` does. ``CLK`` starts at the beginning of the hold and runs at 66.7 ns into the read, on the same edges as the read of ``hold``, so the hold sees 512 clock edges. ``RST`` stays low after its power-up pulse, and the lead-in's ``START`` stays low until half a period before the read, so the register holds no token and no enable should turn on during the hold. The deck keeps Gear integration, the KLU solver and the 20 ns maximum step that ``hold`` had at the time, and prints the same figures under its own names. ``hold`` has a 5 ns maximum step since the CACE sweep, where its 20 ns step lost the token of the readout at ff, 27 °C, 3.6 V (design note "CACE characterisation"). The clocked runs below read all 16 cells at their three corners, and the running clock keeps their steps short, but they were not run again with the shorter step, which the deck now takes.
+``benches/clocked_hold.spice`` is the hold bench with the clock left running. It writes the pattern of the read bench (0.5, 2.5, 0.5, 1.0, 2.5, 1.2, 0.5, 1.4, 2.5, 1.6, 0.5, 1.8, 2.5, 2.0, 0.5 and 2.5 V for cells 0 to 15) with the same strobes, holds for 34.1 us and reads once, as ``hold`` does. ``CLK`` starts at the beginning of the hold and runs at 66.7 ns into the read, on the same edges as the read of ``hold``, so the hold sees 512 clock edges. ``RST`` stays low after its power-up pulse, and the lead-in's ``START`` stays low until half a period before the read, so the register holds no token and no enable should turn on during the hold. The deck keeps Gear integration, the KLU solver and the 20 ns maximum step that ``hold`` had at the time, and prints the same figures under its own names. ``hold`` has a 5 ns maximum step since the CACE sweep, where its 20 ns step lost the token of the readout at ff, 27 °C, 3.6 V (design note "CACE characterisation"). The clocked runs below read all 16 cells at their three corners, and the running clock keeps their steps short, but they were not run again with the shorter step, which the deck now takes, nor with the power-up phase of the bank benches (every strobe and ``ALLON`` high for the first 20 ns, design note "The 16-cell bank").
 
 ========================== ================================= ============================
 Figure                     Row                               Limit

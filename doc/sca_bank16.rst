@@ -57,7 +57,7 @@ cell 15        token 14      ``TNEXT[0]``             token 14
 Benches
 -------
 
-Each bench drives the bank through the lead-in and lead-out, writes with the 20 ns strobe of the design specification and feeds ``IREF`` from a pfet_g5v0d10v5 mirror with an ideal reference. ``COL`` carries 1 pF.
+Each bench drives the bank through the lead-in and lead-out, writes with the 20 ns strobe of the design specification and feeds ``IREF`` from a pfet_g5v0d10v5 mirror with an ideal reference. ``COL`` carries 1 pF. Every bench starts with all 16 strobes and ``ALLON`` high for the first 20 ns, inside the power-up reset, so that the operating point has each top plate at ``VR`` and each follower source and tail node driven. The first sample is written at 60 ns, so the phase moves no figure (see Solver).
 
 ========= ========================================================================= =================================
 Bench     What it does                                                              Rows
@@ -88,7 +88,7 @@ The read and power benches integrate with Gear. With the trapezoidal rule the fo
 Results
 -------
 
-``signoff run signoff/tutam.toml`` of 2026-12-22 gave the following on the schematics (commit c5a9a84 with the solver lines of the decks as now, whose figures at ss_cold_low are the same to the printed digits). Every row of the bank is met on the schematic at every corner, and each stands in ``signoff/pending`` for the extracted bank.
+``signoff run signoff/tutam.toml`` of 2026-12-22 gave the following on the schematics (commit c5a9a84, with the solver settings of that commit). The present settings move each figure by less than a tenth of its margin (see Solver). Every row of the bank is met on the schematic at every corner, and each stands in ``signoff/pending`` for the extracted bank.
 
 ====================== ========= ============ ============ ============ ============ ============
 Row                    Limit     tt           ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low
@@ -129,17 +129,66 @@ quarter_bias   diode of ``bank_bias`` as wide as a tail, so each    ``settle_err
 
 The figures come from the fault runs of the same sign-off run. Both faults are judged on the rows held on the schematic, ``current_ratio/schematic`` and ``settle_error_mv/schematic``. Their layout halves wait for the layouts of ``pc_cell`` and ``bank_bias``.
 
+Solver
+------
+
+The bank benches integrate with Gear, because the trapezoidal rule rang on a follower source that had just turned on, and the read and power benches take twice the default truncation tolerance (``trtol=14``). The other options are there for run time only. An option stays in a bench only where it moves none of that bench's figures by more than a tenth of the row's margin at the worst corner of the row, the margin being the distance from the figure with the settings of commit f21904d to the specification's limit. A count of misread cells has no margin, so it must not move at all.
+
+========= ================================= ==================================================================
+Bench     Options                           Left out
+========= ================================= ==================================================================
+``read``  ``klu reltol=2e-3 bypass=1``
+``hold``  ``klu reltol=2e-3 bypass=1``
+``power`` ``reltol=2e-3``                   ``klu``, which stopped at a strobe edge with ``ALLON`` high at every
+                                            corner, and ``bypass=1``, which moved ``allon_settle_mv`` by up to
+                                            0.42 mV against a tenth of its margin of 0.18 mV
+========= ================================= ==================================================================
+
+The figures below come from copies of the decks with ``rusage all`` added, run with ``signoff sim --schematic`` at the five corners on 2026-12-23: the decks of f21904d against those of the present commit (the read and hold options of a5cfb58 and the power options above). "Moved" is the change at the row's worst corner, and the last column is the largest change at any of the five corners.
+
+==================== ======== ============ ========= ========= ========= ================ ======================
+Row                  Limit    Worst corner f21904d   Now       Moved     Tenth of margin  Largest at any corner
+==================== ======== ============ ========= ========= ========= ================ ======================
+settle error (mV)    < 2      ff_hot_high  0.433     0.516     +0.083    0.157            +0.083 (ff_hot_high)
+turn-on (ns)         < 66.7   ss_hot_low   19.92     20.65     +0.73     4.68             +1.92 (ff_hot_high)
+INL (%)              < 1      ss_cold_low  0.5928    0.5940    +0.0012   0.041            +0.012 (ff_hot_low)
+misread cells        0        every        0         0         0         none             0
+droop (mV)           < 2      ff_hot_high  0.00228   0.00209   -0.00019  0.200            -0.00019 (ff_hot_high)
+misread after hold   0        every        0         0         0         none             0
+current ratio        > 4      ff_hot_high  6.492     6.464     -0.029    0.249            -0.030 (tt)
+settle, ALLON (mV)   < 2      ff_hot_low   0.176     0.179     +0.003    0.182            -0.006 (ss_hot_low)
+settle, release (mV) < 2      ff_hot_high  0.447     0.440     -0.007    0.155            +0.011 (ss_hot_low)
+==================== ======== ============ ========= ========= ========= ================ ======================
+
+The stretch figures moved as little: the read settling time by 0.20 ns at ss_hot_low (its comparison with ``column16`` allows 25 %), and the bench's hand ratio by 0.03 at tt, so that the current ratio and its hand value stay 2.3 % apart there. Device bypass makes most of the change in the read bench. KLU alone moved no figure by more than 1e-5 of its unit, and ``reltol=2e-3`` moved the settling error by at most 3 uV. It must be shown again on the extracted bank before that bank enters CI.
+
+**The stop with KLU.** With KLU the read bench had stopped on a time step too small at 251 ns at ss, 0 °C, 3.3 V in the CACE sweep. The deck of f21904d with ``.option klu`` stopped there again, at 251.5 ns, which is the rising edge of the first strobe of cell 7. The cause was the operating point. With every strobe and ``ALLON`` low, each top plate, and the node between a cell's enable switch and its write-gate switch, is held only by off transistors and the ``gmin`` of 1e-17 S. The default solver found an operating point at the CI corners, with the top plates at a few hundred millivolts or less, but with KLU all three homotopies failed at this point, and ngspice's transient fallback left the top plate of cell 7 at 615 V. The top switch of cell 7 then turned on into a drain 614 V above its source, far outside the models, and the step collapsed. Each bank bench therefore holds all strobes and ``ALLON`` high for the first 20 ns. The top plates then sit at ``VR``, the write gate clamps each follower source to ``VDD``, the enable switch passes that level to the node below it, and the enabled tail holds its drain at ground. The operating point has converged without the transient fallback in every run since. The read bench with KLU then ran through at that point and at its neighbours in the sweep (``signoff sim`` with the present deck):
+
+======================= ================= ============ ========= =============
+Point                   Settle error (mV) Turn-on (ns) INL (%)   Misread cells
+======================= ================= ============ ========= =============
+ss, 0 °C, 3.3 V         0.240             18.08        0.434     0
+ss, 0 °C, 3.0 V         0.245             18.22        0.594     0
+ss, 0 °C, 3.6 V         0.245             17.29        0.331     0
+ss, 27 °C, 3.3 V        0.314             18.03        0.414     0
+tt, 0 °C, 3.3 V         0.236             17.55        0.364     0
+======================= ================= ============ ========= =============
+
+The CACE sweep had read 0.199 mV and 0.427 % at ss, 0 °C, 3.3 V with the default solver. The hold bench, with the present options, read all 16 cells at ff, 27 °C, 3.6 V, where a 20 ns step had once lost the token, with 2.11 uV of droop.
+
+**KLU in the power bench.** With KLU, alone or with ``reltol=2e-3``, the power bench stopped at every corner at 21 ns, the end of the falling edge of the 16 strobes of the power-up phase, which fall while every buffer is enabled. With device bypass as well it ran at ff_hot_high, stopped at ss_cold_low and had not finished after 30 minutes at the other three corners. A version in which each strobe stays high from the start until its first sample stopped at 462 ns instead, the first sample of cell 14. The node that ngspice named lies in the register stage or the read driver of slice 14 in each run, away from the edge. A ``gmin`` of 1e-14, a 1e15 ohm shunt on every node, ``pivrel=1e-2 pivtol=1e-10`` and a 5 ns strobe edge each left the stop in place, and the default solver runs through both versions. So the power bench stays on the default solver.
+
 Run time
 --------
 
-A bank run holds about 2,000 transistors, nearly twice the architecture's estimate, because each ``sr_cell`` and ``pc_cell`` carries a delay chain and static latches. ``signoff sim signoff/tutam.toml read hold power --schematic --corner ss_cold_low -j 3``, with two fault runs of the sign-off on the same 8-core machine, took the following for one corner.
+A bank run holds about 2,000 transistors, nearly twice the architecture's estimate, because each ``sr_cell`` and ``pc_cell`` carries a delay chain and static latches. The analysis times below come from ``rusage all`` in copies of the decks, run at ss_hot_low with ``signoff sim --schematic``, six at once on six cores of the 8-core machine (2026-12-23).
 
-======== ========================= ===========================
-Bench    Simulated time (us)       Wall time of one run (s)
-======== ========================= ===========================
-read     3.6                       206
-hold     36.0, 34.1 of it stopped  151
-power    3.4                       267
-======== ========================= ===========================
+========= ================= ==================== ====================== =========================
+Bench     Simulated (us)    Analysis time (s)    Time points            Newton iterations
+========= ================= ==================== ====================== =========================
+``read``  3.6               306 before, 102 now  6,384 before, 4,828    25,360 before, 18,823
+``hold``  36.0              271 before, 158 now  10,695 before, 9,691   29,749 before, 25,620
+``power`` 3.4               310 before, 252 now  6,215 before, 4,680    24,853 before, 18,729
+========= ================= ==================== ====================== =========================
 
-The read and hold benches used the KLU solver in the runs above. It took about a quarter less time than the default solver on the first 1.2 us of the read bench, run side by side, and gave the same figures at ss_cold_low to the printed digits. The CACE sweep then found two points of the ranges where the benches went wrong (design note "CACE characterisation"): with KLU the read bench stopped on a time step too small at ss, 0 °C, 3.3 V, and the hold bench, with its 20 ns maximum step, lost the token of its readout at ff, 27 °C, 3.6 V with either solver. The read bench now uses the default solver and the hold bench a 5 ns maximum step, and the run times in the table are those of the older decks. The power bench keeps the default solver, because with KLU the readout with ``ALLON`` high needed four times the Newton iterations at ff_hot_high. At five corners the three benches take about 52 core-minutes, and the two simulated faults rerun the read and power benches at five corners for about 40 more, one corner after another. With the cell benches (about 16 core-minutes), the layout faults and the build, a two-core machine needs about 58 minutes, over the 45 minutes that the architecture aims for and close to its 60. On this 8-core machine the whole ``signoff run`` of the results above took 2517 s, of which the faults took 1478 s, while other runs shared the cores. The clean-clone CI of commit 7d4b1e7 took 2048 s: its spec check ran simulations of about 70 core-minutes in 539 s, and the faults took 1383 s, because each simulated fault runs its five corners one after another. A two-core machine would need about 63 minutes, so the budget is open in ``signoff/pending`` until the bank benches and their faults get cheaper.
+"Before" is the deck of f21904d. The hold bench spends most of its time on the 34.1 us of the hold, where its 5 ns maximum step sets the number of points, so KLU and ``reltol`` gain little there and device bypass most. The power bench keeps the default solver and gains least.

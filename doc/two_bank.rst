@@ -79,7 +79,7 @@ The model meets the statement with a master four times a branch and no capacitor
 The two-bank bench
 ------------------
 
-``benches/two_bank.spice`` chains a lead-in, bank A, bank B and a lead-out by the chain rule of ``doc/sca_bank16.rst``. Because ``tutam bank`` writes one-bank chains only, the deck wires the two banks itself for b = 1, f = 1 and b_bias = 2, and its control block quits with an error, before any figure is printed, when the parameter set has other sizes.
+``benches/two_bank.spice`` chains a lead-in, bank A, bank B and a lead-out by the chain rule of the design note "The 16-cell bank". Because ``tutam bank`` writes one-bank chains only, the deck wires the two banks itself for b = 1, f = 1 and b_bias = 2, and its control block quits with an error, before any figure is printed, when the parameter set has other sizes.
 
 ================= ==============================================================================
 Part              Circuit or stimulus
@@ -152,7 +152,7 @@ and the wire sweep of the statement came from
    signoff sim signoff/try_twobank.toml bias_on_wire \
        --corner tt,ss_cold_low,ss_hot_low,ff_hot_high,ff_hot_low --at c_wire=0.92p,0.94p,0.96p,0.98p
 
-``bias_on_wire`` ran without ``--schematic``, so its ``sca_cell`` tails are the extracted cell, as in the sign-off's ``bias_on``. The ``two_bank`` runs without a wire, except the one at tt, were made before the two wire capacitors (0 unless set) went into the deck. The tt run with the final deck gave the same figures to every printed digit.
+``bias_on_wire`` ran without ``--schematic``, so its ``sca_cell`` tails are the extracted cell, as in the sign-off's ``bias_on``. The ``two_bank`` runs without a wire, except the one at tt, were made before the two wire capacitors (0 unless set) went into the deck. The tt run with the final deck gave the same figures to every printed digit. All of these runs were made before the bank benches took their power-up phase (every strobe and ``ALLON`` high for the first 20 ns, design note "The 16-cell bank", Solver), which the deck now has. It was not run again with it.
 
 With the model as above (ratio 4, no gate capacitor), one run for each corner:
 
