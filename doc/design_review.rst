@@ -126,9 +126,10 @@ R2-3  serious  The tail rule spent all of 2 mV on an isolated   Read buffer brea
                                                                                                                  cell 1 at 2.5 V between cells 0 and 2 at 0.5 V, so
                                                                                                                  the neighbours that turn on and off on its edge
                                                                                                                  are at the other end of the range
-R2-4  serious  The CI budget did not close on two cores         The read bench carries settling, turn-on, INL    ``.ci/run`` prints its wall time. The wall time of
-                                                                and pattern; measured run times replace the      each bank bench at one corner and the sum for two
-                                                                estimates                                        cores are in the design note "The 16-cell bank"
+R2-4  serious  The CI budget did not close on two cores         The read bench carries settling, turn-on, INL    ``.ci/run`` prints its wall time. The analysis time
+                                                                and pattern; measured run times replace the      of each bank bench at ss_hot_low and the CI pinned
+                                                                estimates                                        to two cores (2829 s at e907fe2) are in the design
+                                                                                                                 note "The 16-cell bank"
 R2-5  minor    Write switches sized cold are slow hot           Size them at ss, 3.0 V, at both 0 °C and 85 °C,  tutam size sizes the top switch at ss_cold_low and
                                                                 keeping the wider result                         ss_hot_low for the 20 ns strobe, and ss_hot_low set it
                                                                                                                  (2.5 um). ``write_history`` with that strobe on the
