@@ -176,6 +176,8 @@ tt, 0 °C, 3.3 V         0.236             17.55        0.364     0
 
 The CACE sweep had read 0.199 mV and 0.427 % at ss, 0 °C, 3.3 V with the default solver. The hold bench, with the present options, read all 16 cells at ff, 27 °C, 3.6 V, where a 20 ns step had once lost the token, with 2.11 uV of droop.
 
+The read and hold benches of commit 6221dc5 then ran at all 27 points of the CACE sweep (tt, ss and ff, each with its passives, at 0, 27 and 85 °C and 3.0, 3.3 and 3.6 V) with ``signoff sim --schematic``, and no run stopped or needed the transient fallback for its operating point. The read bench gave 0.231 mV to 0.516 mV of settling error, 17.09 ns to 21.08 ns of turn-on, 0.249 % to 0.594 % of INL and no misread cell, and the hold bench 1.11 uV to 2.12 uV of droop and no misread cell. The CACE sweep itself has not been run again with these decks.
+
 **KLU in the power bench.** With KLU, alone or with ``reltol=2e-3``, the power bench stopped at every corner at 21 ns, the end of the falling edge of the 16 strobes of the power-up phase, which fall while every buffer is enabled. With device bypass as well it ran at ff_hot_high, stopped at ss_cold_low and had not finished after 30 minutes at the other three corners. A version in which each strobe stays high from the start until its first sample stopped at 462 ns instead, the first sample of cell 14. The node that ngspice named lies in the register stage or the read driver of slice 14 in each run, away from the edge. A ``gmin`` of 1e-14, a 1e15 ohm shunt on every node, ``pivrel=1e-2 pivtol=1e-10`` and a 5 ns strobe edge each left the stop in place, and the default solver runs through both versions. So the power bench stays on the default solver.
 
 Run time
