@@ -8,8 +8,8 @@
 .csparam tstep={tstep} tstep_off={tstep_off}
 .csparam half={vdd/2}
 
-* Same solver lines as the read bench: Gear against the ringing of a source that has
-* just turned on, and KLU for run time.
+* Gear against the ringing of a source that has just turned on, and KLU for run time.
+* The read bench's reltol 2e-3 and device bypass were not tried on this deck.
 .option method=gear trtol=14 klu
 
 * alternate full-scale cells, even cells at 2.5 V, so that every read of an even cell
