@@ -26,9 +26,9 @@ CACE := $(CACE_VENV)/bin/cace
 CACE_JOBS ?= 4
 VALUES := build/signoff/tutam/spec/values.csv
 
-.PHONY: all sizes schematics layouts rings test signoff compare agreement characterise clean
+.PHONY: all sizes schematics layouts range rings test signoff compare agreement characterise clean
 
-all: sizes schematics layouts
+all: sizes schematics layouts range
 
 sizes: $(SIZES)
 
@@ -64,10 +64,31 @@ $(GENERATED:%=build/xschem/%.spice): build/xschem/%.spice: $(BANK)/%.sch $(BANK)
 	$(XSCHEM) $<
 	@test -s $@
 
-build/gds/%.gds: layout/%.tcl tutam/sizes.tcl $(SIZES)
+build/gds/%.gds: layout/%.tcl layout/draw.tcl tutam/sizes.tcl $(SIZES)
 	@mkdir -p build/gds
 	TUTAM_SIZES=$(SIZES) $(MAGIC) $< </dev/null > build/gds/$*.magic.log 2>&1 || { tail -20 build/gds/$*.magic.log; exit 1; }
 	@test -s $@
+
+# The ends of the next release's capacitor range, from the committed parameter sets
+# of spec/sizes/: every drawn cell and its netlist, for signoff/range.toml.
+RANGE_ENDS := 100f 400f
+RANGE_CELLS := $(DRAWN)
+
+define range_end
+build/range/$(1)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc tutam/sizes.tcl spec/sizes/$(DESIGN)_$(1).tcl
+	@mkdir -p build/range/$(1)/xschem $(HOME)/.xschem
+	tclsh tutam/check_sizes.tcl $$< spec/sizes/$(DESIGN)_$(1).tcl
+	xschem -n -s -q -x --rcfile xschem/xschemrc --preinit 'set tutam_sizes spec/sizes/$(DESIGN)_$(1).tcl' -o build/range/$(1)/xschem $$<
+	@test -s $$@
+
+build/range/$(1)/gds/%.gds: layout/%.tcl layout/draw.tcl tutam/sizes.tcl spec/sizes/$(DESIGN)_$(1).tcl
+	@mkdir -p build/range/$(1)/gds
+	TUTAM_SIZES=spec/sizes/$(DESIGN)_$(1).tcl TUTAM_GDS=build/range/$(1)/gds $(MAGIC) $$< </dev/null > build/range/$(1)/gds/$$*.magic.log 2>&1 || { tail -20 build/range/$(1)/gds/$$*.magic.log; exit 1; }
+	@test -s $$@
+endef
+$(foreach end,$(RANGE_ENDS),$(eval $(call range_end,$(end))))
+
+range: $(foreach end,$(RANGE_ENDS),$(RANGE_CELLS:%=build/range/$(end)/xschem/%.spice) $(RANGE_CELLS:%=build/range/$(end)/gds/%.gds))
 
 # storage nodes inside their grounded p+ rings, on the drawn GDS
 rings: $(LAYOUTS)
@@ -80,6 +101,7 @@ test: all $(CACE)
 
 signoff: all
 	signoff run signoff/tutam.toml
+	for end in $(RANGE_ENDS); do signoff run signoff/range.toml -D end=$$end || exit 1; done
 
 # predictions of the sizing beside the figures of the last sign-off
 compare:

@@ -71,6 +71,7 @@ cell {
     bias_switch_w  4.0
     bias_pulldown_w 1.0
     delay_l        1.0
+    read_delay_l   8.0
     clock_stages   5
     enable_stages  6
     enable_off_stages 18

@@ -399,114 +399,6 @@ C {lab_pin.sym} 820 1250 0 1 {name=l125 lab=Q}
 C {lab_pin.sym} 780 1280 0 0 {name=l126 lab=S2}
 C {lab_pin.sym} 820 1310 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 820 1280 0 1 {name=l128 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1840 0 0 {name=MD1P
-W="tcleval([size logic_wp])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1810 0 1 {name=l129 lab=VDD}
-C {lab_pin.sym} -20 1840 0 0 {name=l130 lab=Q}
-C {lab_pin.sym} 20 1870 0 1 {name=l131 lab=QD1}
-C {lab_pin.sym} 20 1840 0 1 {name=l132 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2000 0 0 {name=MD1N
-W="tcleval([size logic_wn])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1970 0 1 {name=l133 lab=QD1}
-C {lab_pin.sym} -20 2000 0 0 {name=l134 lab=Q}
-C {lab_pin.sym} 20 2030 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} 20 2000 0 1 {name=l136 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1840 0 0 {name=MD2P
-W="tcleval([size logic_wp])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 220 1810 0 1 {name=l137 lab=VDD}
-C {lab_pin.sym} 180 1840 0 0 {name=l138 lab=QD1}
-C {lab_pin.sym} 220 1870 0 1 {name=l139 lab=QD2}
-C {lab_pin.sym} 220 1840 0 1 {name=l140 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 2000 0 0 {name=MD2N
-W="tcleval([size logic_wn])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 220 1970 0 1 {name=l141 lab=QD2}
-C {lab_pin.sym} 180 2000 0 0 {name=l142 lab=QD1}
-C {lab_pin.sym} 220 2030 0 1 {name=l143 lab=VSS}
-C {lab_pin.sym} 220 2000 0 1 {name=l144 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1840 0 0 {name=MD3P
-W="tcleval([size logic_wp])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 420 1810 0 1 {name=l145 lab=VDD}
-C {lab_pin.sym} 380 1840 0 0 {name=l146 lab=QD2}
-C {lab_pin.sym} 420 1870 0 1 {name=l147 lab=QD3}
-C {lab_pin.sym} 420 1840 0 1 {name=l148 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2000 0 0 {name=MD3N
-W="tcleval([size logic_wn])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 420 1970 0 1 {name=l149 lab=QD3}
-C {lab_pin.sym} 380 2000 0 0 {name=l150 lab=QD2}
-C {lab_pin.sym} 420 2030 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 420 2000 0 1 {name=l152 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1840 0 0 {name=MD4P
-W="tcleval([size logic_wp])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 620 1810 0 1 {name=l153 lab=VDD}
-C {lab_pin.sym} 580 1840 0 0 {name=l154 lab=QD3}
-C {lab_pin.sym} 620 1870 0 1 {name=l155 lab=QD4}
-C {lab_pin.sym} 620 1840 0 1 {name=l156 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 2000 0 0 {name=MD4N
-W="tcleval([size logic_wn])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 620 1970 0 1 {name=l157 lab=QD4}
-C {lab_pin.sym} 580 2000 0 0 {name=l158 lab=QD3}
-C {lab_pin.sym} 620 2030 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 620 2000 0 1 {name=l160 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1840 0 0 {name=MRAPA
-W="tcleval([size logic_wp])"
-L="tcleval([size l_min])"
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 820 1810 0 1 {name=l161 lab=VDD}
-C {lab_pin.sym} 780 1840 0 0 {name=l162 lab=QD6}
-C {lab_pin.sym} 820 1870 0 1 {name=l163 lab=RDB}
-C {lab_pin.sym} 820 1840 0 1 {name=l164 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 1840 0 0 {name=MRAPB
 W="tcleval([size logic_wp])"
 L="tcleval([size l_min])"
@@ -521,28 +413,16 @@ C {lab_pin.sym} 1020 1870 0 1 {name=l167 lab=RDB}
 C {lab_pin.sym} 1020 1840 0 1 {name=l168 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2000 0 0 {name=MRANA
 W="tcleval([size logic_wn])"
-L="tcleval([size l_min])"
+L="tcleval([size read_delay_l])"
 nf=1
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 820 1970 0 1 {name=l169 lab=RDB}
-C {lab_pin.sym} 780 2000 0 0 {name=l170 lab=QD6}
-C {lab_pin.sym} 820 2030 0 1 {name=l171 lab=R1}
+C {lab_pin.sym} 780 2000 0 0 {name=l170 lab=Q}
+C {lab_pin.sym} 820 2030 0 1 {name=l171 lab=VSS}
 C {lab_pin.sym} 820 2000 0 1 {name=l172 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2160 0 0 {name=MRANB
-W="tcleval([size logic_wn])"
-L="tcleval([size l_min])"
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 820 2130 0 1 {name=l173 lab=R1}
-C {lab_pin.sym} 780 2160 0 0 {name=l174 lab=Q}
-C {lab_pin.sym} 820 2190 0 1 {name=l175 lab=VSS}
-C {lab_pin.sym} 820 2160 0 1 {name=l176 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1840 0 0 {name=MRDP
 W="tcleval([size buffer_wp])"
 L="tcleval([size l_min])"
@@ -567,51 +447,3 @@ C {lab_pin.sym} 1220 1970 0 1 {name=l181 lab=RD}
 C {lab_pin.sym} 1180 2000 0 0 {name=l182 lab=RDB}
 C {lab_pin.sym} 1220 2030 0 1 {name=l183 lab=VSS}
 C {lab_pin.sym} 1220 2000 0 1 {name=l184 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2240 0 0 {name=MD5P
-W="tcleval([size logic_wp])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 620 2210 0 1 {name=l401 lab=VDD}
-C {lab_pin.sym} 580 2240 0 0 {name=l402 lab=QD4}
-C {lab_pin.sym} 620 2270 0 1 {name=l403 lab=QD5}
-C {lab_pin.sym} 620 2240 0 1 {name=l404 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 2400 0 0 {name=MD5N
-W="tcleval([size logic_wn])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 620 2370 0 1 {name=l405 lab=QD5}
-C {lab_pin.sym} 580 2400 0 0 {name=l406 lab=QD4}
-C {lab_pin.sym} 620 2430 0 1 {name=l407 lab=VSS}
-C {lab_pin.sym} 620 2400 0 1 {name=l408 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2560 0 0 {name=MD6P
-W="tcleval([size logic_wp])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 620 2530 0 1 {name=l409 lab=VDD}
-C {lab_pin.sym} 580 2560 0 0 {name=l410 lab=QD5}
-C {lab_pin.sym} 620 2590 0 1 {name=l411 lab=QD6}
-C {lab_pin.sym} 620 2560 0 1 {name=l412 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 2720 0 0 {name=MD6N
-W="tcleval([size logic_wn])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 620 2690 0 1 {name=l413 lab=QD6}
-C {lab_pin.sym} 580 2720 0 0 {name=l414 lab=QD5}
-C {lab_pin.sym} 620 2750 0 1 {name=l415 lab=VSS}
-C {lab_pin.sym} 620 2720 0 1 {name=l416 lab=VSS}

@@ -1,0 +1,46 @@
+# Every drawn cell's generator stops on a missing or garbled size and names it
+set -euo pipefail
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+sizes=build/sizes/sca_bank16.tcl
+failed=0
+
+draw() {
+    TUTAM_SIZES=$1 TUTAM_GDS=$work/gds magic -dnull -noconsole \
+        -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" "layout/$2.tcl" </dev/null > "$work/log" 2>&1
+}
+
+# expect CELL CASE MESSAGE: the generator fails, says MESSAGE and writes no GDS
+expect() {
+    local cell=$1 case=$2 message=$3 status=0
+    rm -rf "$work/gds"
+    draw "$work/$case.tcl" "$cell" || status=$?
+    if [ "$status" -ne 0 ] && grep -qF -- "$cell.tcl: $work/$case.tcl $message" "$work/log" \
+        && [ ! -e "$work/gds/$cell.gds" ]; then
+        return
+    fi
+    echo "$cell with $case sizes should stop with '$message', gave exit $status:"
+    grep -F "$cell.tcl" "$work/log" | sed 's/^/    /' || true
+    failed=1
+}
+
+grep -v '^pitch ' "$sizes" > "$work/missing.tcl"
+sed 's/^pitch .*/pitch 24.0.0/' "$sizes" > "$work/garbled.tcl"
+sed 's/^l_min .*/l_min -0.5/' "$sizes" > "$work/negative.tcl"
+sed 's/^l_min .*/l_min 0/' "$sizes" > "$work/zero.tcl"
+
+for generator in layout/*.tcl; do
+    cell=$(basename "$generator" .tcl)
+    [ "$cell" = draw ] && continue
+    expect "$cell" missing "has no size pitch"
+    expect "$cell" garbled "gives pitch a value that is not a number: 24.0.0"
+    expect "$cell" negative "gives l_min a value that is not positive: -0.5"
+    expect "$cell" zero "gives l_min a value that is not positive: 0"
+done
+
+# the same sizes whole draw the cell
+rm -rf "$work/gds"
+draw "$sizes" sca_cell
+test -s "$work/gds/sca_cell.gds"
+
+exit $failed
