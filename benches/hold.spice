@@ -66,6 +66,12 @@ VWT13 WT13 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+13*slot+2n} 0 {wri
 VWT14 WT14 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+14*slot+2n} 0 {write+14*slot+2n+tedge} {vdd} {write+14*slot+2n+tedge+tw} {vdd} {write+14*slot+2n+2*tedge+tw} 0)
 VWT15 WT15 0 PWL(0 {vdd} {tinit} {vdd} {tinit+tedge} 0 {write+15*slot+2n} 0 {write+15*slot+2n+tedge} {vdd} {write+15*slot+2n+tedge+tw} {vdd} {write+15*slot+2n+2*tedge+tw} 0)
 
+* step grid
+* These dummy sources put a breakpoint every 5 ns before hold0 and after hold1, which keeps
+* the step under 5 ns wherever anything switches and lets it grow to 100 ns in the hold.
+VGRIDW GRIDW 0 PULSE(0 1 0 5n 5n 5n 20n {hold0/20n})
+VGRIDR GRIDR 0 PULSE(0 1 {hold1} 5n 5n 5n 20n {(tstop - hold1)/20n})
+
 * IREF from a PMOS mirror fed by an ideal current
 IREF0 PG 0 {ibias}
 XMP0 PG PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L={mirror_l} W={mirror_w}
@@ -77,12 +83,12 @@ CL COL 0 {c_load}
 
 * Droop is the move of each top plate over the hold, read from the vectors because meas
 * rounds to seven digits. The read after the hold is judged against its own endpoint line.
-* The step is at most 5 ns: with 20 ns, the readout at ff, 27 C, 3.6 V in the CACE sweep
-* lost its token between cells 0 and 1 and misread 11 cells, with both solvers, while
-* a run with reltol 1e-4 and trtol 1 read all 16 cells.
+* Outside the hold the step is at most 5 ns: with 20 ns, the readout at ff, 27 C, 3.6 V
+* in the CACE sweep lost its token between cells 0 and 1 and misread 11 cells, with both
+* solvers, while a run with reltol 1e-4 and trtol 1 read all 16 cells.
 .control
 set num_threads=1
-tran 0.1n $&tstop 0 5n
+tran 0.1n $&tstop 0 100n
 let n0 = mean(time lt hold0)*length(time)
 let n1 = mean(time lt hold1)*length(time)
 let droop = 0

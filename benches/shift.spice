@@ -11,6 +11,11 @@ VBIAS VBIAS 0 0
 VIN IN 0 {vin_lo}
 VRST RST 0 PWL(0 {vdd} 40n {vdd} {40n+tedge} 0)
 
+* At ss_cold_low the operating point needs ngspice's transient fallback, for the columns
+* of the load cells and the nodes between two off transistors in the register's stacks.
+* The register starts in reset and every figure is taken after edge 0, and a copy with
+* WT and EN high for the first 20 ns gave the same figures within 5 ps.
+
 * clock edge j at tstart + j*per, the token loaded at edge 0
 VCLK CLK 0 PULSE(0 {vdd} {tstart-tedge/2} {tedge} {tedge} {per/2-tedge} {per})
 VTIN TIN 0 PWL(0 0 {tstart-per/2} 0 {tstart-per/2+tedge} {vdd} {tstart+per/2} {vdd} {tstart+per/2+tedge} 0)

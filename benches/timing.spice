@@ -5,8 +5,12 @@
 
 VDD VDD 0 {vdd}
 VR VR 0 {vr}
-VWT WT 0 PWL(0 0 10n 0 12n {vdd} {12n+tw} {vdd} {14n+tw} 0)
-VRST RST 0 PWL(0 0 100n 0 101n {vdd} 200n {vdd} 201n 0)
+* The write and the reset start at power-up, so the register and the top plates are
+* defined at the operating point. At ss_cold_low it still needs ngspice's transient
+* fallback, for the column, which no cell drives before edge 1, and the nodes between
+* two off transistors in the register's stacks. Every figure is taken after edge 2.
+VWT WT 0 PWL(0 {vdd} {12n+tw} {vdd} {14n+tw} 0)
+VRST RST 0 PWL(0 {vdd} 200n {vdd} 201n 0)
 VALLON ALLON 0 0
 
 * clock edge k at tstart + k*tclk
@@ -26,15 +30,21 @@ XS2 VDD 0 CLK RST Q1 Q2 RD2 sr_cell
 XS3 VDD 0 CLK RST Q2 Q3 RD3 sr_cell
 XS4 VDD 0 CLK RST Q3 Q4 RD4 sr_cell
 
-* enables of cells 1 to 3 with b = 1 and f = 1
+* Enables of cells 1 to 3 with b = 1 and f = 1. Cell 0 takes TIN for token -1, so it
+* reads in period 1 and its enable falls at edge 2, as in the bank. Without it the
+* column floated until edge 2, and its level from the operating point set the first step.
+XP0 VDD 0 TIN Q1 RST ALLON EN0 pc_cell
 XP1 VDD 0 Q0 Q2 RST ALLON EN1 pc_cell
 XP2 VDD 0 Q1 Q3 RST ALLON EN2 pc_cell
 XP3 VDD 0 Q2 Q4 RST ALLON EN3 pc_cell
 
-* cell 2 reads high and cell 3 low, so the column falls by full scale at edge 4
+* cells 0 and 2 read high and cells 1 and 3 low, so the column falls by full scale at
+* edges 2 and 4
+VIN0 IN0 0 {vin_lo}
 VIN1 IN1 0 {vin_hi}
 VIN2 IN2 0 {vin_lo}
 VIN3 IN3 0 {vin_hi}
+X0 VDD 0 IN0 WT VR VBIAS EN0 RD0 COL sca_cell
 X1 VDD 0 IN1 WT VR VBIAS EN1 RD1 COL sca_cell
 X2 VDD 0 IN2 WT VR VBIAS EN2 RD2 COL sca_cell
 X3 VDD 0 IN3 WT VR VBIAS EN3 RD3 COL sca_cell

@@ -160,3 +160,41 @@ No Failing case                                     Fix                         
    settling is slower there                         specification, and the tail is sized at every    there, and ss_hot_low set the tail, ``VR`` and the top
                                                     corner                                           switch. The bank benches run there too
 == ================================================ ================================================ ======================================================
+
+Third round
+-----------
+
+The third round added the floor plan of the bank layout and the measured budgets. Findings whose part is not drawn yet stand in ``signoff/pending`` under the row named here.
+
+===== ======== ================================================ ================================================ ======================================================
+No    Severity Failing case                                     Fix                                              Test or run
+===== ======== ================================================ ================================================ ======================================================
+R3-1  serious  C-only extraction hides the resistance of        ``COL`` on a wide metal2 or metal3 strap under   pending with the bank layout
+               ``COL`` and the rails; cell 0 could read 2.1 to  50 ohm, that resistance in the tail rule,        (``unbuilt:layout:sca_bank16``): the read bench on the
+               2.7 mV off at 30 ns, and a rail fed from one end rails fed from both ends and strapped, the bias  RC-extracted bank at the five corners with the
+               costs a tail about 9 % of its current            diode and the tails on one ``VSS`` strap, the    settling of cells 0 and 15 printed, and the ``COL``
+                                                                bank extracted with ``parasitics = "rc"``        resistance of the extracted netlist against the hand
+                                                                                                                 value of the drawn strap
+R3-2  serious  The budget does not close with the extracted     Spend the levers before extraction, time every   ``sr_cell`` went from 50 to 36 transistors, and the
+               bank                                             bench and fault on the extracted bank at         read bench at tt from 125.5 s to 108.0 s of analysis
+                                                                ss_hot_low and give each an allowance summing    (design note "The 16-cell bank", Run time). The
+                                                                to 45 minutes on two cores                       allowances on the extracted bank are pending as
+                                                                                                                 ``unbuilt:budget:extracted``
+R3-3  serious  The OR fault on the token track would stop the   The patch cuts the OR gate's look-ahead input    the schematic half of ``or_lookahead`` ties the two
+               token chain, so the ratio would not fall for     inside the ``pc_cell`` master from its port and  gates on ``B`` inside ``pc_cell`` to ``VSS`` and leaves
+               the reason named                                 ties it to ``VSS``, in schematic and layout      the port alone, and fails ``current_ratio`` with 1.64
+                                                                                                                 to 1.66. Its layout half waits for the layout of
+                                                                                                                 ``pc_cell`` (``unbuilt:layout:pc_cell``)
+R3-4  serious  The two-bank bench read cells that see neither   Read bank A's cells 16 - b_bias and 15 and bank  pending as ``unbuilt:run:two_bank_reads``: the bench
+               the step of bank B's bias branch nor the fall of B's cell f - 1, and take the datasheet's bound  rerun with the 1:1 master and 32 branches at the five
+               bank A's                                         on the branch error from those reads             corners on the schematic
+R3-5  minor    Probes inside cells vanish under a layout fault  The bank generator labels every probed net      pending with the bank layout
+                                                                (follower sources, ``EN[k]``, ``RD[k]``, top     (``unbuilt:layout:sca_bank16``): each layout fault's
+                                                                plates)                                          log shows figures for every probed net
+R3-6  minor    b_bias rests on a prediction 2 ns from its limit From the bias turn-on of the extracted bank at   pending as ``unbuilt:check:b_bias``: the project's
+                                                                every corner, checked against (b_bias - b) x     check with a case just past the limit, and the
+                                                                66.7 ns, with the ``IREF`` capacitance stated    extracted bank's bias turn-on at ss_hot_low
+R3-7  minor    Lead-in and tail rows can't reach the enable     Lead-in and tail with an enable row of the same  pending as ``unbuilt:layout:sca_chip16``: the one-bank
+               row's tracks by abutment                         tracks, and the abutted one-bank chip            chip in DRC and LVS of the sign-off
+                                                                ``sca_chip16``
+===== ======== ================================================ ================================================ ======================================================

@@ -1,7 +1,7 @@
 Power-cycling cells
 ===================
 
-Three cells turn the buffers of the bank on and off around their reads. ``sr_cell`` is one stage of the one-hot readout register and drives the read switch of its storage cell. ``pc_cell`` turns the enable of its cell on when the token reaches stage n-b and off when it reaches stage n+f. ``bank_bias`` feeds the bias line of the 16 tails from ``IREF`` and turns it off while the bank is idle. All three are drawn as transistor-level schematics of nfet_g5v0d10v5 and pfet_g5v0d10v5 and read their sizes from the same parameter set as ``sca_cell``. Their layouts are not drawn yet, so the sign-off holds their rows on the schematics, with the extracted ``sca_cell`` beside them where a bench uses it.
+Three cells turn the buffers of the bank on and off around their reads. ``sr_cell`` is one stage of the one-hot readout register and drives the read switch of its storage cell. ``pc_cell`` turns the enable of its cell on when the token reaches stage n-b and off when it reaches stage n+f. ``bank_bias`` feeds the bias line of the 16 tails from ``IREF`` and turns it off while the bank is idle. All three are drawn as transistor-level schematics of nfet_g5v0d10v5 and pfet_g5v0d10v5 and read their sizes from the same parameter set as ``sca_cell``. ``sr_cell`` is drawn and its benches run on the extracted cell. The layouts of ``pc_cell`` and ``bank_bias`` are not drawn yet, so the sign-off holds their rows on the schematics, with the extracted ``sca_cell`` and ``sr_cell`` beside them where a bench uses them.
 
 Cells
 -----
@@ -14,11 +14,18 @@ pc_cell    VDD VSS A B RST ALLON EN    OR of A and B clocking a toggle flip-flop
 bank_bias  VDD VSS IREF BEN VBIAS      series switch from ``IREF`` into a quarter-size diode, pull-down of ``VBIAS``
 ========== =========================== ============================================================
 
-**sr_cell.** Both latches are static and built from clocked inverters. A first version with transmission gates let the master's new value into the slave where the local clock phases overlap on the falling edge, and Q dipped by 0.43 V at ss_hot_low in the ``shift`` bench. Clocked inverters with no inversion between the master and slave inputs cannot pass data through the overlap. ``RST`` clears the master through a NOR and the slave through a NAND. The read driver makes ``RD = Q AND Q_delayed``, so ``RD`` falls with ``Q`` and rises six inverters later. On one edge ``RD[k]`` falls and ``RD[k+1]`` rises, and the delay opens the read switch of cell k before that of cell k+1 closes. The delay inverters have a length of ``delay_l`` (1 um).
+**sr_cell.** Both latches are static and built from clocked inverters. A first version with transmission gates let the master's new value into the slave where the local clock phases overlap on the falling edge, and Q dipped by 0.43 V at ss_hot_low in the ``shift`` bench. Clocked inverters with no inversion between the master and slave inputs cannot pass data through the overlap. ``RST`` clears the master through a NOR and the slave through a NAND. The read driver makes ``RD`` fall with ``Q`` and rise late. An inverter with a strong pull-up and a long pull-down (length ``read_delay_l``, 8 um) drives ``RDB``, and a buffer drives ``RD`` from it. On one edge ``RD[k]`` falls and ``RD[k+1]`` rises, and the slow fall of ``RDB`` in stage k+1 opens the read switch of cell k before that of cell k+1 closes. The first version did this with ``RD = Q AND Q_delayed`` through six inverters of 1 um, which took 14 more transistors (36 now, 50 then). With lengths of 4 um and 6 um the read gap at ff_hot_high was 0.011 ns and 0.23 ns in ``timing`` on the schematics, and 8 um gives 0.46 ns there, more than the chain's 0.39 ns.
 
 **pc_cell.** The OR output clocks a toggle flip-flop (a master-slave flip-flop with D = Q-bar) whose reset reaches the master through its feedback gate and the slave through its forward gate, so a reset clears Q whatever level the OR output has. ``ALLON`` only enters the gate that drives ``EN``. That gate is a NOR of ``Q``, ``ALLON`` and ``Q`` delayed by six inverters of length ``delay_l``, so ``EN`` rises with ``Q`` and falls about 1 ns after it. The delay keeps the enable, and with it the tail, on until the read switch of the cell has opened, which is what lets f stay at 1.
 
 **bank_bias.** ``IREF`` sits about 0.2 V above the diode, where a PMOS switch with its gate at ``VSS`` has almost no overdrive, so the series switch is an NMOS with its gate on ``BEN``. On the rising edge of ``BEN`` the switch closes one inverter delay before the pull-down lets go, and ``IREF`` briefly flows into the pull-down, which does no harm. The diode is a quarter of one tail (``bias_w``).
+
+Layout of sr_cell
+-----------------
+
+``layout/sr_cell.tcl`` draws the register row of a slice at the pitch of the parameter set, 24.0 um wide and 21.75 um tall. From the bottom up it holds the ``VSS`` rail over a p-tap, the long pull-down of the read driver in a row of its own, the NMOS row, a channel of metal3 tracks for each row, and the PMOS row in an n-well under the ``VDD`` rail. The n-well and both rails run the full width, so that slices abut. Each row is a few chains of fingers that share their diffusion, so the nodes inside a clocked inverter or a NAND never leave the diffusion, and every other terminal reaches its net's track on a metal2 stub. Nets whose stretches do not overlap share a track. ``CLK`` and ``RST`` run the full width, ``D`` enters at the left and ``Q`` leaves at the right on one track, so the token passes to the next slice by abutment, and ``Q`` and ``RD`` also rise on metal4 to the top edge for the enable row and the storage cell. All sizes come from the parameter set, and the cell is drawn at both ends of the capacitor range as well.
+
+The cell passes DRC, LVS and extraction in the sign-off. Two copies side by side at the pitch are clean in Magic's and KLayout's rules. The extraction adds 89 fF of wiring, about half of it coupling between neighbouring stubs and tracks, and slows the clock-to-token time at tt from 0.72 ns on the schematic to 1.33 ns.
 
 Benches
 -------
@@ -34,9 +41,9 @@ Bench        What it does                                                       
 ``toggle``   one ``pc_cell`` driven by token pulses with b = f = 1, with        ``toggle_errors`` (0)
              ``ALLON`` raised and released in mid-readout, a reset in
              mid-readout and a reset while the OR output is high
-``timing``   five register stages, three ``pc_cell`` and three ``sca_cell`` on  ``read_gap_ns`` (> 0),
+``timing``   five register stages, four ``pc_cell`` and four ``sca_cell`` on   ``read_gap_ns`` (> 0),
              one column, fed from ``bank_bias`` and a PMOS mirror, with a       ``enable_margin_ns`` (> 0),
-             full-scale falling step at the read edge of interest               times (stretch)
+             full-scale falling step at the two read edges of interest          times (stretch)
 ``bias_on``  ``bank_bias`` with 16 ``sca_cell`` tails on ``VBIAS``, ``IREF``    ``bias_on_ns``,
              from a PMOS mirror, ``BEN`` raised after an idle period            ``idle_tail_na`` (stretch)
 ============ ================================================================== ==============================
@@ -46,23 +53,23 @@ In ``timing`` a read switch counts as open once ``RD`` is below 10 % of ``VDD`` 
 Timing
 ------
 
-``signoff run signoff/tutam.toml --only spec`` of 2026-12-22 gave the following on the schematics of the three cells, with the extracted ``sca_cell`` where a bench uses it. ``shift_errors``, ``shift_errors_30mhz`` and ``toggle_errors`` were 0 at every corner.
+``signoff run signoff/tutam.toml --only spec`` of 2026-12-24 gave the following, with the extracted ``sca_cell`` and ``sr_cell`` beside the schematics of ``pc_cell`` and ``bank_bias``. ``shift_errors``, ``shift_errors_30mhz`` and ``toggle_errors`` were 0 at every corner.
 
 ====================== ============ ============ ============ ============ ============
 Figure                 tt           ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low
 ====================== ============ ============ ============ ============ ============
-t_enable_off (ns)      2.53         2.88         3.41         2.44         2.92
-t_holdoff (ns)         1.49         1.70         1.97         1.44         1.67
-enable margin (ns)     1.04         1.18         1.43         1.00         1.25
-read gap (ns)          0.39         0.45         0.59         0.39         0.53
-t_on (ns)              8.2          7.9          9.8          9.2          9.2
+t_enable_off (ns)      3.11         3.59         4.21         2.98         3.56
+t_holdoff (ns)         2.41         2.81         3.23         2.28         2.68
+enable margin (ns)     0.70         0.78         0.97         0.70         0.88
+read gap (ns)          0.69         0.85         1.26         0.68         1.07
+t_on (ns)              17.5         18.0         20.1         18.0         19.1
 t_on_bias (ns)         59.1         59.0         64.7         61.7         62.9
 idle tail (nA)         0.51         0.05         0.73         1.13         1.06
 ====================== ============ ============ ============ ============ ============
 
-The slowest turn-on is 9.8 ns at ss_hot_low, far inside one period, so b = 1. The enable of cell n falls at least 1.0 ns after its read switch has opened (ff_hot_high), so the clamp never pulls the column while cell n+1 settles it, and f = 1. The bias line needs 64.7 ns at ss_hot_low, so b_bias = ceil(64.7 / 66.7) + b = 2, one less than the architecture expected. That leaves only 2 ns of the period, and the time depends strongly on the capacitance of the ``IREF`` wire. Plain ngspice runs of copies of the ``bias_on`` deck at tt, with the quarter diode and a capacitor added on ``IREF``, gave 48 ns with no wire, 13 ns with 0.5 pF and 95 ns with 2 pF, because the idle branch sits at ``VDD`` and dumps its charge on the line when ``BEN`` rises. The datasheet must therefore state the ``IREF`` capacitance that the bank accepts, and b_bias has to be checked there. This stands in ``signoff/pending`` as ``unbuilt:check:iref_cap``.
+The slowest turn-on is 20.1 ns at ss_hot_low, inside one period, so b = 1. The enable of cell n falls at least 0.70 ns after its read switch has opened (tt and ff_hot_high), so the clamp never pulls the column while cell n+1 settles it, and f = 1. Against the schematic ``sr_cell`` of 0ca1d53 the drawn register stage opens the read switch 0.8 ns to 1.3 ns later and the enable falls 0.5 ns to 0.8 ns later, so the least margin fell from 1.00 ns to 0.70 ns. The bias line needs 64.7 ns at ss_hot_low, so b_bias = ceil(64.7 / 66.7) + b = 2, one less than the architecture expected. That leaves only 2 ns of the period, and the time depends strongly on the capacitance of the ``IREF`` wire. Plain ngspice runs of copies of the ``bias_on`` deck at tt, with the quarter diode and a capacitor added on ``IREF``, gave 48 ns with no wire, 13 ns with 0.5 pF and 95 ns with 2 pF, because the idle branch sits at ``VDD`` and dumps its charge on the line when ``BEN`` rises. The datasheet must therefore state the ``IREF`` capacitance that the bank accepts, and b_bias has to be checked there. This stands in ``signoff/pending`` as ``unbuilt:check:iref_cap``.
 
-The turn-on of a buffer is not set by the logic but by the bias line. When ``EN`` rises, the drain of the tail jumps from near ``VSS`` to about 2 V and kicks ``VBIAS`` up through the tail's gate-drain capacitance, by 60 mV at tt in a run of the ``timing`` deck with the schematic ``sca_cell`` and its waveforms written out. The follower source follows the tail current and rings for several ns before it is within 1 mV. The same kick reaches the cell that is being read at that edge. The bank's read bench includes it, and its worst readout error at 30 ns is 0.43 mV (design note "The 16-cell bank").
+The turn-on of a buffer is not set by the logic but by the bias line and the column. When ``EN`` rises, the drain of the tail jumps from near ``VSS`` to about 2 V and kicks ``VBIAS`` up through the tail's gate-drain capacitance, by 60 mV at tt in a run of the ``timing`` deck with the schematic ``sca_cell`` and its waveforms written out. The follower source follows the tail current and rings for several ns before it is within 1 mV. The same kick reaches the cell that is being read at that edge. At the same edge the cell before reads onto the column, and a full-scale fall of the column reaches the turning-on source through the capacitance of its open read switch. In a run at tt with the waveforms written out, the source of cell 2 rose 3.9 mV above its final level 15 ns after the edge and was back within 1 mV after 17.5 ns. Until 2026-12-24 the deck had no cell 0, so the column floated until edge 2 and its level came from the operating point. On the schematic that level was near 0 V, the first step was small, and t_on read 8 to 10 ns. With the extracted ``sr_cell`` it was 3.3 V, and t_on read 16 to 22 ns. Cell 0 now reads in period 1 and leaves a full-scale fall for edge 2, as in the bank, whose ``turn_on_ns`` row reads 18 to 21 ns. The bank's read bench includes it, and its worst readout error at 30 ns is 0.43 mV (design note "The 16-cell bank").
 
 ``idle_tail_na`` is the whole supply current of one cell while ``BEN`` is low, so it includes the leakage of its other devices. It is an upper bound for the tail.
 

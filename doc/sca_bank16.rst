@@ -183,7 +183,7 @@ The read and hold benches of commit 6221dc5 then ran at all 27 points of the CAC
 Run time
 --------
 
-A bank run holds about 2,000 transistors, nearly twice the architecture's estimate, because each ``sr_cell`` and ``pc_cell`` carries a delay chain and static latches. The analysis times below come from ``rusage all`` in copies of the decks, run at ss_hot_low with ``signoff sim --schematic``, six at once on six cores of the 8-core machine (2026-12-23).
+A bank run held about 2,000 transistors, nearly twice the architecture's estimate, because each ``sr_cell`` and ``pc_cell`` carried a delay chain and static latches (about 1,750 since the read driver below). The analysis times below come from ``rusage all`` in copies of the decks, run at ss_hot_low with ``signoff sim --schematic``, six at once on six cores of the 8-core machine (2026-12-23).
 
 ========= ================= ==================== ====================== =========================
 Bench     Simulated (us)    Analysis time (s)    Time points            Newton iterations
@@ -193,7 +193,38 @@ Bench     Simulated (us)    Analysis time (s)    Time points            Newton i
 ``power`` 3.4               310 before, 252 now  6,215 before, 4,680    24,853 before, 18,729
 ========= ================= ==================== ====================== =========================
 
-"Before" is the deck of f21904d. The hold bench spends most of its time on the 34.1 us of the hold, where its 5 ns maximum step sets the number of points, so KLU and ``reltol`` gain little there and device bypass most. The power bench keeps the default solver and gains least.
+"Before" is the deck of f21904d. The hold bench spends most of its time on the 34.1 us of the hold, where its 5 ns maximum step set the number of points until the hold step below, so KLU and ``reltol`` gain little there and device bypass most. The power bench keeps the default solver and gains least.
+
+**Logic.** The read driver of ``sr_cell`` took 18 of its 50 transistors, a six-inverter delay chain and a NAND that made ``RD`` rise late. One inverter with a long pull-down now does the same with 4 (design note "Power-cycling cells"), and the register stage has 36 transistors. A slice holds 100 instead of 114 (18 in ``sca_cell``, 46 in ``pc_cell`` and 36 in ``sr_cell``). Copies of the ``read`` deck with ``rusage all`` ran at tt with ``signoff sim --schematic`` on 0ca1d53 and on 92aead8, side by side on 2026-12-24:
+
+==================== ============= ============
+Read bench at tt     0ca1d53       92aead8
+==================== ============= ============
+wall time            144.5 s       118.4 s
+analysis time        125.5 s       108.0 s
+time points          4,958         4,900
+Newton iterations    20,359        20,170
+load time            87.0 s        73.8 s
+settling error       0.316 mV      0.311 mV
+turn-on              18.10 ns      18.29 ns
+INL                  0.363 %       0.362 %
+==================== ============= ============
+
+The wall time is that of the whole ``signoff sim`` command, and the other times come from ``rusage``. Each Newton iteration loads 14 % less, close to the share of the transistors removed (14 in each of the 19 register stages of the lead-in, the bank and the lead-out, about 13 % of the run).
+
+**Hold step.** While ``CLK`` is stopped nothing in the bank switches, so the hold bench now allows a 100 ns step there. ngspice has one maximum step for a whole transient, so the deck gives 100 ns on its ``tran`` line and two dummy pulse sources put a breakpoint every 5 ns before and after the hold. After each breakpoint ngspice cuts the step well below the gap to the next one, so the step stays under 3 ns wherever anything switches, and the hold itself takes 351 points instead of 6,820. Copies of both decks with ``rusage all`` ran at the five corners with ``signoff sim --schematic`` on 2026-12-24, with the sr_cell of 92aead8:
+
+============ ============ ============ ========== ================== ============== ==================
+Corner       Droop, 5 ns  Droop, now   Change     Analysis time (s)  Time points    Newton iterations
+============ ============ ============ ========== ================== ============== ==================
+tt           1.4235 uV    1.4261 uV    +2.6 nV    157.3 to 96.8      9,785 to 4,506 26,983 to 16,775
+ss_cold_low  1.1336 uV    1.1377 uV    +4.2 nV    164.9 to 97.8      9,792 to 4,561 27,077 to 17,154
+ss_hot_low   1.1148 uV    1.1265 uV    +11.6 nV   157.7 to 99.0      9,639 to 4,468 25,448 to 15,885
+ff_hot_high  2.0931 uV    2.0904 uV    -2.7 nV    162.5 to 99.4      9,849 to 4,586 27,097 to 16,840
+ff_hot_low   1.3701 uV    1.3721 uV    +2.0 nV    155.5 to 97.7      9,765 to 4,470 26,395 to 16,056
+============ ============ ============ ========== ================== ============== ==================
+
+At the worst corner, ff_hot_high, the droop moved by 2.7 nV, against a tenth of its margin of about 0.2 mV, and no cell was misread at any corner. At ff, 27 °C, 3.6 V, where a 20 ns step had once lost the token, the new deck read all 16 cells with 2.111 uV of droop (2.115 uV with 5 ns). A run at ss_hot_low with ``reltol=2e-4`` and a 2 ns step gave 1.1254 uV, closer to the new deck than to the old one. That run also showed that the 5 ns step leaves the levels written at 2.5 V about 2.3 mV off in the write phase at ss_hot_low, against 0.25 mV with the 5 ns grid of breakpoints. Both decks judge their reads against their own endpoint line, so no figure of the hold bench depends on it, but the same settings in the read bench have not been checked in this way.
 
 **CI on two cores.** Clean clones of f21904d and e907fe2 ran ``CI=true HOME=$(mktemp -d) bash .ci/run`` side by side on 2026-12-23, pinned with ``taskset`` to cores 0 and 1 and to cores 2 and 3 of the 8-core machine, which did nothing else meanwhile. Both ended green.
 

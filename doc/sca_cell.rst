@@ -67,7 +67,7 @@ The hand derivation below was the starting point of the tool, and it is kept bec
 Layout
 ------
 
-``layout/sca_cell.tcl`` draws the cell in Magic with the kit's device generators and reads the same sizes file as the schematic. The pitch and the capacitor size are parameters, so the same script draws the 100 fF to 400 fF cells of the next release. With the sizes of the tool the cell is 24.0 um wide and 49.6 um tall (1169 um²), against 45.1 um with the hand sizes.
+``layout/sca_cell.tcl`` draws the cell in Magic with the kit's device generators and reads the same sizes file as the schematic. Its drawing helpers (device placement, contacts, stubs, tracks, taps, ports and the final DRC and GDS) live in ``layout/draw.tcl``, which every generator sources. The pitch and the capacitor size are parameters, so the same script draws the 100 fF to 400 fF cells of the next release. With the sizes of the tool the cell is 24.0 um wide and 49.6 um tall (1169 um²), against 45.1 um with the hand sizes.
 
 From the bottom up, the cell holds:
 
@@ -78,7 +78,19 @@ From the bottom up, the cell holds:
 
 Each device terminal reaches the track of its net on a metal2 stub, and a metal4 riser at the left joins the two tracks of a net that both rows use. The storage node never enters a channel. The drain of ``MT``, the gate of ``MF`` and the top plate meet on a metal3 island inside the ring, so the node sees only NMOS junctions, one gate and the capacitor. The bottom plate rises on the capacitor's own metal4 strip to its tracks. Wide devices are drawn in fingers (the tail in two fingers of 10 um, each read device in two), and the schematic keeps one device each, which LVS merges.
 
-Every port is labelled on metal in the top cell, the signals at the left end of their metal3 tracks and the supplies on their rails. A slice will abut the power-cycling and shift-register cells on these tracks.
+Every port is labelled on metal in the top cell, the signals at the left end of their metal3 tracks and the supplies on their rails. A slice will abut the power-cycling and shift-register cells on these tracks. The n-well runs from edge to edge, so that the wells of two neighbouring cells merge. Stopped 1.1 um and 0.3 um short of the sides, as it first was, two cells side by side failed the 2 um spacing of thick-oxide n-wells (nwell.8) in Magic's rules.
+
+**Capacitor range.** The ends of the range come from two specifications that differ from the bank's only in the noise target, 300 uV (100 fF, the floor) and 110 uV (409 fF needed, a plate of 14.0 by 16.28 um, since the width stops at 14 um). Their parameter sets are committed in ``spec/sizes/``, and CI draws the cell from both and checks it with ``signoff/range.toml``. The first 400 fF cell failed in two places, both mended in the generator:
+
+- The plate's top edge lies above the storage-node island once the capacitor is taller than the NMOS row, and the metal4 riser from the plate to the island was drawn as a box from the plate down to the island, so it came out inverted and missed the via3 (metal4 spacing and via3 enclosure, and in LVS the top plate apart from the storage node). The riser now spans from the lower to the higher of the two.
+- The bottom-plate gate ``MBP`` is 18 um wide there, and its diffusion reached more than 15 um from the n-tap rail (LU.3). A PMOS finger wider than 13.4 um is now folded into more fingers, which leaves the 250 fF cell unchanged.
+
+====== ============== ============== =========================================
+End    Plate (um)     Cell (um)      Storage node, tt / ss_cold_low / ff_hot_high
+====== ============== ============== =========================================
+100 fF 7.45 by 7.45   24.0 by 45.7   137 / 154 / 122 fF
+400 fF 14.0 by 16.28  24.0 by 50.8   449 / 565 / 505 fF
+====== ============== ============== =========================================
 
 Magic 8.3.629 names a generated device cell by a 30-bit hash of its parameters, and two parameter sets can get the same name. Here a pfet_g5v0d10v5 of "w 6.0 nf 2" and one of "w 2.0 nf 1" did, and the second device was drawn into the first one's cell. The generator therefore stops when two different parameter sets share a name.
 

@@ -112,6 +112,38 @@ proc draw::tap_strip {x0 y0 x1 y1 diff contact} {
     paint_box mcon [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
 }
 
+# a supply rail of metal1 from x0 to x1 over a tap strip, which stops inset short of its ends
+proc draw::rail {x0 y0 x1 y1 tap_y0 tap_y1 inset diff contact} {
+    paint_box metal1 $x0 $y0 $x1 $y1
+    tap_strip [expr {$x0 + $inset}] $tap_y0 [expr {$x1 - $inset}] $tap_y1 $diff $contact
+}
+
+# Tracks of a channel by the left-edge rule. The spans are a dict of net to {x0 x1};
+# the answer is a dict of net to track index from 0, with at least gap between two
+# spans that share a track.
+proc draw::pack {spans gap} {
+    set order {}
+    dict for {net span} $spans {
+        lappend order [list $net {*}$span]
+    }
+    set ends {}
+    set tracks [dict create]
+    foreach item [lsort -real -index 1 $order] {
+        lassign $item net x0 x1
+        set index 0
+        while {$index < [llength $ends] && [lindex $ends $index] + $gap > $x0} {
+            incr index
+        }
+        if {$index == [llength $ends]} {
+            lappend ends $x1
+        } else {
+            lset ends $index $x1
+        }
+        dict set tracks $net $index
+    }
+    return $tracks
+}
+
 # ---------------------------------------------------------------- devices
 
 # A thick-oxide device from the kit's generator, with the lower left corner of its

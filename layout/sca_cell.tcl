@@ -223,7 +223,8 @@ foreach device $pmos {
     stub $xg0 $yg p $gate
     set x [expr {$x + $span + $gap + 0.36}]
 }
-paint_box nwell [expr {$row_x0 - 0.4}] $well_y0 $ring_x1 $well_y1
+# the n-well runs edge to edge, so that it merges with the next slice's (nwell.8)
+paint_box nwell 0 $well_y0 $pitch $well_y1
 
 # guard ring of p+ tap legs
 draw::tap_strip $ring_x0 $ring_y0 $ring_x1 [expr {$ring_y0 + $leg}] mvpsubdiff mvpsubdiffcont
