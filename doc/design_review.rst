@@ -182,7 +182,7 @@ R3-2  serious  The budget does not close with the extracted     Spend the levers
                                                                                                                  ``unbuilt:budget:extracted``
 R3-3  serious  The OR fault on the token track would stop the   The patch cuts the OR gate's look-ahead input    the schematic half of ``or_lookahead`` ties the two
                token chain, so the ratio would not fall for     inside the ``pc_cell`` master from its port and  gates on ``B`` inside ``pc_cell`` to ``VSS`` and leaves
-               the reason named                                 ties it to ``VSS``, in schematic and layout      the port alone, and fails ``current_ratio`` with 1.64
+               the reason named                                 ties it to ``VSS``, in schematic and layout      the port alone, and fails ``current_ratio`` with 1.65
                                                                                                                  to 1.66. Its layout half waits for the layout of
                                                                                                                  ``pc_cell`` (``unbuilt:layout:pc_cell``)
 R3-4  serious  The two-bank bench read cells that see neither   Read bank A's cells 16 - b_bias and 15 and bank  pending as ``unbuilt:run:two_bank_reads``: the bench

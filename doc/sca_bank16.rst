@@ -88,28 +88,28 @@ The read and power benches integrate with Gear. With the trapezoidal rule the fo
 Results
 -------
 
-The sign-off of the clean-clone CI of commit e907fe2 (2026-12-23, pinned to two cores) gave the following on the schematics. Every row of the bank is met on the schematic at every corner, and each stands in ``signoff/pending`` for the extracted bank. The figures with the solver settings of f21904d, at each row's worst corner, are in the table of Solver.
+The sign-off of the clean-clone CI of commit 782f478 (2026-12-24, on six cores) gave the following on the schematics, with the register stage of 36 transistors. Every row of the bank is met on the schematic at every corner, and each stands in ``signoff/pending`` for the extracted bank. The figures with the solver settings of f21904d, at each row's worst corner, are in the table of Solver.
 
 ====================== ========= ============ ============ ============ ============ ============
 Row                    Limit     tt           ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low
 ====================== ========= ============ ============ ============ ============ ============
-settle error (mV)      < 2       0.316        0.245        0.445        0.516        0.464
-turn-on (ns)           < 66.7    18.1         18.2         20.6         21.1         19.7
-INL (%)                < 1       0.363        0.594        0.559        0.334        0.499
+settle error (mV)      < 2       0.311        0.246        0.449        0.510        0.475
+turn-on (ns)           < 66.7    18.3         18.1         21.4         20.8         19.9
+INL (%)                < 1       0.362        0.597        0.560        0.332        0.494
 misread cells          0         0            0            0            0            0
 droop (mV)             < 2       0.0014       0.0011       0.0011       0.0021       0.0014
-current ratio          > 4       6.60         6.71         6.69         6.46         6.61
+current ratio          > 4       6.63         6.74         6.71         6.50         6.63
 misread after hold     0         0            0            0            0            0
-settle, ALLON (mV)     < 2       0.129        0.127        0.167        0.165        0.179
-settle, release (mV)   < 2       0.268        0.219        0.424        0.440        0.427
-read settle time (ns)            22.6         22.5         24.5         23.7         23.9
+settle, ALLON (mV)     < 2       0.130        0.127        0.166        0.167        0.181
+settle, release (mV)   < 2       0.270        0.223        0.417        0.442        0.426
+read settle time (ns)            22.7         22.6         24.7         23.7         24.1
 hand ratio                       6.76         6.84         6.83         6.68         6.77
-buffers on                       2.06         2.05         2.05         2.08         2.06
+buffers on                       2.05         2.04         2.05         2.07         2.05
 ====================== ========= ============ ============ ============ ============ ============
 
-The worst readout error is 0.52 mV, so the 1 mV share that the sizing gave the isolated step, and the rest for neighbours and extraction, leave the 2 mV limit with a wide margin on the schematic. About 0.08 mV of it is the numerical error of device bypass (see Solver). The slowest turn-on is that of cell 0 after the reset, because its bias has had only one period to settle when the buffer turns on.
+The worst readout error is 0.51 mV, so the 1 mV share that the sizing gave the isolated step, and the rest for neighbours and extraction, leave the 2 mV limit with a wide margin on the schematic. About 0.08 mV of it is the numerical error of device bypass (see Solver). The slowest turn-on is that of cell 0 after the reset, because its bias has had only one period to settle when the buffer turns on.
 
-**Checks against a second bench.** ``make compare`` sets the read bench's settling time beside that of ``column16`` at ss_hot_low (24.5 ns against 28.7 ns on the extracted cell with all 16 tails on) within 25 %, and the current ratio beside the bench's own hand value at tt (6.60 against 6.76, 2.3 % apart) within 10 %. A factor of 2 or a read edge taken a period off would fail both. The tool's predicted ratio of 7.19 is 8.8 % above the bench, because it counts the logic at 2 uA, while the bench draws about 33 uA in its clocked idle periods, clock buffer included.
+**Checks against a second bench.** ``make compare`` sets the read bench's settling time beside that of ``column16`` at ss_hot_low (24.7 ns against 28.7 ns on the extracted cell with all 16 tails on) within 25 %, and the current ratio beside the bench's own hand value at tt (6.63 against 6.76, 2.0 % apart) within 10 %. A factor of 2 or a read edge taken a period off would fail both. The tool's predicted ratio of 7.19 is 8.5 % above the bench, because it counts the logic at 2 uA, while the bench draws about 33 uA in its clocked idle periods, clock buffer included.
 
 **Cell written with its read switch closed.** The readout that stops at stage 15 leaves the read switch of cell 15 closed while the complement is written. That cell then reads 6.0 mV (ff_hot_high) to 9.3 mV (ss_hot_low) above the other 0.5 V cells of the second readout, against 1 mV or less in ``enable_history``, where only the enable is high during the write. So the rest comes with the closed read switch, which loads the follower source with the column while the write gate clamps it. It stays inside the 1 % misread tolerance (16 mV) and sets most of the INL figure. Gating the read switch with ``WT`` in ``sca_cell`` would remove it.
 
@@ -121,13 +121,13 @@ Faults
 ============== ==================================================== ===========================================
 Fault          Change                                               Result at the five corners
 ============== ==================================================== ===========================================
-or_lookahead   token n+f input of the ``pc_cell`` OR tied to        ``current_ratio`` 1.64 to 1.66, fails 4
+or_lookahead   token n+f input of the ``pc_cell`` OR tied to        ``current_ratio`` 1.65 to 1.66, fails 4
                ``VSS`` in the master, so every enable stays on
-quarter_bias   diode of ``bank_bias`` as wide as a tail, so each    ``settle_error_mv`` 517 mV to 583 mV,
+quarter_bias   diode of ``bank_bias`` as wide as a tail, so each    ``settle_error_mv`` 522 mV to 585 mV,
                tail gets a quarter of its current                   fails 2
 ============== ==================================================== ===========================================
 
-The figures come from the fault runs of the same CI run of e907fe2. Both faults are judged on the rows held on the schematic, ``current_ratio/schematic`` and ``settle_error_mv/schematic``. Their layout halves wait for the layouts of ``pc_cell`` and ``bank_bias``.
+The figures come from the fault runs of the same CI run of 782f478. Both faults are judged on the rows held on the schematic, ``current_ratio/schematic`` and ``settle_error_mv/schematic``. Their layout halves wait for the layouts of ``pc_cell`` and ``bank_bias``.
 
 Solver
 ------
@@ -228,13 +228,13 @@ At the worst corner, ff_hot_high, the droop moved by 2.7 nV, against a tenth of 
 
 **CI on two cores.** Clean clones of f21904d and e907fe2 ran ``CI=true HOME=$(mktemp -d) bash .ci/run`` side by side on 2026-12-23, pinned with ``taskset`` to cores 0 and 1 and to cores 2 and 3 of the 8-core machine, which did nothing else meanwhile. Both ended green.
 
-====================== ========== ==========
-Part                   f21904d    e907fe2
-====================== ========== ==========
-spec check             2462 s     1564 s
-faults                 1481 s     1039 s
-CACE agreement run     246 s      101 s
-CI wall time           4317 s     2829 s
-====================== ========== ==========
+====================== ========== ========== ==========
+Part                   f21904d    e907fe2    782f478
+====================== ========== ========== ==========
+spec check             2462 s     1564 s     1542 s
+faults                 1481 s     1039 s     882 s
+CACE agreement run     246 s      101 s      78 s
+CI wall time           4317 s     2829 s     2644 s
+====================== ========== ========== ==========
 
-CI now ends in 47 minutes on two cores, inside the 60 minutes of the budget and 2 minutes over its 45-minute aim. After the spec check the faults take longest. Each simulated fault runs its bench at the five corners one after another, and the power bench of ``or_lookahead``, about 250 s a corner on the default solver, sets their time. An earlier run of f21904d, pinned to cores 0 and 1 while six simulations of this work shared the other cores, took 5138 s.
+A clean clone of 782f478, with the drawn ``sr_cell``, the range check and the 100 ns hold step, ran pinned to cores 0 and 1 on 2026-12-24, beside a second clean clone on cores 2 to 7 and a few short simulations of other work that were not pinned. It ended green in 2644 s, 44 minutes, inside the 45-minute aim of the budget. Its spec check took about as long as that of e907fe2, although the read and hold benches became cheaper; the time of each bench inside that run was not measured. Until then CI ended in 47 minutes on two cores (e907fe2), inside the 60 minutes of the budget and 2 minutes over its 45-minute aim. After the spec check the faults take longest. Each simulated fault runs its bench at the five corners one after another, and the power bench of ``or_lookahead``, about 250 s a corner on the default solver, sets their time. An earlier run of f21904d, pinned to cores 0 and 1 while six simulations of this work shared the other cores, took 5138 s.
