@@ -13,12 +13,14 @@ VDD0 VDD0 0 {vdd}
 VIN IN 0 {vin}
 VR VR 0 {vr}
 VEN EN 0 {vdd}
-VRD RD 0 0
-VBEN BEN 0 PWL(0 0 {ton} 0 {ton+tedge} {vdd} {toff} {vdd} {toff+tedge} 0)
 
-* Write a mid-scale sample while BEN is low, because with WT low from the start the
-* top plate sits near 0.2 V and the follower never conducts.
-VWT WT 0 PWL(0 0 10n 0 12n {vdd} {12n+tw} {vdd} {14n+tw} 0)
+* Power-up: BEN, RD and WT high for the first 20 ns, so that the operating point has
+* the tails on, each column tied to its clamped source and each top plate at VR. Then
+* a mid-scale sample is written while BEN is low, because with WT low from the start
+* the top plate sits near 0.2 V and the follower never conducts.
+VRD RD 0 PWL(0 {vdd} 20n {vdd} {20n+tedge} 0)
+VBEN BEN 0 PWL(0 {vdd} 20n {vdd} {20n+tedge} 0 {ton} 0 {ton+tedge} {vdd} {toff} {vdd} {toff+tedge} 0)
+VWT WT 0 PWL(0 {vdd} {40n+tw} {vdd} {42n+tw} 0)
 
 * IREF branch outside the bank
 IB MG 0 {ibias}

@@ -5,7 +5,9 @@
 
 VDD VDD 0 {vdd}
 VR VR 0 {vr}
-VWT WT 0 PWL(0 0 10n 0 12n {vdd} {12n+tw} {vdd} {14n+tw} 0)
+* Power-up: WT high from the start and RD0 high for the first 20 ns, so that the
+* operating point has each top plate at VR and the column on the clamped source of cell 0.
+VWT WT 0 PWL(0 {vdd} {12n+tw} {vdd} {14n+tw} 0)
 VEN EN 0 PWL(0 0 {tw+100n} 0 {tw+102n} {vdd})
 
 * bias branch, a quarter of one tail
@@ -31,7 +33,7 @@ VIN14 IN14 0 2.0
 VIN15 IN15 0 2.5
 
 * ideal read edges: RD[k] opens td_off after edge k+1, RD[k+1] closes td_on after it
-VRD0 RD0 0 PWL(0 0 {tstart+td_on} 0 {tstart+td_on+tedge} {vdd} {tstart+1*tclk+td_off} {vdd} {tstart+1*tclk+td_off+tedge} 0)
+VRD0 RD0 0 PWL(0 {vdd} 20n {vdd} {20n+tedge} 0 {tstart+td_on} 0 {tstart+td_on+tedge} {vdd} {tstart+1*tclk+td_off} {vdd} {tstart+1*tclk+td_off+tedge} 0)
 VRD1 RD1 0 PWL(0 0 {tstart+1*tclk+td_on} 0 {tstart+1*tclk+td_on+tedge} {vdd} {tstart+2*tclk+td_off} {vdd} {tstart+2*tclk+td_off+tedge} 0)
 VRD2 RD2 0 PWL(0 0 {tstart+2*tclk+td_on} 0 {tstart+2*tclk+td_on+tedge} {vdd} {tstart+3*tclk+td_off} {vdd} {tstart+3*tclk+td_off+tedge} 0)
 VRD3 RD3 0 PWL(0 0 {tstart+3*tclk+td_on} 0 {tstart+3*tclk+td_on+tedge} {vdd} {tstart+4*tclk+td_off} {vdd} {tstart+4*tclk+td_off+tedge} 0)

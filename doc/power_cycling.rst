@@ -63,8 +63,8 @@ t_holdoff (ns)         2.41         2.81         3.23         2.28         2.68
 enable margin (ns)     0.70         0.78         0.97         0.70         0.88
 read gap (ns)          0.69         0.85         1.26         0.68         1.07
 t_on (ns)              17.5         18.0         20.1         18.0         19.1
-t_on_bias (ns)         59.1         59.0         64.7         61.7         62.9
-idle tail (nA)         0.51         0.05         0.73         1.13         1.06
+t_on_bias (ns)         59.0         58.7         64.6         61.4         62.7
+idle tail (nA)         0.47         0.50         0.54         0.67         0.67
 ====================== ============ ============ ============ ============ ============
 
 The slowest turn-on is 20.1 ns at ss_hot_low, inside one period, so b = 1. The enable of cell n falls at least 0.70 ns after its read switch has opened (tt and ff_hot_high), so the clamp never pulls the column while cell n+1 settles it, and f = 1. Against the schematic ``sr_cell`` of 0ca1d53 the drawn register stage opens the read switch 0.8 ns to 1.3 ns later and the enable falls 0.5 ns to 0.8 ns later, so the least margin fell from 1.00 ns to 0.70 ns. The bias line needs 64.7 ns at ss_hot_low, so b_bias = ceil(64.7 / 66.7) + b = 2, one less than the architecture expected. That leaves only 2 ns of the period, and the time depends strongly on the capacitance of the ``IREF`` wire. Plain ngspice runs of copies of the ``bias_on`` deck at tt, with the quarter diode and a capacitor added on ``IREF``, gave 48 ns with no wire, 13 ns with 0.5 pF and 95 ns with 2 pF, because the idle branch sits at ``VDD`` and dumps its charge on the line when ``BEN`` rises. The datasheet must therefore state the ``IREF`` capacitance that the bank accepts, and b_bias has to be checked there. This stands in ``signoff/pending`` as ``unbuilt:check:iref_cap``.
@@ -72,6 +72,8 @@ The slowest turn-on is 20.1 ns at ss_hot_low, inside one period, so b = 1. The e
 The turn-on of a buffer is not set by the logic but by the bias line and the column. When ``EN`` rises, the drain of the tail jumps from near ``VSS`` to about 2 V and kicks ``VBIAS`` up through the tail's gate-drain capacitance, by 60 mV at tt in a run of the ``timing`` deck with the schematic ``sca_cell`` and its waveforms written out. The follower source follows the tail current and rings for several ns before it is within 1 mV. The same kick reaches the cell that is being read at that edge. At the same edge the cell before reads onto the column, and a full-scale fall of the column reaches the turning-on source through the capacitance of its open read switch. In a run at tt with the waveforms written out, the source of cell 2 rose 3.9 mV above its final level 15 ns after the edge and was back within 1 mV after 17.5 ns. Until 2026-12-24 the deck had no cell 0, so the column floated until edge 2 and its level came from the operating point. On the schematic that level was near 0 V, the first step was small, and t_on read 8 to 10 ns. With the extracted ``sr_cell`` it was 3.3 V, and t_on read 16 to 22 ns. Cell 0 now reads in period 1 and leaves a full-scale fall for edge 2, as in the bank, whose ``turn_on_ns`` row reads 18 to 21 ns. The bank's read bench includes it, and its worst readout error at 30 ns is 0.43 mV (design note "The 16-cell bank").
 
 ``idle_tail_na`` is the whole supply current of one cell while ``BEN`` is low, so it includes the leakage of its other devices. It is an upper bound for the tail.
+
+The ``bias_on`` and ``column16`` decks start with a power-up phase like the bank benches: the strobes high (the top plates at ``VR``), and in ``bias_on`` also ``BEN`` and every ``RD`` high for the first 20 ns, in ``column16`` the read switch of cell 0. Before it, each top plate, each column and, in ``bias_on``, the whole follower branch of every cell floated at the operating point, and at ss_cold_low ngspice reached it only through its transient fallback. With the phase every operating point converges directly. ``column16`` gave the same figures to four digits. ``bias_on`` moved by at most 0.4 ns, but the idle current moved from 0.05 nA to 0.50 nA at ss_cold_low and from 1.13 nA to 0.67 nA at ff_hot_high, because the nodes of an idle cell have not reached their leakage equilibrium within the 1 us of idle, so the figure depends on where they start. It remains an upper bound of the order of 1 nA, against a tail current of about 160 uA when on.
 
 The figures of the stretch rows came from ``signoff sim`` as well. One run of a bench at one corner took about 4 s (``toggle``), 18 s (``shift`` and ``bias_on``) and 38 s (``timing``) on this machine.
 
