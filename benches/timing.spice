@@ -50,9 +50,10 @@ X2 VDD 0 IN2 WT VR VBIAS EN2 RD2 COL sca_cell
 X3 VDD 0 IN3 WT VR VBIAS EN3 RD3 COL sca_cell
 CL COL 0 {c_load}
 
-* A read switch counts as open once RD is below 10 % of VDD and its local
-* complement above 90 %, where neither device conducts at any column level of
-* the range; it counts as closed as soon as either side has crossed those levels.
+* A read switch counts as open once its NMOS gate (RDN) is below 10 % of VDD and
+* its PMOS gate (RDB) above 90 %, where neither device conducts at any column level
+* of the range; it counts as closed as soon as either gate has crossed those levels.
+* Both gates are local to the cell, behind the read gate on WT.
 .control
 set num_threads=1
 tran 0.05n 760n
@@ -67,9 +68,9 @@ meas tran en_rise when v(en2)=$&half rise=1 from=$&edge2
 meas tran en_fall when v(en2)=$&half fall=1 from=$&edge4
 meas tran rd_fall when v(rd2)=$&half fall=1 from=$&edge4
 meas tran rd_rise when v(rd3)=$&half rise=1 from=$&edge4
-meas tran rd_low when v(rd2)=$&low fall=1 from=$&edge4
+meas tran rdn_low when v(x2.rdn)=$&low fall=1 from=$&edge4
 meas tran rdb_high when v(x2.rdb)=$&high rise=1 from=$&edge4
-meas tran rd_start when v(rd3)=$&low rise=1 from=$&edge4
+meas tran rdn_start when v(x3.rdn)=$&low rise=1 from=$&edge4
 meas tran rdb_start when v(x3.rdb)=$&high fall=1 from=$&edge4
 
 * the follower source of cell 2 within 1 mV of its level at the read edge
@@ -81,12 +82,12 @@ let en_rise_ns = (en_rise - edge2)*1e9
 let enable_off_ns = (en_fall - edge4)*1e9
 let rd_fall_ns = (rd_fall - edge4)*1e9
 let rd_rise_ns = (rd_rise - edge4)*1e9
-let opened = rd_low
-if rdb_high > rd_low
+let opened = rdn_low
+if rdb_high > rdn_low
     let opened = rdb_high
 end
-let closed = rd_start
-if rdb_start < rd_start
+let closed = rdn_start
+if rdb_start < rdn_start
     let closed = rdb_start
 end
 let holdoff_ns = (opened - edge4)*1e9

@@ -30,22 +30,26 @@ set stub_w 0.2
 
 # tracks of the two channels, from the bottom; VSS lowest and VDD highest so that
 # their stubs to the ring and to the n-tap rail cross no other track
-set nets(n) {VSS VR TW TD VBIAS IN BP WT WTB WTD EN RD RDB COL SRC VDD}
-set nets(p) {IN BP WT WTB WTD EN RD RDB COL SRC VDD}
+set nets(n) {VSS VR TW TD VBIAS IN BP WT WTB WTD RDN EN RD RDB COL SRC VDD}
+set nets(p) {IN BP WT WTB WTD RDN EN RD RDB COL SRC VDD}
+
+# the series node of the read gate's NAND, which stays in its diffusion
+set local {RDM}
 
 # device table: name, width of a finger, length, fingers, the nets of the first two
-# columns (columns alternate between them from the left), gate net
+# columns (columns alternate between them from the left), gate net. A chain of
+# fingers with a gate each lists the net of every column and of every gate.
 set nmos [list \
     [list MT   [size top_w]                                    $lmin         1                 {VR TP}   WT] \
     [list MF   [expr {[size follower_w] / [size follower_nf]}] $lmin         [size follower_nf] {SRC VDD} TP] \
     [list ME   [expr {[size enable_w] / [size enable_nf]}]     $lmin         [size enable_nf]  {SRC TW}  EN] \
     [list MEW  [expr {[size enable_w] / [size enable_nf]}]     $lmin         [size enable_nf]  {TD TW}   WTB] \
     [list MTL  [expr {[size tail_w] / [size tail_nf]}]         [size tail_l] [size tail_nf]    {TD VSS}  VBIAS] \
-    [list MRN  [expr {[size read_wn] / [size read_nf]}]        $lmin         [size read_nf]    {SRC COL} RD] \
+    [list MRN  [expr {[size read_wn] / [size read_nf]}]        $lmin         [size read_nf]    {SRC COL} RDN] \
     [list MBN  [size bot_wn]                                   $lmin         1                 {IN BP}   WTD] \
     [list MI1N [size inv_wn]                                   $lmin         1                 {VSS WTB} WT] \
     [list MI2N [size inv_wn]                                   $lmin         1                 {VSS WTD} WTB] \
-    [list MI3N [size inv_wn]                                   $lmin         1                 {VSS RDB} RD] \
+    [list MRGN [size inv_wn]                                   $lmin         3                 {RDB RDM VSS RDN} {RD WTB RDB}] \
 ]
 set pmos [list \
     [list MC   [size clamp_w]                                  $lmin         1                 {VDD SRC} EN] \
@@ -55,7 +59,7 @@ set pmos [list \
     [list MPU  [size pullup_w]                                 $lmin         1                 {VDD BP}  WTD] \
     [list MI1P [size inv_wp]                                   $lmin         1                 {VDD WTB} WT] \
     [list MI2P [size inv_wp]                                   $lmin         1                 {VDD WTD} WTB] \
-    [list MI3P [size inv_wp]                                   $lmin         1                 {VDD RDB} RD] \
+    [list MRGP [size inv_wp]                                   $lmin         3                 {VDD RDB VDD RDN} {RD WTB RDB}] \
 ]
 
 # A PMOS finger may reach at most 15 um from the n-tap rail (LU.3), so a wide device
@@ -65,6 +69,9 @@ set folded {}
 foreach device $pmos {
     lassign $device name w l nf column_nets gate
     set fold [expr {int(ceil($w / $finger_max))}]
+    if {$fold > 1 && [llength $gate] > 1} {
+        draw::fail "the chain $name is too wide to fold"
+    }
     lappend folded [list $name [expr {$w / $fold}] $l [expr {$nf * $fold}] $column_nets $gate]
 }
 set pmos $folded
@@ -121,17 +128,34 @@ proc stub {x y row net} {
     draw::stub $x $y $track($row,$net) $stub_w
 }
 
+# gate pads of a device with their nets: all pads on one strap, or one pad for
+# each finger of a chain
+proc gate_pads {gates nets} {
+    if {[llength $nets] == 1} {
+        return [list $gates $nets]
+    }
+    set pads {}
+    foreach xg $gates net $nets {
+        lappend pads [list $xg] $net
+    }
+    return $pads
+}
+
 
 set tp_points {}
 set x $row_x0
 foreach device $nmos {
     lassign $device name w l nf column_nets gate
     set span [draw::fet_span $l $nf]
+    if {$x + $span > $ring_x1 - $leg - $inner} {
+        draw::fail "the NMOS row does not fit inside the ring at the pitch of $pitch um"
+    }
     draw::fet n $name $w $l $nf $x [expr {$n_top - $w - 0.13}] 1 0
     set j 0
     foreach xc [draw::fet_columns $x $l $nf] {
-        set net [lindex $column_nets [expr {$j % 2}]]
+        set net [lindex $column_nets [expr {$j % [llength $column_nets]}]]
         incr j
+        if {$net in $local} continue
         set yv [expr {$n_top - 0.2}]
         via1_at $xc $yv
         if {$net eq "TP"} {
@@ -142,15 +166,16 @@ foreach device $nmos {
     }
     # gate pads strapped on metal1, via1 on the first pad
     set yg [expr {$n_top + 0.275}]
-    set gates [draw::fet_gates $x $l $nf]
-    set xg0 [lindex $gates 0]
-    set xg1 [lindex $gates end]
-    paint_box metal1 [expr {$xg0 - 0.23}] [expr {$n_top + 0.16}] [expr {$xg1 + 0.23}] [expr {$n_top + 0.39}]
-    via1_at $xg0 [expr {$yg + 0.03}]
-    if {$gate eq "TP"} {
-        lappend tp_points $xg0 [expr {$yg + 0.03}]
-    } else {
-        stub $xg0 $yg n $gate
+    foreach {pads gate} [gate_pads [draw::fet_gates $x $l $nf] $gate] {
+        set xg0 [lindex $pads 0]
+        set xg1 [lindex $pads end]
+        paint_box metal1 [expr {$xg0 - 0.23}] [expr {$n_top + 0.16}] [expr {$xg1 + 0.23}] [expr {$n_top + 0.39}]
+        via1_at $xg0 [expr {$yg + 0.03}]
+        if {$gate eq "TP"} {
+            lappend tp_points $xg0 [expr {$yg + 0.03}]
+        } else {
+            stub $xg0 $yg n $gate
+        }
     }
     set x [expr {$x + $span + $gap}]
 }
@@ -208,19 +233,20 @@ foreach device $pmos {
     draw::fet p $name $w $l $nf [expr {$x - 0.18}] [expr {$p_bottom - 0.5}] 0 1
     set j 0
     foreach xc [draw::fet_columns $x $l $nf] {
-        set net [lindex $column_nets [expr {$j % 2}]]
+        set net [lindex $column_nets [expr {$j % [llength $column_nets]}]]
         incr j
         set yv [expr {$p_bottom + 0.2}]
         via1_at $xc $yv
         stub $xc $yv p $net
     }
     set yg [expr {$p_bottom - 0.32}]
-    set gates [draw::fet_gates $x $l $nf]
-    set xg0 [lindex $gates 0]
-    set xg1 [lindex $gates end]
-    paint_box metal1 [expr {$xg0 - 0.23}] [expr {$p_bottom - 0.435}] [expr {$xg1 + 0.23}] [expr {$p_bottom - 0.205}]
-    via1_at $xg0 [expr {$yg - 0.03}]
-    stub $xg0 $yg p $gate
+    foreach {pads gate} [gate_pads [draw::fet_gates $x $l $nf] $gate] {
+        set xg0 [lindex $pads 0]
+        set xg1 [lindex $pads end]
+        paint_box metal1 [expr {$xg0 - 0.23}] [expr {$p_bottom - 0.435}] [expr {$xg1 + 0.23}] [expr {$p_bottom - 0.205}]
+        via1_at $xg0 [expr {$yg - 0.03}]
+        stub $xg0 $yg p $gate
+    }
     set x [expr {$x + $span + $gap + 0.36}]
 }
 # the n-well runs edge to edge, so that it merges with the next slice's (nwell.8)

@@ -9,6 +9,7 @@ T {follower, tail and clamp} 360 -120 0 0 0.4 0.4 {}
 T {read} 760 -120 0 0 0.4 0.4 {}
 T {bottom plate} -40 140 0 0 0.4 0.4 {}
 T {local inverters} -40 520 0 0 0.4 0.4 {}
+T {read gate} 360 520 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -60 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -20 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 20 0 0 {name=p3 lab=IN}
@@ -120,7 +121,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 820 -30 0 1 {name=l23 lab=COL}
-C {lab_pin.sym} 780 0 0 0 {name=l24 lab=RD}
+C {lab_pin.sym} 780 0 0 0 {name=l24 lab=RDN}
 C {lab_pin.sym} 820 30 0 1 {name=l25 lab=SRC}
 C {lab_pin.sym} 820 0 0 1 {name=l26 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 200 0 0 {name=MRP
@@ -241,5 +242,53 @@ spiceprefix=X
 }
 C {lab_pin.sym} 420 710 0 1 {name=l63 lab=RDB}
 C {lab_pin.sym} 380 740 0 0 {name=l64 lab=RD}
-C {lab_pin.sym} 420 770 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 420 770 0 1 {name=l65 lab=RDM}
 C {lab_pin.sym} 420 740 0 1 {name=l66 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 620 0 0 {name=MI4P
+W="tcleval([size inv_wp])"
+L="tcleval([size l_min])"
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 620 590 0 1 {name=l75 lab=VDD}
+C {lab_pin.sym} 580 620 0 0 {name=l76 lab=WTB}
+C {lab_pin.sym} 620 650 0 1 {name=l77 lab=RDB}
+C {lab_pin.sym} 620 620 0 1 {name=l78 lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 740 0 0 {name=MI4N
+W="tcleval([size inv_wn])"
+L="tcleval([size l_min])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 620 710 0 1 {name=l79 lab=RDM}
+C {lab_pin.sym} 580 740 0 0 {name=l80 lab=WTB}
+C {lab_pin.sym} 620 770 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 620 740 0 1 {name=l82 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 620 0 0 {name=MI5P
+W="tcleval([size inv_wp])"
+L="tcleval([size l_min])"
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 820 590 0 1 {name=l83 lab=VDD}
+C {lab_pin.sym} 780 620 0 0 {name=l84 lab=RDB}
+C {lab_pin.sym} 820 650 0 1 {name=l85 lab=RDN}
+C {lab_pin.sym} 820 620 0 1 {name=l86 lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 740 0 0 {name=MI5N
+W="tcleval([size inv_wn])"
+L="tcleval([size l_min])"
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 820 710 0 1 {name=l87 lab=RDN}
+C {lab_pin.sym} 780 740 0 0 {name=l88 lab=RDB}
+C {lab_pin.sym} 820 770 0 1 {name=l89 lab=VSS}
+C {lab_pin.sym} 820 740 0 1 {name=l90 lab=VSS}
