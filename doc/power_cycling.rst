@@ -48,26 +48,26 @@ Bench        What it does                                                       
              from a PMOS mirror, ``BEN`` raised after an idle period            ``idle_tail_na`` (stretch)
 ============ ================================================================== ==============================
 
-In ``timing`` a read switch counts as open once ``RD`` is below 10 % of ``VDD`` and its complement inside ``sca_cell`` above 90 %, because neither device then conducts at any column level of the range. It counts as closed as soon as either side has crossed those levels. ``read_gap_ns`` is the time from the switch of cell n open to that of cell n+1 closing. ``enable_margin_ns`` is t_enable_off - t_holdoff, from the edge that ends period n to ``EN[n]`` falling and to the switch of cell n open. ``buffer_on_ns`` (t_on) runs from the edge that loads token n-1 to the follower source of cell n within 1 mV of its level at its read edge.
+In ``timing`` a read switch counts as open once its NMOS gate ``RDN`` is below 10 % of ``VDD`` and its PMOS gate ``RDB`` above 90 %, both inside ``sca_cell`` behind its read gate, because neither device then conducts at any column level of the range. It counts as closed as soon as either gate has crossed those levels. ``read_gap_ns`` is the time from the switch of cell n open to that of cell n+1 closing. ``enable_margin_ns`` is t_enable_off - t_holdoff, from the edge that ends period n to ``EN[n]`` falling and to the switch of cell n open. ``buffer_on_ns`` (t_on) runs from the edge that loads token n-1 to the follower source of cell n within 1 mV of its level at its read edge.
 
 Timing
 ------
 
-``signoff run signoff/tutam.toml --only spec`` of 2026-12-24 gave the following, with the extracted ``sca_cell`` and ``sr_cell`` beside the schematics of ``pc_cell`` and ``bank_bias``. ``shift_errors``, ``shift_errors_30mhz`` and ``toggle_errors`` were 0 at every corner.
+``signoff run signoff/tutam.toml --only spec`` of 2026-12-24 gave the following, with the extracted ``sca_cell`` and ``sr_cell`` beside the schematics of ``pc_cell`` and ``bank_bias``. The first five rows come from ``signoff sim signoff/tutam.toml timing`` on the same configuration, run again on the same day after the read gate entered ``sca_cell`` (design note "Storage cell ``sca_cell``"). ``shift_errors``, ``shift_errors_30mhz`` and ``toggle_errors`` were 0 at every corner.
 
 ====================== ============ ============ ============ ============ ============
 Figure                 tt           ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low
 ====================== ============ ============ ============ ============ ============
-t_enable_off (ns)      3.11         3.59         4.21         2.98         3.56
-t_holdoff (ns)         2.41         2.81         3.23         2.28         2.68
-enable margin (ns)     0.70         0.78         0.97         0.70         0.88
-read gap (ns)          0.69         0.85         1.26         0.68         1.07
-t_on (ns)              17.5         18.0         20.1         18.0         19.1
+t_enable_off (ns)      3.11         3.59         4.20         2.98         3.56
+t_holdoff (ns)         2.66         3.09         3.57         2.51         2.95
+enable margin (ns)     0.45         0.49         0.63         0.47         0.61
+read gap (ns)          1.11         1.27         1.86         1.15         1.63
+t_on (ns)              18.1         18.8         21.0         18.4         19.7
 t_on_bias (ns)         59.1         59.0         64.7         61.7         62.9
 idle tail (nA)         0.51         0.05         0.73         1.13         1.06
 ====================== ============ ============ ============ ============ ============
 
-The slowest turn-on is 20.1 ns at ss_hot_low, inside one period, so b = 1. The enable of cell n falls at least 0.70 ns after its read switch has opened (tt and ff_hot_high), so the clamp never pulls the column while cell n+1 settles it, and f = 1. Against the schematic ``sr_cell`` of 0ca1d53 the drawn register stage opens the read switch 0.8 ns to 1.3 ns later and the enable falls 0.5 ns to 0.8 ns later, so the least margin fell from 1.00 ns to 0.70 ns. The bias line needs 64.7 ns at ss_hot_low, so b_bias = ceil(64.7 / 66.7) + b = 2, one less than the architecture expected. That leaves only 2 ns of the period, and the time depends strongly on the capacitance of the ``IREF`` wire. Plain ngspice runs of copies of the ``bias_on`` deck at tt, with the quarter diode and a capacitor added on ``IREF``, gave 48 ns with no wire, 13 ns with 0.5 pF and 95 ns with 2 pF, because the idle branch sits at ``VDD`` and dumps its charge on the line when ``BEN`` rises. The datasheet must therefore state the ``IREF`` capacitance that the bank accepts, and b_bias has to be checked there. This stands in ``signoff/pending`` as ``unbuilt:check:iref_cap``.
+The slowest turn-on is 21.0 ns at ss_hot_low, inside one period, so b = 1. The enable of cell n falls at least 0.45 ns after its read switch has opened (tt), so the clamp never pulls the column while cell n+1 settles it, and f = 1. Against the schematic ``sr_cell`` of 0ca1d53 the drawn register stage opens the read switch 0.8 ns to 1.3 ns later and the enable falls 0.5 ns to 0.8 ns later, so the least margin fell from 1.00 ns to 0.70 ns. The read gate then opened the switch another 0.23 ns to 0.34 ns later, and the least margin is now 0.45 ns. It also closes the switch of cell n+1 0.66 ns to 0.95 ns later, which widens the read gap and shortens the read. The bias line needs 64.7 ns at ss_hot_low, so b_bias = ceil(64.7 / 66.7) + b = 2, one less than the architecture expected. That leaves only 2 ns of the period, and the time depends strongly on the capacitance of the ``IREF`` wire. Plain ngspice runs of copies of the ``bias_on`` deck at tt, with the quarter diode and a capacitor added on ``IREF``, gave 48 ns with no wire, 13 ns with 0.5 pF and 95 ns with 2 pF, because the idle branch sits at ``VDD`` and dumps its charge on the line when ``BEN`` rises. The datasheet must therefore state the ``IREF`` capacitance that the bank accepts, and b_bias has to be checked there. This stands in ``signoff/pending`` as ``unbuilt:check:iref_cap``.
 
 The turn-on of a buffer is not set by the logic but by the bias line and the column. When ``EN`` rises, the drain of the tail jumps from near ``VSS`` to about 2 V and kicks ``VBIAS`` up through the tail's gate-drain capacitance, by 60 mV at tt in a run of the ``timing`` deck with the schematic ``sca_cell`` and its waveforms written out. The follower source follows the tail current and rings for several ns before it is within 1 mV. The same kick reaches the cell that is being read at that edge. At the same edge the cell before reads onto the column, and a full-scale fall of the column reaches the turning-on source through the capacitance of its open read switch. In a run at tt with the waveforms written out, the source of cell 2 rose 3.9 mV above its final level 15 ns after the edge and was back within 1 mV after 17.5 ns. Until 2026-12-24 the deck had no cell 0, so the column floated until edge 2 and its level came from the operating point. On the schematic that level was near 0 V, the first step was small, and t_on read 8 to 10 ns. With the extracted ``sr_cell`` it was 3.3 V, and t_on read 16 to 22 ns. Cell 0 now reads in period 1 and leaves a full-scale fall for edge 2, as in the bank, whose ``turn_on_ns`` row reads 18 to 21 ns. The bank's read bench includes it, and its worst readout error at 30 ns is 0.43 mV (design note "The 16-cell bank").
 
@@ -80,4 +80,4 @@ Sizing
 
 ``tutam size`` predicts the four times from its own equations. A logic inverter driving two like it is simulated at each corner (0.096 ns at tt, 0.128 ns at ss_hot_low), and each logic path is counted in such gates: 5 from the clock to the token, 6 from the token to ``EN`` rising, 18 to ``EN`` falling (the six 1 um delay inverters count double), and 3 to the read switch open. The turn-on adds the tail pulling the clamped source down and gm settling it to 1 mV, and the bias turn-on has ``IREF`` charge the line to the diode's threshold and the diode settle it to 1 % of the current. b, f and b_bias come from the slowest corner of the predicted times, and ``make compare`` checks that the measured times give the same numbers.
 
-The predicted t_enable_off agrees within 15 % at every corner. The hold-off, the turn-on and the bias turn-on are listed as misses in ``signoff/pending`` with their reasons: the hold-off leaves out the read complement inside the drawn ``sca_cell``, the turn-on leaves out the bias-line kick, and the bias turn-on leaves out the Miller charge of the tails. All three misses are on the short side, but each time is far from the period boundary that would change b or f, and b, f and b_bias agree (1, 1 and 2).
+The predicted t_enable_off agrees within 15 % at every corner. The hold-off, the turn-on and the bias turn-on are listed as misses in ``signoff/pending`` with their reasons: the hold-off leaves out the read gate inside the drawn ``sca_cell``, the turn-on leaves out the bias-line kick, and the bias turn-on leaves out the Miller charge of the tails. All three misses are on the short side, but each time is far from the period boundary that would change b or f, and b, f and b_bias agree (1, 1 and 2).

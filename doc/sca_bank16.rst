@@ -75,7 +75,7 @@ Bench     What it does                                                          
                                                                                     ``buffers_on`` (stretch)
 ========= ========================================================================= =================================
 
-The pattern of the read bench is 0.5, 2.5, 0.5, 1.0, 2.5, 1.2, 0.5, 1.4, 2.5, 1.6, 0.5, 1.8, 2.5, 2.0, 0.5 and 2.5 V for cells 0 to 15. It has full-scale falling and rising steps, with cells 0 and 2 at the other end of the range from cell 1, and steps from both ends of the range to mid-scale and back. The readout that stops at stage 15 leaves the enable of cell 15, the bias and the read switch of cell 15 on, so cell 15 is written with its enable high and its read switch closed.
+The pattern of the read bench is 0.5, 2.5, 0.5, 1.0, 2.5, 1.2, 0.5, 1.4, 2.5, 1.6, 0.5, 1.8, 2.5, 2.0, 0.5 and 2.5 V for cells 0 to 15. It has full-scale falling and rising steps, with cells 0 and 2 at the other end of the range from cell 1, and steps from both ends of the range to mid-scale and back. The readout that stops at stage 15 leaves the enable, the bias and ``RD`` of cell 15 on, so cell 15 is written with its enable and its ``RD`` high. The read gate of ``sca_cell`` keeps its read switch open through that write.
 
 Each read is judged 30 ns after its clock edge against the column 1 ns before the next edge. ``turn_on_ns`` runs from the edge that loads token n-b to the follower source of cell n staying within 1 mV of its level at the end of its read. A source still outside that band at its own read edge is followed into the read, so that the figure then exceeds b periods. INL and misreads use the 32 end levels against the endpoint line through the mean levels of the 0.5 V and 2.5 V reads, and a cell is misread when any of its reads lies more than 1 % of the span off that line. The droop is the largest move of a top plate over the hold.
 
@@ -111,7 +111,24 @@ The worst readout error is 0.52 mV, so the 1 mV share that the sizing gave the i
 
 **Checks against a second bench.** ``make compare`` sets the read bench's settling time beside that of ``column16`` at ss_hot_low (24.5 ns against 28.7 ns on the extracted cell with all 16 tails on) within 25 %, and the current ratio beside the bench's own hand value at tt (6.60 against 6.76, 2.3 % apart) within 10 %. A factor of 2 or a read edge taken a period off would fail both. The tool's predicted ratio of 7.19 is 8.8 % above the bench, because it counts the logic at 2 uA, while the bench draws about 33 uA in its clocked idle periods, clock buffer included.
 
-**Cell written with its read switch closed.** The readout that stops at stage 15 leaves the read switch of cell 15 closed while the complement is written. That cell then reads 6.0 mV (ff_hot_high) to 9.3 mV (ss_hot_low) above the other 0.5 V cells of the second readout, against 1 mV or less in ``enable_history``, where only the enable is high during the write. So the rest comes with the closed read switch, which loads the follower source with the column while the write gate clamps it. It stays inside the 1 % misread tolerance (16 mV) and sets most of the INL figure. Gating the read switch with ``WT`` in ``sca_cell`` would remove it.
+**Cell written with its read token high.** The readout that stops at stage 15 leaves ``RD`` of cell 15 high while the complement is written. Until 782f478 that kept the read switch of cell 15 closed through the write, so the column loaded the follower source while the write gate clamped it. The cell then read 6.1 mV to 9.4 mV above the other 0.5 V cells of the second readout and set most of the INL. ``sca_cell`` now holds its read switch open while ``WT`` is high (design note "Storage cell ``sca_cell``"), and cell 15 reads within 0.17 mV of the mean of the other 0.5 V cells, which spread over 0.06 mV to 0.33 mV themselves. The INL is now set by the mid-scale reads of 1.6 V to 2.0 V, which lie up to 0.57 % below the endpoint line at the slow corners, so it fell most at the fast ones.
+
+"Before" is the sign-off of 782f478 on 2026-12-24 and "after" is ``signoff sim signoff/tutam.toml read --schematic`` on 2026-12-24 at 68a11d7. The rows "cell 15" give its level in the second readout against the mean of cells 1, 4, 8 and 12, the other 0.5 V cells there, from the levels in the logs of ``signoff sim`` runs of both trees. The other figures of those runs for 782f478 equal its sign-off.
+
+========================== ============ ============ ============ ============ ============
+Row                        tt           ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low
+========================== ============ ============ ============ ============ ============
+INL before (%)             0.362        0.597        0.560        0.332        0.494
+INL after (%)              0.324        0.573        0.545        0.160        0.345
+cell 15 before (mV)        +6.59        +8.17        +9.41        +6.11        +8.83
+cell 15 after (mV)         +0.17        +0.14        -0.00        +0.07        +0.07
+settle error before (mV)   0.311        0.246        0.449        0.510        0.475
+settle error after (mV)    0.316        0.258        0.449        0.515        0.471
+turn-on before (ns)        18.29        18.10        21.35        20.76        19.92
+turn-on after (ns)         18.01        18.36        20.77        20.37        20.01
+========================== ============ ============ ============ ============ ============
+
+The gate closes the read switch later, by 0.66 ns to 0.95 ns on the extracted cells (design note "Power-cycling cells"), but on the schematics it moved the settling error by at most 0.012 mV. Plain ngspice runs of copies of the read deck, with the extracted ``sca_cell`` of each tree and the extracted ``sr_cell`` in every slice, show more (ff_hot_high and ss_hot_low, 2026-12-24). There cell 15 read 10.9 mV and 14.1 mV high before the gate, close to the 16.6 mV misread tolerance, and 1.4 mV and 0.8 mV low after it, and the INL fell from 0.59 % and 0.79 % to 0.17 % and 0.54 %. The settling error rose from 0.56 mV and 1.14 mV to 0.58 mV and 1.23 mV, which the extracted bank must confirm. A slice now holds 104 transistors, 22 of them in ``sca_cell``.
 
 **Droop on the schematic.** A schematic switch has no drain junction, so the hold bench gives only a few uV. The extracted cell's own hold bench gives 0.04 mV to 0.05 mV at the hot corners (design note "Sizing"), which is still far inside 2 mV. The droop of the extracted bank waits for its layout.
 

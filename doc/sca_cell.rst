@@ -8,27 +8,29 @@ Operation
 
 While ``WT`` is high the top plate (``TP``) is held at ``VR`` by the NMOS switch ``MT`` and the bottom plate (``BP``) follows ``IN`` through the transmission gate ``MBN``/``MBP``. At the falling edge of ``WT`` the top switch opens first and fixes the charge. Two local inverters then open the transmission gate and turn on ``MPU``, which pulls the bottom plate to ``VDD``. The top plate is left at ``VR + VDD - IN``, between about 1.9 V and 4.5 V. Only the drain of ``MT`` and the gate of the follower touch it, so it may rise above ``VDD``.
 
-The follower ``MF`` reads the top plate. Its tail is the mirror device ``MTL`` on the bank bias line ``VBIAS``, switched by ``ME`` in its drain. We gate the tail in the drain, not in the gate or the source, so that turning a buffer on or off couples only the small gate-drain overlap of ``MTL`` into ``VBIAS``, which the next cell is already using. While ``EN`` is low the PMOS ``MC`` clamps the follower source to ``VDD``, so the off follower draws no current and every cell starts its next sample from the same source voltage. The read transmission gate ``MRN``/``MRP`` connects the follower source to ``COL`` while ``RD`` is high.
+The follower ``MF`` reads the top plate. Its tail is the mirror device ``MTL`` on the bank bias line ``VBIAS``, switched by ``ME`` in its drain. We gate the tail in the drain, not in the gate or the source, so that turning a buffer on or off couples only the small gate-drain overlap of ``MTL`` into ``VBIAS``, which the next cell is already using. While ``EN`` is low the PMOS ``MC`` clamps the follower source to ``VDD``, so the off follower draws no current and every cell starts its next sample from the same source voltage. The read transmission gate ``MRN``/``MRP`` connects the follower source to ``COL`` while ``RD`` is high and ``WT`` is low.
 
 While ``WT`` is high the buffer is held off and clamped whatever ``EN`` says. ``MEW`` in series with ``ME`` cuts the tail and ``MCW`` beside ``MC`` clamps the source, both on the local complement of ``WT``. A cell that is written while its enable is still high (after a readout stopped midway, after the last bank with no next bank, or with ``ALLON`` high) therefore samples with its follower source at ``VDD`` like every other cell. Without the gate such a cell read about 40 mV away from a normally written one at tt, which is more than the 1 % misread tolerance (``enable_history`` below).
+
+The read switch is gated the same way, so it stays open while ``WT`` is high whatever ``RD`` says. A NAND of ``RD`` and ``WTB`` gives ``RDB``, which drives ``MRP``, and an inverter of ``RDB`` gives ``RDN`` (``RD`` and not ``WT``), which drives ``MRN``. A readout that stops at stage 15 leaves ``RD`` of cell 15 high while the complement is written. Before the gate, the closed switch loaded the follower source with the column while ``MCW`` clamped it, and that cell read 6.1 mV to 9.4 mV above the other cells of its level (design note "The 16-cell bank"). The gate costs four transistors, so the cell has 22 instead of 18, all at the logic widths of the local inverters. ``WTB`` is steady through a read, so ``RD`` drives the NAND's NMOS next to the output, whose series node is then already at ``VSS`` when ``RD`` rises. The PMOS side still opens one gate after ``RD`` and the NMOS side two, and the hold-off grew by 0.23 ns to 0.34 ns on the extracted cells (design note "Power-cycling cells"). On the schematics at tt and ff_hot_high, a transmission gate that passes ``RD`` straight to ``MRN``, with a pull-down on ``WTD``, opened the switch only 0.03 ns sooner, because the rise of ``RDB`` into the 12 um PMOS sets the hold-off. It also closed the NMOS as early as before and took the read gap at tt back from 0.69 ns to 0.49 ns, and it needed one more transistor, so we kept the NAND and the inverter.
 
 The transfer is inverting, with a gain of about 0.83 set by the capacitive divider of the storage capacitor and the follower input.
 
 Ports
 -----
 
-======== ========== =============================================
+======== ========== ==============================================================
 Port     Direction  Function
-======== ========== =============================================
+======== ========== ==============================================================
 VDD, VSS supply     3.3 V and ground
 IN       analog in  write bus
 WT       in         write strobe, sample taken at the falling edge
 VR       analog in  top-plate reset level, 1.4 V
 VBIAS    analog in  gate of the tail, from the bank bias mirror
 EN       in         buffer enable (tail on, clamp off)
-RD       in         read token, connects the follower to ``COL``
+RD       in         read token, connects the follower to ``COL`` while ``WT`` is low
 COL      analog out column output
-======== ========== =============================================
+======== ========== ==============================================================
 
 Sizes
 -----
@@ -47,7 +49,7 @@ Device              Hand (um)    Tool (um)      Reason
 ``MPU`` pull-up     4            4              bottom plate to ``VDD`` in the hold
 ``MC``, ``MCW``     1            1              hold an idle node only
 ``MRN``/``MRP``     6 / 12       6 / 12         read switch near 1 kOhm, little column load
-inverters           1 / 2        1 / 2          local delay and complements
+local logic         1 / 2        1 / 2          local delay and complements, gate of the read switch
 ``VR``              1.4 V        1.34 V         the tail's headroom at ss_hot_low
 tail current        120 uA       158 uA         reference, four times the bias branch
 =================== ============ ============== ==================================================
@@ -67,7 +69,7 @@ The hand derivation below was the starting point of the tool, and it is kept bec
 Layout
 ------
 
-``layout/sca_cell.tcl`` draws the cell in Magic with the kit's device generators and reads the same sizes file as the schematic. Its drawing helpers (device placement, contacts, stubs, tracks, taps, ports and the final DRC and GDS) live in ``layout/draw.tcl``, which every generator sources. The pitch and the capacitor size are parameters, so the same script draws the 100 fF to 400 fF cells of the next release. With the sizes of the tool the cell is 24.0 um wide and 49.6 um tall (1169 um²), against 45.1 um with the hand sizes.
+``layout/sca_cell.tcl`` draws the cell in Magic with the kit's device generators and reads the same sizes file as the schematic. Its drawing helpers (device placement, contacts, stubs, tracks, taps, ports and the final DRC and GDS) live in ``layout/draw.tcl``, which every generator sources. The pitch and the capacitor size are parameters, so the same script draws the 100 fF to 400 fF cells of the next release. With the sizes of the tool the cell is 24.0 um wide and 51.7 um tall (1240 um²), against 45.1 um with the hand sizes.
 
 From the bottom up, the cell holds:
 
@@ -77,6 +79,8 @@ From the bottom up, the cell holds:
 - the PMOS row in one n-well under an n-tap ``VDD`` rail.
 
 Each device terminal reaches the track of its net on a metal2 stub, and a metal4 riser at the left joins the two tracks of a net that both rows use. The storage node never enters a channel. The drain of ``MT``, the gate of ``MF`` and the top plate meet on a metal3 island inside the ring, so the node sees only NMOS junctions, one gate and the capacitor. The bottom plate rises on the capacitor's own metal4 strip to its tracks. Wide devices are drawn in fingers (the tail in two fingers of 10 um, each read device in two), and the schematic keeps one device each, which LVS merges.
+
+The read gate is one chain of three fingers in each row, the NAND and the inverter sharing their diffusion, so the NAND's series node ``RDM`` never leaves it. As separate devices its NMOS would not have fitted inside the ring at the 24 um pitch. ``RDN`` takes a track in each channel, which adds 1.5 um to the height. Its tracks lie between ``WTD`` and ``EN``. As first drawn, beside ``RDB``, which switches the other way, and ``COL``, they had 7.5 fF and 7.3 fF to those, and the enable margin at tt was 0.06 ns smaller.
 
 Every port is labelled on metal in the top cell, the signals at the left end of their metal3 tracks and the supplies on their rails. A slice will abut the power-cycling and shift-register cells on these tracks. The n-well runs from edge to edge, so that the wells of two neighbouring cells merge. Stopped 1.1 um and 0.3 um short of the sides, as it first was, two cells side by side failed the 2 um spacing of thick-oxide n-wells (nwell.8) in Magic's rules.
 
@@ -88,13 +92,13 @@ Every port is labelled on metal in the top cell, the signals at the left end of 
 ====== ============== ============== =========================================
 End    Plate (um)     Cell (um)      Storage node, tt / ss_cold_low / ff_hot_high
 ====== ============== ============== =========================================
-100 fF 7.45 by 7.45   24.0 by 45.7   137 / 154 / 122 fF
-400 fF 14.0 by 16.28  24.0 by 50.8   449 / 565 / 505 fF
+100 fF 7.45 by 7.45   24.0 by 47.7   137 / 154 / 122 fF
+400 fF 14.0 by 16.28  24.0 by 52.3   505 / 565 / 449 fF
 ====== ============== ============== =========================================
 
 Magic 8.3.629 names a generated device cell by a 30-bit hash of its parameters, and two parameter sets can get the same name. Here a pfet_g5v0d10v5 of "w 6.0 nf 2" and one of "w 2.0 nf 1" did, and the second device was drawn into the first one's cell. The generator therefore stops when two different parameter sets share a name.
 
-The drawn cell passes Magic's and KLayout's DRC, LVS against the schematic and the guard-ring check of ``layout/guard_ring.py`` (``make rings``), all in the sign-off run of 2026-12-22. Magic's extraction adds 220 fF of wiring capacitance over the whole cell. Two planted faults guard the drawing: an open top leg of the ring must fail the guard-ring check, and a gate of the enable switch cut from its track must fail LVS.
+The drawn cell passes Magic's and KLayout's DRC, LVS against the schematic and the guard-ring check of ``layout/guard_ring.py`` (``make rings``), in ``signoff run signoff/tutam.toml --only drc,lvs,pex`` and at both ends of ``signoff/range.toml`` on 2026-12-24. Two copies side by side at the pitch are clean in both rule sets. Magic's extraction adds 241 fF of wiring capacitance over the whole cell. Two planted faults guard the drawing: an open top leg of the ring must fail the guard-ring check, and a gate of the enable switch cut from its track must fail LVS.
 
 Runs
 ----
@@ -128,6 +132,8 @@ Corner        10 ns 15 ns 20 ns 22 ns 24 ns 26 ns 28 ns 30 ns 1 us
 ss_cold_low   86.5  3.85  0.16  0.044 0.012 0.004 0.001 0.001 0.000
 ss_hot_low    127   10.7  0.81  0.29  0.10  0.036 0.013 0.005 0.000
 ============= ===== ===== ===== ===== ===== ===== ===== ===== =====
+
+On 2026-12-24 ``signoff sim signoff/tutam.toml enable_history write_history`` ran on the extracted cell with the read gate (68a11d7) and without it (782f478). ``enable_history`` gave 0.76, 0.61, 0.57, 0.96 and 0.78 mV with the gate, against 0.77, 0.65, 0.60, 0.96 and 0.78 mV without it, at tt, ss_cold_low, ss_hot_low, ff_hot_high and ff_hot_low. ``write_history`` with the 20 ns strobe gave 0.003 mV at ss_cold_low and 0.043 mV at ss_hot_low on both, far below the table above, which came from the cell of 2026-12-22.
 
 The mirror gives 130 uA to 136 uA from 30 uA, a little above four times, because the tail sees more drain voltage than the diode. The pedestal figures are in the pedestal report.
 
