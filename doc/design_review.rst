@@ -186,9 +186,9 @@ R3-3  serious  The OR fault on the token track would stop the   The patch cuts t
                                                                                                                  to 1.66. Its layout half waits for the layout of
                                                                                                                  ``pc_cell`` (``unbuilt:layout:pc_cell``)
 R3-4  serious  The two-bank bench read cells that see neither   Read bank A's cells 16 - b_bias and 15 and       pending as ``unbuilt:run:two_bank_reads``: the bench
-               the step of bank B's bias branch nor the fall of bank B's cell f - 1, and take the datasheet's   rerun with the 1:1 master and 32 branches at the five
+               the step of bank B's bias branch nor the fall of bank B's cell f - 1, and take the datasheet's    rerun with the 1:1 master and 32 branches at the five
                bank A's                                         bound on the branch error from those reads       corners on the schematic
-R3-5  minor    Probes inside cells vanish under a layout fault  The bank generator labels every probed net      pending with the bank layout
+R3-5  minor    Probes inside cells vanish under a layout fault  The bank generator labels every probed net       pending with the bank layout
                                                                 (follower sources, ``EN[k]``, ``RD[k]``, top     (``unbuilt:layout:sca_bank16``): each layout fault's
                                                                 plates)                                          log shows figures for every probed net
 R3-6  minor    b_bias rests on a prediction 2 ns from its limit From the bias turn-on of the extracted bank at   pending as ``unbuilt:check:b_bias``: the project's
