@@ -16,7 +16,7 @@ bank_bias  VDD VSS IREF BEN VBIAS      series switch from ``IREF`` into a quarte
 
 **sr_cell.** Both latches are static and built from clocked inverters. A first version with transmission gates let the master's new value into the slave where the local clock phases overlap on the falling edge, and Q dipped by 0.43 V at ss_hot_low in the ``shift`` bench. Clocked inverters with no inversion between the master and slave inputs cannot pass data through the overlap. ``RST`` clears the master through a NOR and the slave through a NAND. The read driver makes ``RD`` fall with ``Q`` and rise late. An inverter with a strong pull-up and a long pull-down (length ``read_delay_l``, 8 um) drives ``RDB``, and a buffer drives ``RD`` from it. On one edge ``RD[k]`` falls and ``RD[k+1]`` rises, and the slow fall of ``RDB`` in stage k+1 opens the read switch of cell k before that of cell k+1 closes. The first version did this with ``RD = Q AND Q_delayed`` through six inverters of 1 um, which took 14 more transistors (36 now, 50 then). With lengths of 4 um and 6 um the read gap at ff_hot_high was 0.011 ns and 0.23 ns in ``timing`` on the schematics, and 8 um gives 0.46 ns there, more than the chain's 0.39 ns.
 
-**pc_cell.** The OR output clocks a toggle flip-flop (a master-slave flip-flop with D = Q-bar) whose reset reaches the master through its feedback gate and the slave through its forward gate, so a reset clears Q whatever level the OR output has. ``ALLON`` only enters the gate that drives ``EN``. That gate is a NOR of ``Q``, ``ALLON`` and ``Q`` delayed by six inverters of length ``delay_l``, so ``EN`` rises with ``Q`` and falls about 1 ns after it. The delay keeps the enable, and with it the tail, on until the read switch of the cell has opened, which is what lets f stay at 1.
+**pc_cell.** The OR output clocks a toggle flip-flop (a master-slave flip-flop with D = Q-bar) whose reset reaches the master through its feedback gate and the slave through its forward gate, so a reset clears Q whatever level the OR output has. ``ALLON`` only enters the gate that drives ``EN``. That gate is a NOR of ``Q`` and ``ALLON`` followed by a buffer, and the PMOS on ``Q`` in its series pull-up is long (``enable_delay_l``, 6 um), so ``EN`` rises with ``Q`` and falls about 1 ns after it. The delay keeps the enable, and with it the tail, on until the read switch of the cell has opened, which is what lets f stay at 1. The first version had a third NOR input instead, ``Q`` delayed by six inverters of length ``delay_l`` (1 um), which took 14 more transistors (32 now, 46 then). In ``timing``, lengths of 4, 6, 8 and 12 um gave enable margins of 0.45, 1.03, 1.64 and 2.80 ns at tt, against 0.70 ns with the chain. 4 um falls short at every corner, and 6 um beats the chain by 0.33 ns to 0.54 ns at every corner, which leaves room for the wiring of the cell's own layout. The long device has to be the one on ``Q``. With the long PMOS on ``ALLON`` instead, the node between the two PMOS stays charged while ``Q`` is high, and at tt the enable fell 0.36 ns before the read switch had opened. The gate of the long device loads ``Q``, so ``EN`` now rises 0.35 ns later (2.45 ns after the clock edge at tt instead of 2.10 ns), which moves t_on by 0.04 ns at most. Nothing else in the cell can go. The transmission gates need both clock phases, each latch needs two gates in its loop to hold while the OR output stops at either level, and the reset has to reach the master as well as the slave.
 
 **bank_bias.** ``IREF`` sits about 0.2 V above the diode, where a PMOS switch with its gate at ``VSS`` has almost no overdrive, so the series switch is an NMOS with its gate on ``BEN``. On the rising edge of ``BEN`` the switch closes one inverter delay before the pull-down lets go, and ``IREF`` briefly flows into the pull-down, which does no harm. The diode is a quarter of one tail (``bias_w``).
 
@@ -53,21 +53,21 @@ In ``timing`` a read switch counts as open once ``RD`` is below 10 % of ``VDD`` 
 Timing
 ------
 
-``signoff run signoff/tutam.toml --only spec`` of 2026-12-24 gave the following, with the extracted ``sca_cell`` and ``sr_cell`` beside the schematics of ``pc_cell`` and ``bank_bias``. ``shift_errors``, ``shift_errors_30mhz`` and ``toggle_errors`` were 0 at every corner.
+``signoff run signoff/tutam.toml --only spec`` of 2026-12-24 gave the following, with the extracted ``sca_cell`` and ``sr_cell`` beside the schematics of ``pc_cell`` and ``bank_bias``. ``shift_errors``, ``shift_errors_30mhz`` and ``toggle_errors`` were 0 at every corner. The ``timing`` and ``toggle`` benches ran again with ``signoff sim`` after the enable gate of ``pc_cell`` above, and the rows of t_enable_off, the enable margin and t_on are from that run. ``toggle_errors`` stayed 0 at every corner.
 
 ====================== ============ ============ ============ ============ ============
 Figure                 tt           ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low
 ====================== ============ ============ ============ ============ ============
-t_enable_off (ns)      3.11         3.59         4.21         2.98         3.56
+t_enable_off (ns)      3.44         3.94         4.75         3.32         4.04
 t_holdoff (ns)         2.41         2.81         3.23         2.28         2.68
-enable margin (ns)     0.70         0.78         0.97         0.70         0.88
+enable margin (ns)     1.03         1.13         1.51         1.04         1.36
 read gap (ns)          0.69         0.85         1.26         0.68         1.07
-t_on (ns)              17.5         18.0         20.1         18.0         19.1
+t_on (ns)              17.5         18.0         20.2         18.0         19.1
 t_on_bias (ns)         59.1         59.0         64.7         61.7         62.9
 idle tail (nA)         0.51         0.05         0.73         1.13         1.06
 ====================== ============ ============ ============ ============ ============
 
-The slowest turn-on is 20.1 ns at ss_hot_low, inside one period, so b = 1. The enable of cell n falls at least 0.70 ns after its read switch has opened (tt and ff_hot_high), so the clamp never pulls the column while cell n+1 settles it, and f = 1. Against the schematic ``sr_cell`` of 0ca1d53 the drawn register stage opens the read switch 0.8 ns to 1.3 ns later and the enable falls 0.5 ns to 0.8 ns later, so the least margin fell from 1.00 ns to 0.70 ns. The bias line needs 64.7 ns at ss_hot_low, so b_bias = ceil(64.7 / 66.7) + b = 2, one less than the architecture expected. That leaves only 2 ns of the period, and the time depends strongly on the capacitance of the ``IREF`` wire. Plain ngspice runs of copies of the ``bias_on`` deck at tt, with the quarter diode and a capacitor added on ``IREF``, gave 48 ns with no wire, 13 ns with 0.5 pF and 95 ns with 2 pF, because the idle branch sits at ``VDD`` and dumps its charge on the line when ``BEN`` rises. The datasheet must therefore state the ``IREF`` capacitance that the bank accepts, and b_bias has to be checked there. This stands in ``signoff/pending`` as ``unbuilt:check:iref_cap``.
+The slowest turn-on is 20.2 ns at ss_hot_low, inside one period, so b = 1. The enable of cell n falls at least 1.03 ns after its read switch has opened (tt), so the clamp never pulls the column while cell n+1 settles it, and f = 1. Against the schematic ``sr_cell`` of 0ca1d53 the drawn register stage opens the read switch 0.8 ns to 1.3 ns later and the enable falls 0.5 ns to 0.8 ns later, so the least margin fell from 1.00 ns to 0.70 ns, and the long enable PMOS brought it back to 1.03 ns. The bias line needs 64.7 ns at ss_hot_low, so b_bias = ceil(64.7 / 66.7) + b = 2, one less than the architecture expected. That leaves only 2 ns of the period, and the time depends strongly on the capacitance of the ``IREF`` wire. Plain ngspice runs of copies of the ``bias_on`` deck at tt, with the quarter diode and a capacitor added on ``IREF``, gave 48 ns with no wire, 13 ns with 0.5 pF and 95 ns with 2 pF, because the idle branch sits at ``VDD`` and dumps its charge on the line when ``BEN`` rises. The datasheet must therefore state the ``IREF`` capacitance that the bank accepts, and b_bias has to be checked there. This stands in ``signoff/pending`` as ``unbuilt:check:iref_cap``.
 
 The turn-on of a buffer is not set by the logic but by the bias line and the column. When ``EN`` rises, the drain of the tail jumps from near ``VSS`` to about 2 V and kicks ``VBIAS`` up through the tail's gate-drain capacitance, by 60 mV at tt in a run of the ``timing`` deck with the schematic ``sca_cell`` and its waveforms written out. The follower source follows the tail current and rings for several ns before it is within 1 mV. The same kick reaches the cell that is being read at that edge. At the same edge the cell before reads onto the column, and a full-scale fall of the column reaches the turning-on source through the capacitance of its open read switch. In a run at tt with the waveforms written out, the source of cell 2 rose 3.9 mV above its final level 15 ns after the edge and was back within 1 mV after 17.5 ns. Until 2026-12-24 the deck had no cell 0, so the column floated until edge 2 and its level came from the operating point. On the schematic that level was near 0 V, the first step was small, and t_on read 8 to 10 ns. With the extracted ``sr_cell`` it was 3.3 V, and t_on read 16 to 22 ns. Cell 0 now reads in period 1 and leaves a full-scale fall for edge 2, as in the bank, whose ``turn_on_ns`` row reads 18 to 21 ns. The bank's read bench includes it, and its worst readout error at 30 ns is 0.43 mV (design note "The 16-cell bank").
 
@@ -78,6 +78,6 @@ The figures of the stretch rows came from ``signoff sim`` as well. One run of a 
 Sizing
 ------
 
-``tutam size`` predicts the four times from its own equations. A logic inverter driving two like it is simulated at each corner (0.096 ns at tt, 0.128 ns at ss_hot_low), and each logic path is counted in such gates: 5 from the clock to the token, 6 from the token to ``EN`` rising, 18 to ``EN`` falling (the six 1 um delay inverters count double), and 3 to the read switch open. The turn-on adds the tail pulling the clamped source down and gm settling it to 1 mV, and the bias turn-on has ``IREF`` charge the line to the diode's threshold and the diode settle it to 1 % of the current. b, f and b_bias come from the slowest corner of the predicted times, and ``make compare`` checks that the measured times give the same numbers.
+``tutam size`` predicts the four times from its own equations. A logic inverter driving two like it is simulated at each corner (0.096 ns at tt, 0.128 ns at ss_hot_low), and each logic path is counted in such gates: 5 from the clock to the token, 6 from the token to ``EN`` rising, 18 to ``EN`` falling (12 of them stand for the long PMOS of the enable gate, as they did for the six 1 um inverters before it), and 3 to the read switch open. The turn-on adds the tail pulling the clamped source down and gm settling it to 1 mV, and the bias turn-on has ``IREF`` charge the line to the diode's threshold and the diode settle it to 1 % of the current. b, f and b_bias come from the slowest corner of the predicted times, and ``make compare`` checks that the measured times give the same numbers.
 
-The predicted t_enable_off agrees within 15 % at every corner. The hold-off, the turn-on and the bias turn-on are listed as misses in ``signoff/pending`` with their reasons: the hold-off leaves out the read complement inside the drawn ``sca_cell``, the turn-on leaves out the bias-line kick, and the bias turn-on leaves out the Miller charge of the tails. All three misses are on the short side, but each time is far from the period boundary that would change b or f, and b, f and b_bias agree (1, 1 and 2).
+All four times are listed as misses in ``signoff/pending`` with their reasons. t_enable_off is 35 % to 38 % short, because the equation leaves out the wiring of the drawn ``sr_cell``, and the long enable PMOS holds ``EN`` about 0.35 ns longer than the chain that the 12 gates were counted for. The hold-off leaves out the read complement inside the drawn ``sca_cell``, the turn-on leaves out the bias-line kick, and the bias turn-on leaves out the Miller charge of the tails. All four misses are on the short side, but each time is far from the period boundary that would change b or f, and b, f and b_bias agree (1, 1 and 2).

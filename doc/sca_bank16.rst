@@ -183,7 +183,7 @@ The read and hold benches of commit 6221dc5 then ran at all 27 points of the CAC
 Run time
 --------
 
-A bank run held about 2,000 transistors, nearly twice the architecture's estimate, because each ``sr_cell`` and ``pc_cell`` carried a delay chain and static latches (about 1,750 since the read driver below). The analysis times below come from ``rusage all`` in copies of the decks, run at ss_hot_low with ``signoff sim --schematic``, six at once on six cores of the 8-core machine (2026-12-23).
+A bank run held about 2,000 transistors, nearly twice the architecture's estimate, because each ``sr_cell`` and ``pc_cell`` carried a delay chain and static latches (about 1,750 since the read driver below, and about 1,520 since the enable gate). The analysis times below come from ``rusage all`` in copies of the decks, run at ss_hot_low with ``signoff sim --schematic``, six at once on six cores of the 8-core machine (2026-12-23).
 
 ========= ================= ==================== ====================== =========================
 Bench     Simulated (us)    Analysis time (s)    Time points            Newton iterations
@@ -211,6 +211,23 @@ INL                  0.363 %       0.362 %
 ==================== ============= ============
 
 The wall time is that of the whole ``signoff sim`` command, and the other times come from ``rusage``. Each Newton iteration loads 14 % less, close to the share of the transistors removed (14 in each of the 19 register stages of the lead-in, the bank and the lead-out, about 13 % of the run).
+
+The enable gate of ``pc_cell`` went the same way. A NOR of ``Q`` and ``ALLON`` with a long PMOS in its pull-up replaced the three-input NOR and its six-inverter chain, so ``pc_cell`` has 32 transistors instead of 46 and a slice 86 instead of 100. That removes 14 transistors from each of the 17 enables of a bank run (16 cells and the bias), again about 13 % of the run. The same copy of the ``read`` deck ran at tt with ``signoff sim --schematic`` on 782f478 and with the new cell, four times side by side on 2026-12-24, with either one started first. The table gives the medians.
+
+==================== ============= ==========================
+Read bench at tt     782f478       32-transistor ``pc_cell``
+==================== ============= ==========================
+wall time            92.0 s        76.4 s
+analysis time        85.0 s        69.0 s
+time points          4,900         4,811
+Newton iterations    20,170        19,842
+load time            56.0 s        45.4 s
+settling error       0.311 mV      0.319 mV
+turn-on              18.29 ns      18.45 ns
+INL                  0.362 %       0.358 %
+==================== ============= ==========================
+
+The new cell was faster in each of the four pairs, by 15 % to 22 % in analysis time. Run one at a time on the same day, the two decks took 75 s to 96 s each and did not separate, most likely because other work on the machine varied more between those runs than the logic's share of the load. The readout figures moved by less than 0.01 mV and 0.2 ns. The register of 782f478 is that of 92aead8, which took 118.4 s in the table above and at most 108 s in these runs, so the two tables should not be compared with each other.
 
 **Hold step.** While ``CLK`` is stopped nothing in the bank switches, so the hold bench now allows a 100 ns step there. ngspice has one maximum step for a whole transient, so the deck gives 100 ns on its ``tran`` line and two dummy pulse sources put a breakpoint every 5 ns before and after the hold. After each breakpoint ngspice cuts the step well below the gap to the next one, so the step stays under 3 ns wherever anything switches, and the hold itself takes 351 points instead of 6,820. Copies of both decks with ``rusage all`` ran at the five corners with ``signoff sim --schematic`` on 2026-12-24, with the sr_cell of 92aead8:
 

@@ -72,6 +72,7 @@ cell {
     bias_pulldown_w 1.0
     delay_l        1.0
     read_delay_l   8.0
+    enable_delay_l 6.0
     clock_stages   5
     enable_stages  6
     enable_off_stages 18

@@ -35,7 +35,7 @@ proc tutam::cell_sizes {spec reference vr plate top_w} {
     set sizes [dict create]
     foreach key {pitch l_min inv_wn inv_wp pullup_w clamp_w read_wn read_wp read_nf
                  follower_nf enable_nf tail_l tail_nf logic_wn logic_wp buffer_wn buffer_wp
-                 bias_switch_w bias_pulldown_w delay_l read_delay_l} {
+                 bias_switch_w bias_pulldown_w delay_l read_delay_l enable_delay_l} {
         dict set sizes $key [dict get $cell $key]
     }
     dict set sizes cap_w $cap_w

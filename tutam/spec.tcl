@@ -11,7 +11,7 @@ namespace eval tutam {
         pitch l_min inv_wn inv_wp pullup_w clamp_w read_wn read_wp read_nf
         follower_nf enable_nf tail_l tail_nf top_w bot_wn bot_wp width_grid
         logic_wn logic_wp buffer_wn buffer_wp bias_switch_w bias_pulldown_w
-        delay_l read_delay_l clock_stages enable_stages enable_off_stages open_stages
+        delay_l read_delay_l enable_delay_l clock_stages enable_stages enable_off_stages open_stages
         follower_per_ua tail_per_ua cap_w_max mim_grid cap_min column_cap_per_cell
         source_cap_per_um storage_wire_cap plate_wire_cap_per_um2
         sat_margin vr_step

@@ -341,13 +341,13 @@ C {lab_pin.sym} 1920 30 0 1 {name=l107 lab=EP}
 C {lab_pin.sym} 1920 0 0 1 {name=l108 lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 160 0 0 {name=MEPB
 W="tcleval([size logic_wp])"
-L="tcleval([size l_min])"
+L="tcleval([size enable_delay_l])"
 nf=1
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 130 0 1 {name=l109 lab=EP2}
+C {lab_pin.sym} 1920 130 0 1 {name=l109 lab=EP}
 C {lab_pin.sym} 1880 160 0 0 {name=l110 lab=Q}
 C {lab_pin.sym} 1920 190 0 1 {name=l111 lab=ENB}
 C {lab_pin.sym} 1920 160 0 1 {name=l112 lab=VDD}
@@ -399,172 +399,3 @@ C {lab_pin.sym} 2120 130 0 1 {name=l125 lab=EN}
 C {lab_pin.sym} 2080 160 0 0 {name=l126 lab=ENB}
 C {lab_pin.sym} 2120 190 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 2120 160 0 1 {name=l128 lab=VSS}
-T {enable delay} 2260 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 640 0 0 {name=MEPC
-W="tcleval([size logic_wp])"
-L="tcleval([size l_min])"
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1920 610 0 1 {name=l201 lab=EP}
-C {lab_pin.sym} 1880 640 0 0 {name=l202 lab=QD}
-C {lab_pin.sym} 1920 670 0 1 {name=l203 lab=EP2}
-C {lab_pin.sym} 1920 640 0 1 {name=l204 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 800 0 0 {name=MENC
-W="tcleval([size logic_wn])"
-L="tcleval([size l_min])"
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1920 770 0 1 {name=l205 lab=ENB}
-C {lab_pin.sym} 1880 800 0 0 {name=l206 lab=QD}
-C {lab_pin.sym} 1920 830 0 1 {name=l207 lab=VSS}
-C {lab_pin.sym} 1920 800 0 1 {name=l208 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 0 0 0 {name=MDL1P
-W="tcleval([size logic_wp])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2320 -30 0 1 {name=l301 lab=VDD}
-C {lab_pin.sym} 2280 0 0 0 {name=l302 lab=Q}
-C {lab_pin.sym} 2320 30 0 1 {name=l303 lab=QD1}
-C {lab_pin.sym} 2320 0 0 1 {name=l304 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 160 0 0 {name=MDL1N
-W="tcleval([size logic_wn])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2320 130 0 1 {name=l305 lab=QD1}
-C {lab_pin.sym} 2280 160 0 0 {name=l306 lab=Q}
-C {lab_pin.sym} 2320 190 0 1 {name=l307 lab=VSS}
-C {lab_pin.sym} 2320 160 0 1 {name=l308 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 0 0 0 {name=MDL2P
-W="tcleval([size logic_wp])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2520 -30 0 1 {name=l309 lab=VDD}
-C {lab_pin.sym} 2480 0 0 0 {name=l310 lab=QD1}
-C {lab_pin.sym} 2520 30 0 1 {name=l311 lab=QD2}
-C {lab_pin.sym} 2520 0 0 1 {name=l312 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 160 0 0 {name=MDL2N
-W="tcleval([size logic_wn])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2520 130 0 1 {name=l313 lab=QD2}
-C {lab_pin.sym} 2480 160 0 0 {name=l314 lab=QD1}
-C {lab_pin.sym} 2520 190 0 1 {name=l315 lab=VSS}
-C {lab_pin.sym} 2520 160 0 1 {name=l316 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 0 0 0 {name=MDL3P
-W="tcleval([size logic_wp])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2720 -30 0 1 {name=l317 lab=VDD}
-C {lab_pin.sym} 2680 0 0 0 {name=l318 lab=QD2}
-C {lab_pin.sym} 2720 30 0 1 {name=l319 lab=QD3}
-C {lab_pin.sym} 2720 0 0 1 {name=l320 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 160 0 0 {name=MDL3N
-W="tcleval([size logic_wn])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2720 130 0 1 {name=l321 lab=QD3}
-C {lab_pin.sym} 2680 160 0 0 {name=l322 lab=QD2}
-C {lab_pin.sym} 2720 190 0 1 {name=l323 lab=VSS}
-C {lab_pin.sym} 2720 160 0 1 {name=l324 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2900 0 0 0 {name=MDL4P
-W="tcleval([size logic_wp])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2920 -30 0 1 {name=l325 lab=VDD}
-C {lab_pin.sym} 2880 0 0 0 {name=l326 lab=QD3}
-C {lab_pin.sym} 2920 30 0 1 {name=l327 lab=QD4}
-C {lab_pin.sym} 2920 0 0 1 {name=l328 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 160 0 0 {name=MDL4N
-W="tcleval([size logic_wn])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2920 130 0 1 {name=l329 lab=QD4}
-C {lab_pin.sym} 2880 160 0 0 {name=l330 lab=QD3}
-C {lab_pin.sym} 2920 190 0 1 {name=l331 lab=VSS}
-C {lab_pin.sym} 2920 160 0 1 {name=l332 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3100 0 0 0 {name=MDL5P
-W="tcleval([size logic_wp])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 3120 -30 0 1 {name=l333 lab=VDD}
-C {lab_pin.sym} 3080 0 0 0 {name=l334 lab=QD4}
-C {lab_pin.sym} 3120 30 0 1 {name=l335 lab=QD5}
-C {lab_pin.sym} 3120 0 0 1 {name=l336 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 160 0 0 {name=MDL5N
-W="tcleval([size logic_wn])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 3120 130 0 1 {name=l337 lab=QD5}
-C {lab_pin.sym} 3080 160 0 0 {name=l338 lab=QD4}
-C {lab_pin.sym} 3120 190 0 1 {name=l339 lab=VSS}
-C {lab_pin.sym} 3120 160 0 1 {name=l340 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 0 0 0 {name=MDL6P
-W="tcleval([size logic_wp])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 3320 -30 0 1 {name=l341 lab=VDD}
-C {lab_pin.sym} 3280 0 0 0 {name=l342 lab=QD5}
-C {lab_pin.sym} 3320 30 0 1 {name=l343 lab=QD}
-C {lab_pin.sym} 3320 0 0 1 {name=l344 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 160 0 0 {name=MDL6N
-W="tcleval([size logic_wn])"
-L="tcleval([size delay_l])"
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 3320 130 0 1 {name=l345 lab=QD}
-C {lab_pin.sym} 3280 160 0 0 {name=l346 lab=QD5}
-C {lab_pin.sym} 3320 190 0 1 {name=l347 lab=VSS}
-C {lab_pin.sym} 3320 160 0 1 {name=l348 lab=VSS}

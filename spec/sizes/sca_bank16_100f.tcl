@@ -20,6 +20,7 @@ bias_switch_w        4.0
 bias_pulldown_w      1.0
 delay_l              1.0
 read_delay_l         8.0
+enable_delay_l       6.0
 cap_w                7.45
 cap_l                7.45
 top_w                1.5
