@@ -70,8 +70,8 @@ cell {
     buffer_wp      4.0
     bias_switch_w  4.0
     bias_pulldown_w 1.0
-    delay_l        1.0
     read_delay_l   8.0
+    enable_delay_l 6.0
     clock_stages   5
     enable_stages  6
     enable_off_stages 18
