@@ -191,9 +191,11 @@ R3-4  serious  The two-bank bench read cells that see neither   Read bank A's ce
 R3-5  minor    Probes inside cells vanish under a layout fault  The bank generator labels every probed net       pending with the bank layout
                                                                 (follower sources, ``EN[k]``, ``RD[k]``, top     (``unbuilt:layout:sca_bank16``): each layout fault's
                                                                 plates)                                          log shows figures for every probed net
-R3-6  minor    b_bias rests on a prediction 2 ns from its limit From the bias turn-on of the extracted bank at   pending as ``unbuilt:check:b_bias``: the project's
-                                                                every corner, checked against (b_bias - b) x     check with a case just past the limit, and the
-                                                                66.7 ns, with the ``IREF`` capacitance stated    extracted bank's bias turn-on at ss_hot_low
+R3-6  minor    b_bias rests on a prediction 2 ns from its limit From the bias turn-on of the extracted bank at   ``make compare`` takes b_bias from the measured
+                                                                every corner, checked against (b_bias - b) x     turn-on at every corner, and compare.test holds it at
+                                                                66.7 ns, with the ``IREF`` capacitance stated    exactly one period and just past it at either of two
+                                                                                                                 corners. The run on the extracted bank is pending as
+                                                                                                                 ``unbuilt:check:b_bias``
 R3-7  minor    Lead-in and tail rows can't reach the enable     Lead-in and tail with an enable row of the same  pending as ``unbuilt:layout:sca_chip16``: the one-bank
                row's tracks by abutment                         tracks, and the abutted one-bank chip            chip in DRC and LVS of the sign-off
                                                                 ``sca_chip16``

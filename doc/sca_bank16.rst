@@ -128,7 +128,7 @@ turn-on before (ns)        18.29        18.10        21.35        20.76        1
 turn-on after (ns)         18.01        18.36        20.77        20.37        20.01
 ========================== ============ ============ ============ ============ ============
 
-The gate closes the read switch later, by 0.66 ns to 0.95 ns on the extracted cells (design note "Power-cycling cells"), but on the schematics it moved the settling error by at most 0.012 mV. Plain ngspice runs of copies of the read deck, with the extracted ``sca_cell`` of each tree and the extracted ``sr_cell`` in every slice, show more (ff_hot_high and ss_hot_low, 2026-12-24). There cell 15 read 10.9 mV and 14.1 mV high before the gate, close to the 16.6 mV misread tolerance, and 1.4 mV and 0.8 mV low after it, and the INL fell from 0.59 % and 0.79 % to 0.17 % and 0.54 %. The settling error rose from 0.56 mV and 1.14 mV to 0.58 mV and 1.23 mV, which the extracted bank must confirm. A slice now holds 104 transistors, 22 of them in ``sca_cell``.
+The gate closes the read switch later, by 0.66 ns to 0.95 ns on the extracted cells (design note "Power-cycling cells"), but on the schematics it moved the settling error by at most 0.012 mV. Plain ngspice runs of copies of the read deck, with the extracted ``sca_cell`` of each tree and the extracted ``sr_cell`` in every slice, show more (ff_hot_high and ss_hot_low, 2026-12-24). There cell 15 read 10.9 mV and 14.1 mV high before the gate, close to the 16.6 mV misread tolerance, and 1.4 mV and 0.8 mV low after it, and the INL fell from 0.59 % and 0.79 % to 0.17 % and 0.54 %. The settling error rose from 0.56 mV and 1.14 mV to 0.58 mV and 1.23 mV, which the extracted bank must confirm. The gate costs four transistors, and ``sca_cell`` now has 22.
 
 **Droop on the schematic.** A schematic switch has no drain junction, so the hold bench gives only a few uV. The extracted cell's own hold bench gives 0.04 mV to 0.05 mV at the hot corners (design note "Sizing"), which is still far inside 2 mV. The droop of the extracted bank waits for its layout.
 
@@ -229,7 +229,7 @@ INL                  0.363 %       0.362 %
 
 The wall time is that of the whole ``signoff sim`` command, and the other times come from ``rusage``. Each Newton iteration loads 14 % less, close to the share of the transistors removed (14 in each of the 19 register stages of the lead-in, the bank and the lead-out, about 13 % of the run).
 
-The enable gate of ``pc_cell`` went the same way. A NOR of ``Q`` and ``ALLON`` with a long PMOS in its pull-up replaced the three-input NOR and its six-inverter chain, so ``pc_cell`` has 32 transistors instead of 46 and a slice 86 instead of 100. That removes 14 transistors from each of the 17 enables of a bank run (16 cells and the bias), again about 13 % of the run. The same copy of the ``read`` deck ran at tt with ``signoff sim --schematic`` on 782f478 and with the new cell, four times side by side on 2026-12-24, with either one started first. The table gives the medians.
+The enable gate of ``pc_cell`` went the same way. A NOR of ``Q`` and ``ALLON`` with a long PMOS in its pull-up replaced the three-input NOR and its six-inverter chain, so ``pc_cell`` has 32 transistors instead of 46 and a slice 86 instead of 100. That removes 14 transistors from each of the 17 enables of a bank run (16 cells and the bias), again about 13 % of the run. With the read gate that ``sca_cell`` took on the same day (four more transistors, see Results), a slice now holds 90 (22 in ``sca_cell``, 32 in ``pc_cell`` and 36 in ``sr_cell``). The same copy of the ``read`` deck ran at tt with ``signoff sim --schematic`` on 782f478 and with the new cell, four times side by side on 2026-12-24, with either one started first. The table gives the medians.
 
 ==================== ============= ==========================
 Read bench at tt     782f478       32-transistor ``pc_cell``

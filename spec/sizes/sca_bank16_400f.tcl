@@ -18,7 +18,6 @@ buffer_wn            2.0
 buffer_wp            4.0
 bias_switch_w        4.0
 bias_pulldown_w      1.0
-delay_l              1.0
 read_delay_l         8.0
 enable_delay_l       6.0
 cap_w                14.0
@@ -30,7 +29,7 @@ follower_w           13.5
 enable_w             13.5
 tail_w               26.5
 bias_w               6.625
-i_tail               0.0001582517649712812
+i_tail               0.00015825172542670643
 vr                   1.34
 b                    1
 f                    1

@@ -176,6 +176,27 @@ test cycling-listed {a listed difference passes} -body {
     lindex [tutam::compare_cycling $predictions $values {f {all 1}}] 1
 } -result {}
 
+# b_bias against the bias turn-on: one period of 66.7 ns is the edge
+test cycling-bias-edge {a bias turn-on of exactly one period keeps b_bias = 2} -body {
+    lassign [good] predictions values
+    dict set values bias_on_ns ss_hot_low 66.7
+    lindex [tutam::compare_cycling $predictions $values {}] 1
+} -result {}
+
+test cycling-bias-past-first {a bias turn-on just past one period at the first corner gives b_bias = 3} -body {
+    lassign [good] predictions values
+    dict set values bias_on_ns tt 66.8
+    dict set values bias_on_ns ss_hot_low 60.0
+    lindex [tutam::compare_cycling $predictions $values {}] 1
+} -result {{b_bias: predicted 2, the measured times give 3, not listed as sizing:b_bias:all}}
+
+test cycling-bias-past-last {the same with the corners the other way round} -body {
+    lassign [good] predictions values
+    dict set values bias_on_ns tt 60.0
+    dict set values bias_on_ns ss_hot_low 66.8
+    lindex [tutam::compare_cycling $predictions $values {}] 1
+} -result {{b_bias: predicted 2, the measured times give 3, not listed as sizing:b_bias:all}}
+
 test cycling-unmeasured {a missing time fails} -body {
     lassign [good] predictions values
     dict unset values bias_on_ns
