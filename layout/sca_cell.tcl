@@ -49,7 +49,7 @@ set nmos [list \
     [list MBN  [size bot_wn]                                   $lmin         1                 {IN BP}   WTD] \
     [list MI1N [size inv_wn]                                   $lmin         1                 {VSS WTB} WT] \
     [list MI2N [size inv_wn]                                   $lmin         1                 {VSS WTD} WTB] \
-    [list MRGN [size inv_wn]                                   $lmin         3                 {RDB RDM VSS RDN} {RD WTB RDB}] \
+    [list MRGN [size buffer_wn]                                 $lmin         3                 {RDB RDM VSS RDN} {RD WTB RDB}] \
 ]
 set pmos [list \
     [list MC   [size clamp_w]                                  $lmin         1                 {VDD SRC} EN] \
@@ -59,7 +59,7 @@ set pmos [list \
     [list MPU  [size pullup_w]                                 $lmin         1                 {VDD BP}  WTD] \
     [list MI1P [size inv_wp]                                   $lmin         1                 {VDD WTB} WT] \
     [list MI2P [size inv_wp]                                   $lmin         1                 {VDD WTD} WTB] \
-    [list MRGP [size inv_wp]                                   $lmin         3                 {VDD RDB VDD RDN} {RD WTB RDB}] \
+    [list MRGP [size buffer_wp]                                 $lmin         3                 {VDD RDB VDD RDN} {RD WTB RDB}] \
 ]
 
 # A PMOS finger may reach at most 15 um from the n-tap rail (LU.3), so a wide device

@@ -221,7 +221,7 @@ C {lab_pin.sym} 180 740 0 0 {name=l56 lab=WTB}
 C {lab_pin.sym} 220 770 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 220 740 0 1 {name=l58 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 620 0 0 {name=MI3P
-W="tcleval([size inv_wp])"
+W="tcleval([size buffer_wp])"
 L="tcleval([size l_min])"
 nf=1
 mult=1
@@ -233,7 +233,7 @@ C {lab_pin.sym} 380 620 0 0 {name=l60 lab=RD}
 C {lab_pin.sym} 420 650 0 1 {name=l61 lab=RDB}
 C {lab_pin.sym} 420 620 0 1 {name=l62 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 740 0 0 {name=MI3N
-W="tcleval([size inv_wn])"
+W="tcleval([size buffer_wn])"
 L="tcleval([size l_min])"
 nf=1
 mult=1
@@ -245,7 +245,7 @@ C {lab_pin.sym} 380 740 0 0 {name=l64 lab=RD}
 C {lab_pin.sym} 420 770 0 1 {name=l65 lab=RDM}
 C {lab_pin.sym} 420 740 0 1 {name=l66 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 620 0 0 {name=MI4P
-W="tcleval([size inv_wp])"
+W="tcleval([size buffer_wp])"
 L="tcleval([size l_min])"
 nf=1
 mult=1
@@ -257,7 +257,7 @@ C {lab_pin.sym} 580 620 0 0 {name=l76 lab=WTB}
 C {lab_pin.sym} 620 650 0 1 {name=l77 lab=RDB}
 C {lab_pin.sym} 620 620 0 1 {name=l78 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 740 0 0 {name=MI4N
-W="tcleval([size inv_wn])"
+W="tcleval([size buffer_wn])"
 L="tcleval([size l_min])"
 nf=1
 mult=1
@@ -269,7 +269,7 @@ C {lab_pin.sym} 580 740 0 0 {name=l80 lab=WTB}
 C {lab_pin.sym} 620 770 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 620 740 0 1 {name=l82 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 620 0 0 {name=MI5P
-W="tcleval([size inv_wp])"
+W="tcleval([size buffer_wp])"
 L="tcleval([size l_min])"
 nf=1
 mult=1
@@ -281,7 +281,7 @@ C {lab_pin.sym} 780 620 0 0 {name=l84 lab=RDB}
 C {lab_pin.sym} 820 650 0 1 {name=l85 lab=RDN}
 C {lab_pin.sym} 820 620 0 1 {name=l86 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 740 0 0 {name=MI5N
-W="tcleval([size inv_wn])"
+W="tcleval([size buffer_wn])"
 L="tcleval([size l_min])"
 nf=1
 mult=1
