@@ -12,7 +12,7 @@ The follower ``MF`` reads the top plate. Its tail is the mirror device ``MTL`` o
 
 While ``WT`` is high the buffer is held off and clamped whatever ``EN`` says. ``MEW`` in series with ``ME`` cuts the tail and ``MCW`` beside ``MC`` clamps the source, both on the local complement of ``WT``. A cell that is written while its enable is still high (after a readout stopped midway, after the last bank with no next bank, or with ``ALLON`` high) therefore samples with its follower source at ``VDD`` like every other cell. Without the gate such a cell read about 40 mV away from a normally written one at tt, which is more than the 1 % misread tolerance (``enable_history`` below).
 
-The read switch is gated the same way, so it stays open while ``WT`` is high whatever ``RD`` says. A NAND of ``RD`` and ``WTB`` gives ``RDB``, which drives ``MRP``, and an inverter of ``RDB`` gives ``RDN`` (``RD`` and not ``WT``), which drives ``MRN``. A readout that stops at stage 15 leaves ``RD`` of cell 15 high while the complement is written. Before the gate, the closed switch loaded the follower source with the column while ``MCW`` clamped it, and that cell read 6.1 mV to 9.4 mV above the other cells of its level (design note "The 16-cell bank"). The gate costs four transistors, so the cell has 22 instead of 18, all at the logic widths of the local inverters. ``WTB`` is steady through a read, so ``RD`` drives the NAND's NMOS next to the output, whose series node is then already at ``VSS`` when ``RD`` rises. The PMOS side still opens one gate after ``RD`` and the NMOS side two, and the hold-off grew by 0.23 ns to 0.34 ns on the extracted cells (design note "Power-cycling cells"). On the schematics at tt and ff_hot_high, a transmission gate that passes ``RD`` straight to ``MRN``, with a pull-down on ``WTD``, opened the switch only 0.03 ns sooner, because the rise of ``RDB`` into the 12 um PMOS sets the hold-off. It also closed the NMOS as early as before and took the read gap at tt back from 0.69 ns to 0.49 ns, and it needed one more transistor, so we kept the NAND and the inverter.
+The read switch is gated the same way, so it stays open while ``WT`` is high whatever ``RD`` says. A NAND of ``RD`` and ``WTB`` gives ``RDB``, which drives ``MRP``, and an inverter of ``RDB`` gives ``RDN`` (``RD`` and not ``WT``), which drives ``MRN``. A readout that stops at stage 15 leaves ``RD`` of cell 15 high while the complement is written. Before the gate, the closed switch loaded the follower source with the column while ``MCW`` clamped it, and that cell read 6.1 mV to 9.4 mV above the other cells of its level (design note "The 16-cell bank"). The gate costs four transistors, so the cell has 22 instead of 18. Its devices have the widths of the register's read buffer (``buffer_wn`` and ``buffer_wp``), because at the widths of the local inverters the switch closed so late that ``column16`` read 1.006 mV at 30 ns at ss_hot_low, over its 1 mV row, and at the buffer widths it reads 0.87 mV (``signoff sim``, 2026-12-24, d1a3563). The wider devices fit in the height of the rows. ``WTB`` is steady through a read, so ``RD`` drives the NAND's NMOS next to the output, whose series node is then already at ``VSS`` when ``RD`` rises. The PMOS side still opens one gate after ``RD`` and the NMOS side two, and the hold-off grew by 0.23 ns to 0.34 ns on the extracted cells (design note "Power-cycling cells"). On the schematics at tt and ff_hot_high, a transmission gate that passes ``RD`` straight to ``MRN``, with a pull-down on ``WTD``, opened the switch only 0.03 ns sooner, because the rise of ``RDB`` into the 12 um PMOS sets the hold-off. It also closed the NMOS as early as before and took the read gap at tt back from 0.69 ns to 0.49 ns, and it needed one more transistor, so we kept the NAND and the inverter.
 
 The transfer is inverting, with a gain of about 0.83 set by the capacitive divider of the storage capacitor and the follower input.
 
