@@ -189,6 +189,178 @@ proc draw::fet_span {l nf} {
     expr {$nf * ($l + 0.29) + 0.29}
 }
 
+# ---------------------------------------------------------------- rows and channels
+# A row is a few chains of fingers that share their diffusion. Its device table gives
+# name, width of a finger, length, and the nets from the left with diffusion and gate
+# alternating. Terminals rise or fall on metal2 stubs to their net's metal3 track in the
+# row's own channel, and a metal4 riser joins the two tracks of a net.
+
+# fingers of a device no wider than w_max, and their width
+proc draw::folded {w w_max} {
+    set fold [expr {int(ceil($w / $w_max - 1e-6))}]
+    list $fold [expr {$w / $fold}]
+}
+
+# diffusion and gate nets of a folded inverter's fingers, alternating from the left
+proc draw::folded_nets {output input supply fold} {
+    set nets [list $output]
+    for {set j 0} {$j < $fold} {incr j} {
+        lappend nets $input [expr {$j % 2 ? $output : $supply}]
+    }
+    return $nets
+}
+
+# Device x is the left edge of its diffusion, the first at x0 and the others gap apart.
+proc draw::place {devices x0 gap} {
+    set placed {}
+    set x $x0
+    foreach device $devices {
+        lassign $device name w l nets
+        set nf [expr {([llength $nets] - 1) / 2}]
+        lappend placed [list $name $w $l $nf $nets $x]
+        set x [expr {$x + [fet_span $l $nf] + $gap}]
+    }
+    list $placed [expr {$x - $gap}]
+}
+
+proc draw::span {xs} {
+    list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# terminals of a row: x, net, whether a gate, and the width of the device
+proc draw::terminals {row} {
+    set found {}
+    foreach device $row {
+        lassign $device name w l nf nets x
+        set columns [fet_columns $x $l $nf]
+        set gates [fet_gates $x $l $nf]
+        for {set j 0} {$j <= $nf} {incr j} {
+            lappend found [list [lindex $columns $j] [lindex $nets [expr {2 * $j}]] 0 $w]
+            if {$j < $nf} {
+                lappend found [list [lindex $gates $j] [lindex $nets [expr {2 * $j + 1}]] 1 $w]
+            }
+        }
+    }
+    return $found
+}
+
+# stub positions of each net of a row, but for the nets in skip
+proc draw::stubs {row skip} {
+    set stubs [dict create]
+    foreach terminal [terminals $row] {
+        lassign $terminal x net
+        if {$net in $skip} continue
+        dict lappend stubs $net $x
+    }
+    return $stubs
+}
+
+# One metal4 riser for each net with stubs in both channels, between x0 and x1 and at
+# least riser_pitch from the others and from the columns in taken. It keeps 0.5 from
+# the net's own stubs so that via3 never lands on via2, and the search for it starts in
+# the middle of the stretch that the net's two rows share. A net in windows stays
+# within its own {low high}.
+proc draw::risers {stubs_n stubs_p x0 x1 riser_pitch {taken {}} {windows {}}} {
+    set wanted {}
+    dict for {net xs} $stubs_n {
+        if {![dict exists $stubs_p $net]} continue
+        lassign [span $xs] n0 n1
+        lassign [span [dict get $stubs_p $net]] p0 p1
+        lappend wanted [list $net [expr {(max($n0, $p0) + min($n1, $p1)) / 2}]]
+    }
+    set risers [dict create]
+    foreach item [lsort -real -index 1 $wanted] {
+        lassign $item net ideal
+        set low $x0
+        set high $x1
+        if {[dict exists $windows $net]} {
+            lassign [dict get $windows $net] low high
+            set low [expr {max($low, $x0)}]
+            set high [expr {min($high, $x1)}]
+        }
+        set own [concat [dict get $stubs_n $net] [dict get $stubs_p $net]]
+        set found 0
+        for {set k 0} {$k < 2 * ($x1 - $x0) / 0.05 + 2 && !$found} {incr k} {
+            set x [on_grid [expr {$ideal + ($k % 2 ? -1 : 1) * (($k + 1) / 2) * 0.05}]]
+            if {$x < $low || $x > $high} continue
+            set clear 1
+            foreach xr [concat [dict values $risers] $taken] {
+                if {abs($xr - $x) < $riser_pitch} {set clear 0}
+            }
+            foreach xs $own {
+                if {abs($xs - $x) < 0.5} {set clear 0}
+            }
+            if {$clear} {
+                dict set risers $net $x
+                set found 1
+            }
+        }
+        if {!$found} {
+            fail "no place for the riser of $net"
+        }
+    }
+    return $risers
+}
+
+# stretch of each net's track in a channel: its stubs and riser, 0.3 beyond
+proc draw::channel_spans {stubs risers} {
+    set spans [dict create]
+    dict for {net xs} $stubs {
+        if {[dict exists $risers $net]} {
+            lappend xs [dict get $risers $net]
+        }
+        lassign [span $xs] x0 x1
+        dict set spans $net [list [expr {$x0 - 0.3}] [expr {$x1 + 0.3}]]
+    }
+    return $spans
+}
+
+# The tracks with the most stubs go nearest their row, to keep the stubs short: index 0
+# is nearest when nearest is "first", the last index when it is "last". The answer is
+# the tracks renumbered and their count.
+proc draw::rank_tracks {tracks stubs nearest} {
+    set load [dict create]
+    dict for {net index} $tracks {
+        dict incr load $index [llength [dict get $stubs $net]]
+    }
+    set count [dict size $load]
+    set rank 0
+    foreach {index stub_count} [lsort -stride 2 -index 1 -integer -decreasing $load] {
+        set place($index) [expr {$nearest eq "first" ? $rank : $count - 1 - $rank}]
+        incr rank
+    }
+    dict for {net index} $tracks {
+        dict set tracks $net $place($index)
+    }
+    list $tracks $count
+}
+
+# via1 and a stub to the net's track (tracks: net to y) for every terminal of a row; the
+# answer is the supply columns, x and device width, which go to the rail
+proc draw::wire_row {row tracks y_column y_gate supply skip stub_w} {
+    set supplies {}
+    foreach terminal [terminals $row] {
+        lassign $terminal x net gate w
+        if {$net in $skip} continue
+        if {$net eq $supply} {
+            lappend supplies [list $x $w]
+            continue
+        }
+        set y [expr {$gate ? $y_gate : $y_column}]
+        via1_at $x $y
+        stub $x $y [dict get $tracks $net] $stub_w
+    }
+    return $supplies
+}
+
+# metal4 riser from y0 to y1, with via3 onto the tracks at ys
+proc draw::riser {x y0 y1 ys} {
+    paint_box metal4 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+    foreach y $ys {
+        via3_at $x $y
+    }
+}
+
 # ---------------------------------------------------------------- ports and output
 
 # a port label on a box of metal

@@ -35,35 +35,21 @@ set track_gap 0.6     ;# end to end of two nets on one track
 
 # The read driver is folded to fingers no wider than the logic, so that its fingers
 # stand in the rows beside the chains.
-proc folded {w w_max} {
-    set fold [expr {int(ceil($w / $w_max - 1e-6))}]
-    list $fold [expr {$w / $fold}]
-}
-lassign [folded [size buffer_wn] $wn] fold_n driver_wn
-lassign [folded [size buffer_wp] $wp] fold_p driver_wp
+lassign [draw::folded [size buffer_wn] $wn] fold_n driver_wn
+lassign [draw::folded [size buffer_wp] $wp] fold_p driver_wp
 
-# diffusion and gate nets of the driver's fingers, alternating from the left
-proc driver {supply fold} {
-    set nets {RD}
-    for {set j 0} {$j < $fold} {incr j} {
-        lappend nets RDB [expr {$j % 2 ? "RD" : $supply}]
-    }
-    return $nets
-}
-
-# device tables: name, width of a finger, length, and the nets from the left with
-# diffusion and gate alternating, as neighbouring fingers share their diffusion
+# device tables
 set nmos [list \
     [list NLATCH $wn $lmin {RSTB RST VSS D MIN CLKB M1 CLKI MFN M2 VSS RST M2 M1 VSS M1 SIN CLKI S1 CLKB SFN S2 VSS RSTB S3 S1 S2}] \
     [list NCLOCK $wn $lmin {CLKI CLKB VSS CLK CLKB}] \
     [list NQ $wn $lmin {VSS S2 Q}] \
-    [list NDRIVE $driver_wn $lmin [driver VSS $fold_n]] \
+    [list NDRIVE $driver_wn $lmin [draw::folded_nets RD RDB VSS $fold_n]] \
 ]
 set pmos [list \
     [list PLATCH $wp $lmin {RSTB RST VDD D MIP CLKI M1 CLKB MFP M2 VDD M1 SIP CLKB S1 CLKI SFP S2 VDD RSTB S2 S1 VDD RST M3 M1 M2}] \
     [list PCLOCK $wp $lmin {CLKI CLKB VDD CLK CLKB}] \
     [list PQ $wp $lmin {Q S2 VDD Q RDB}] \
-    [list PDRIVE $driver_wp $lmin [driver VDD $fold_p]] \
+    [list PDRIVE $driver_wp $lmin [draw::folded_nets RD RDB VDD $fold_p]] \
 ]
 
 # MRANA, too long for the NMOS row
@@ -75,20 +61,8 @@ set local {MIN MFN SIN SFN S3 MIP MFP SIP SFP M3}
 # ---------------------------------------------------------------- horizontal plan
 # Device x is the left edge of its diffusion. The rows start at the left margin, and
 # MRANA ends at the right margin under the free end of the NMOS row.
-proc place {devices x0} {
-    global gap
-    set placed {}
-    set x $x0
-    foreach device $devices {
-        lassign $device name w l nets
-        set nf [expr {([llength $nets] - 1) / 2}]
-        lappend placed [list $name $w $l $nf $nets $x]
-        set x [expr {$x + [draw::fet_span $l $nf] + $gap}]
-    }
-    list $placed [expr {$x - $gap}]
-}
-lassign [place $nmos $margin] nmos_row n_end
-lassign [place $pmos $margin] pmos_row p_end
+lassign [draw::place $nmos $margin $gap] nmos_row n_end
+lassign [draw::place $pmos $margin $gap] pmos_row p_end
 if {max($n_end, $p_end) > $pitch - $margin} {
     draw::fail "the rows need [on_grid [expr {max($n_end, $p_end) + $margin}]] um of the pitch of $pitch um"
 }
@@ -102,86 +76,24 @@ if {$delay_gate < $n_end + 0.5} {
     draw::fail "MRANA of L = $delay_l um leaves no room beside the NMOS row"
 }
 
-proc span {xs} {
-    list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-}
-
-# terminals of a row: x, net, whether a gate, and the width of the device
-proc terminals {row} {
-    set found {}
-    foreach device $row {
-        lassign $device name w l nf nets x
-        set columns [draw::fet_columns $x $l $nf]
-        set gates [draw::fet_gates $x $l $nf]
-        for {set j 0} {$j <= $nf} {incr j} {
-            lappend found [list [lindex $columns $j] [lindex $nets [expr {2 * $j}]] 0 $w]
-            if {$j < $nf} {
-                lappend found [list [lindex $gates $j] [lindex $nets [expr {2 * $j + 1}]] 1 $w]
-            }
-        }
-    }
-    return $found
-}
-
 # stub positions of each net in each channel
-set stubs(n) [dict create]
-set stubs(p) [dict create]
-foreach {channel row} [list n $nmos_row p $pmos_row] {
-    foreach terminal [terminals $row] {
-        lassign $terminal x net
-        if {$net in $local || $net in {VDD VSS}} continue
-        dict lappend stubs($channel) $net $x
-    }
-}
+set stubs(n) [draw::stubs $nmos_row [concat $local VDD VSS]]
+set stubs(p) [draw::stubs $pmos_row [concat $local VDD VSS]]
 dict lappend stubs(n) RDB $delay_drain
 dict lappend stubs(n) Q $delay_gate
 
 # ---------------------------------------------------------------- risers
-# One metal4 riser per net, at least riser_pitch from the others. It keeps 0.5 from
-# the net's own stubs so that via3 never lands on via2, and the search for it starts
-# in the middle of the stretch that the net's two rows share.
-set wanted {}
-dict for {net xs} $stubs(n) {
+foreach net [dict keys $stubs(n)] {
     if {![dict exists $stubs(p) $net]} {
         draw::fail "$net has no PMOS terminal"
     }
-    lassign [span $xs] n0 n1
-    lassign [span [dict get $stubs(p) $net]] p0 p1
-    lappend wanted [list $net [expr {(max($n0, $p0) + min($n1, $p1)) / 2}]]
 }
-set risers [dict create]
-foreach item [lsort -real -index 1 $wanted] {
-    lassign $item net ideal
-    set own [concat [dict get $stubs(n) $net] [dict get $stubs(p) $net]]
-    set found 0
-    for {set k 0} {$k < 2 * $pitch / 0.05 && !$found} {incr k} {
-        set x [on_grid [expr {$ideal + ($k % 2 ? -1 : 1) * (($k + 1) / 2) * 0.05}]]
-        if {$x < $margin || $x > $pitch - $margin} continue
-        set clear 1
-        foreach xr [dict values $risers] {
-            if {abs($xr - $x) < $riser_pitch} {set clear 0}
-        }
-        foreach xs $own {
-            if {abs($xs - $x) < 0.5} {set clear 0}
-        }
-        if {$clear} {
-            dict set risers $net $x
-            set found 1
-        }
-    }
-    if {!$found} {
-        draw::fail "no place for the riser of $net"
-    }
-}
+set risers [draw::risers $stubs(n) $stubs(p) $margin [expr {$pitch - $margin}] $riser_pitch]
 
 # ---------------------------------------------------------------- channels
 # spans of the nets in each channel, with D and Q end to end on the token track
 foreach channel {n p} {
-    set spans($channel) [dict create]
-    dict for {net xs} $stubs($channel) {
-        lassign [span [concat $xs [dict get $risers $net]]] x0 x1
-        dict set spans($channel) $net [list [expr {$x0 - 0.3}] [expr {$x1 + 0.3}]]
-    }
+    set spans($channel) [draw::channel_spans $stubs($channel) $risers]
 }
 foreach net {CLK RST} {
     dict set spans(n) $net [list 0 $pitch]
@@ -205,24 +117,9 @@ dict set spans(n) Q [dict get $token Q]
 dict unset spans(n) TOKEN
 dict unset tracks(n) TOKEN
 
-# The tracks with the most stubs go nearest their row, to keep the stubs short: the
-# NMOS channel counts up from its row and the PMOS channel down to its own.
-foreach channel {n p} {
-    set load [dict create]
-    dict for {net index} $tracks($channel) {
-        dict incr load $index [llength [dict get $stubs($channel) $net]]
-    }
-    set count($channel) [dict size $load]
-    set rank 0
-    foreach {index stub_count} [lsort -stride 2 -index 1 -integer -decreasing $load] {
-        set place($index) [expr {$channel eq "n" ? $rank : $count($channel) - 1 - $rank}]
-        incr rank
-    }
-    dict for {net index} $tracks($channel) {
-        dict set tracks($channel) $net $place($index)
-    }
-    array unset place
-}
+# the NMOS channel counts up from its row and the PMOS channel down to its own
+lassign [draw::rank_tracks $tracks(n) $stubs(n) first] tracks(n) count(n)
+lassign [draw::rank_tracks $tracks(p) $stubs(p) last] tracks(p) count(p)
 
 # ---------------------------------------------------------------- vertical plan
 set vss_tap_y0 $tap_edge
@@ -240,8 +137,10 @@ set n_top [expr {$n_bottom + $n_tall}]
 
 set y [expr {$n_top + 1.0}]
 foreach channel {n p} {
+    set track_y($channel) [dict create]
     dict for {net index} $tracks($channel) {
         set track($channel,$net) [expr {$y + $index * $track_pitch}]
+        dict set track_y($channel) $net $track($channel,$net)
     }
     set y [expr {$y + $count($channel) * $track_pitch}]
 }
@@ -254,53 +153,29 @@ set vdd_tap_y0 [expr {$p_top + $inner}]
 set height [expr {$vdd_tap_y0 + $leg + $tap_edge}]
 
 # ---------------------------------------------------------------- devices
-# metal2 stub from (x, y) to the track of net in channel n or p
-proc stub {x y channel net} {
-    global track stub_w
-    draw::stub $x $y $track($channel,$net) $stub_w
-}
-
-# via1 and a stub for every terminal on a track; supply columns go to the rails
-proc wire_row {row channel y_column y_gate supply} {
-    global local
-    set supplies {}
-    foreach terminal [terminals $row] {
-        lassign $terminal x net gate w
-        if {$net in $local} continue
-        if {$net eq $supply} {
-            lappend supplies [list $x $w]
-            continue
-        }
-        set y [expr {$gate ? $y_gate : $y_column}]
-        via1_at $x $y
-        stub $x $y $channel $net
-    }
-    return $supplies
-}
-
 foreach device $nmos_row {
     lassign $device name w l nf nets x
     draw::fet n $name $w $l $nf $x [expr {$n_top - $w - 0.13}] 1 0
 }
-set vss_columns [wire_row $nmos_row n [expr {$n_top - 0.2}] [expr {$n_top + 0.305}] VSS]
+set vss_columns [draw::wire_row $nmos_row $track_y(n) [expr {$n_top - 0.2}] [expr {$n_top + 0.305}] VSS $local $stub_w]
 
 foreach device $delay_row {
     lassign $device name w l nf nets x
     draw::fet n $name $w $l $nf $x [expr {$delay_top - $w - 0.13}] 1 0
 }
 via1_at $delay_drain [expr {$delay_top - 0.2}]
-stub $delay_drain [expr {$delay_top - 0.2}] n RDB
+draw::stub $delay_drain [expr {$delay_top - 0.2}] $track(n,RDB) $stub_w
 via1_at $delay_gate [expr {$delay_top + 0.305}]
-stub $delay_gate [expr {$delay_top + 0.305}] n Q
+draw::stub $delay_gate [expr {$delay_top + 0.305}] $track(n,Q) $stub_w
 
 foreach device $pmos_row {
     lassign $device name w l nf nets x
     draw::fet p $name $w $l $nf [expr {$x - 0.18}] [expr {$p_bottom - 0.5}] 0 1
 }
-set vdd_columns [wire_row $pmos_row p [expr {$p_bottom + 0.2}] [expr {$p_bottom - 0.35}] VDD]
+set vdd_columns [draw::wire_row $pmos_row $track_y(p) [expr {$p_bottom + 0.2}] [expr {$p_bottom - 0.35}] VDD $local $stub_w]
 
 # ---------------------------------------------------------------- supplies
-lassign [span [lmap column $vss_columns {lindex $column 0}]] vss_x0 vss_x1
+lassign [draw::span [lmap column $vss_columns {lindex $column 0}]] vss_x0 vss_x1
 paint_box metal1 [expr {$vss_x0 - 0.115}] $strap_y0 [expr {$vss_x1 + 0.115}] $strap_y1
 set grounded 0
 foreach column $vss_columns {
@@ -337,10 +212,7 @@ foreach channel {n p} {
 # Q and RD go on up to the top edge, for the enable row and the storage cell
 dict for {net x} $risers {
     set y1 [expr {$net in {Q RD} ? $height : $track(p,$net) + 0.2}]
-    paint_box metal4 [expr {$x - 0.2}] [expr {$track(n,$net) - 0.2}] [expr {$x + 0.2}] $y1
-    foreach channel {n p} {
-        draw::via3_at $x $track($channel,$net)
-    }
+    draw::riser $x [expr {$track(n,$net) - 0.2}] $y1 [list $track(n,$net) $track(p,$net)]
 }
 
 # ---------------------------------------------------------------- ports
