@@ -9,7 +9,7 @@ SIZES := build/sizes/$(DESIGN).tcl
 CELLS := sca_cell sr_cell pc_cell bank_bias sca_slice
 BANK := build/xschem/bank
 GENERATED := $(DESIGN) sca_leadin sca_leadout
-DRAWN := sca_cell sr_cell
+DRAWN := sca_cell sr_cell pc_cell
 RING_CELLS := sca_cell
 PYTHON_EXE ?= python3
 CONFIG := signoff/tutam.toml signoff/tutam.limits.toml
@@ -69,6 +69,9 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl tutam/sizes.tcl $(SIZES)
 	TUTAM_SIZES=$(SIZES) $(MAGIC) $< </dev/null > build/gds/$*.magic.log 2>&1 || { tail -20 build/gds/$*.magic.log; exit 1; }
 	@test -s $@
 
+# pc_cell takes the x of sr_cell's Q and RD risers from sr_cell's GDS
+build/gds/pc_cell.gds: build/gds/sr_cell.gds
+
 # The ends of the next release's capacitor range, from the committed parameter sets
 # of spec/sizes/: every drawn cell and its netlist, for signoff/range.toml.
 RANGE_ENDS := 100f 400f
@@ -85,6 +88,8 @@ build/range/$(1)/gds/%.gds: layout/%.tcl layout/draw.tcl tutam/sizes.tcl spec/si
 	@mkdir -p build/range/$(1)/gds
 	TUTAM_SIZES=spec/sizes/$(DESIGN)_$(1).tcl TUTAM_GDS=build/range/$(1)/gds $(MAGIC) $$< </dev/null > build/range/$(1)/gds/$$*.magic.log 2>&1 || { tail -20 build/range/$(1)/gds/$$*.magic.log; exit 1; }
 	@test -s $$@
+
+build/range/$(1)/gds/pc_cell.gds: build/range/$(1)/gds/sr_cell.gds
 endef
 $(foreach end,$(RANGE_ENDS),$(eval $(call range_end,$(end))))
 

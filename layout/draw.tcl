@@ -370,14 +370,77 @@ proc draw::pin {name layer x0 y0 x1 y1 index} {
     port make $index
 }
 
+# the folder of the GDS files, TUTAM_GDS or build/gds
+proc draw::folder {} {
+    global env
+    if {[info exists env(TUTAM_GDS)]} {
+        return $env(TUTAM_GDS)
+    }
+    return build/gds
+}
+
+# an 8-byte GDS real: sign, exponent of 16 with excess 64, and a 56-bit fraction
+proc draw::gds_real {bytes} {
+    binary scan $bytes cucu7 head fraction
+    set mantissa 0
+    foreach byte $fraction {
+        set mantissa [expr {$mantissa * 256 + $byte}]
+    }
+    set value [expr {$mantissa / 2.0 ** 56 * 16.0 ** (($head & 0x7f) - 64)}]
+    expr {$head & 0x80 ? -$value : $value}
+}
+
+# The boxes and labels that cell name of a GDS file draws itself, in um: a dict with
+# boxes {layer datatype x0 y0 x1 y1} (the bounding box of each boundary) and labels
+# {layer datatype text x y}.
+proc draw::gds_shapes {path name} {
+    if {[catch {open $path rb} channel]} {
+        fail "can't read $path"
+    }
+    set data [read $channel]
+    close $channel
+    set found [dict create boxes {} labels {}]
+    set unit 0.001
+    set inside 0
+    set element ""
+    set offset 0
+    while {$offset + 4 <= [string length $data]} {
+        binary scan $data @${offset}Sucu length type
+        if {$length < 4} break
+        set body [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]]
+        incr offset $length
+        switch $type {
+            3 {set unit [expr {[gds_real [string range $body 8 15]] * 1e6}]}
+            6 {set inside [expr {[string trimright $body \0] eq $name}]}
+            7 {set inside 0}
+            8 {set element box}
+            12 {set element label}
+            13 {binary scan $body S layer}
+            14 - 22 {binary scan $body S datatype}
+            16 {binary scan $body I* points}
+            25 {set text [string trimright $body \0]}
+            17 {
+                if {$inside && $element eq "box"} {
+                    set xs [lmap {x y} $points {expr {$x * $unit}}]
+                    set ys [lmap {x y} $points {expr {$y * $unit}}]
+                    lassign [span $xs] x0 x1
+                    lassign [span $ys] y0 y1
+                    dict lappend found boxes [list $layer $datatype $x0 $y0 $x1 $y1]
+                } elseif {$inside && $element eq "label"} {
+                    lassign $points x y
+                    dict lappend found labels [list $layer $datatype $text [expr {$x * $unit}] [expr {$y * $unit}]]
+                }
+                set element ""
+            }
+        }
+    }
+    return $found
+}
+
 # Magic's DRC of the whole cell into the log, then CELL.gds in TUTAM_GDS (build/gds)
 proc draw::finish {width height} {
     variable cell
-    global env
-    set folder build/gds
-    if {[info exists env(TUTAM_GDS)]} {
-        set folder $env(TUTAM_GDS)
-    }
+    set folder [folder]
     box 0 0 0 0
     select top cell
     puts "$cell: [on_grid $width] um by [on_grid $height] um"

@@ -28,6 +28,10 @@ grep -v '^pitch ' "$sizes" > "$work/missing.tcl"
 sed 's/^pitch .*/pitch 24.0.0/' "$sizes" > "$work/garbled.tcl"
 sed 's/^l_min .*/l_min -0.5/' "$sizes" > "$work/negative.tcl"
 sed 's/^l_min .*/l_min 0/' "$sizes" > "$work/zero.tcl"
+grep -v '^b ' "$sizes" > "$work/no_b.tcl"
+grep -v '^f ' "$sizes" > "$work/no_f.tcl"
+sed 's/^b_bias .*/b_bias 2.5/' "$sizes" > "$work/fraction.tcl"
+sed -e 's/^b .*/b 3/' -e 's/^b_bias .*/b_bias 2/' "$sizes" > "$work/behind.tcl"
 
 for generator in layout/*.tcl; do
     cell=$(basename "$generator" .tcl)
@@ -38,9 +42,18 @@ for generator in layout/*.tcl; do
     expect "$cell" zero "gives l_min a value that is not positive: 0"
 done
 
+# the token tracks of pc_cell
+expect pc_cell no_b "has no size b"
+expect pc_cell no_f "has no size f"
+expect pc_cell fraction "gives b_bias a value that is not a whole number: 2.5"
+expect pc_cell behind "gives b = 3 above b_bias = 2"
+
 # the same sizes whole draw the cell
 rm -rf "$work/gds"
 draw "$sizes" sca_cell
 test -s "$work/gds/sca_cell.gds"
+draw "$sizes" sr_cell
+draw "$sizes" pc_cell
+test -s "$work/gds/pc_cell.gds"
 
 exit $failed
