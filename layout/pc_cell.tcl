@@ -39,7 +39,7 @@ set track_w 0.4
 set stub_w 0.2
 set riser_pitch 0.7
 set track_gap 0.6     ;# end to end of two nets on one track
-set jog 1.2           ;# between the jogs of the token tracks
+set jog_pitch 1.2     ;# between the jogs of the token tracks
 
 # ---------------------------------------------------------------- sr_cell below
 # The own token comes up sr_cell's Q riser, and its RD riser passes through this row
@@ -103,10 +103,10 @@ set stubs(p) [draw::stubs $pmos_row [concat $local VDD VSS]]
 # position j + 1, and track b_bias ends there; the jogs step left from the own token's
 # riser. The left-running ones mirror them to the right of it.
 for {set j 1} {$j <= $behind_bias} {incr j} {
-    set right_jog($j) [expr {$token_x - $j * $jog}]
+    set right_jog($j) [expr {$token_x - $j * $jog_pitch}]
 }
 for {set j 1} {$j <= $ahead} {incr j} {
-    set left_jog($j) [expr {$token_x + $j * $jog}]
+    set left_jog($j) [expr {$token_x + $j * $jog_pitch}]
 }
 if {$right_jog($behind_bias) < $margin + 0.5 || $left_jog($ahead) > $pitch - $margin - 0.5} {
     draw::fail "the jogs of b_bias = $behind_bias and f = $ahead token tracks do not fit beside the Q riser at $token_x um"
@@ -223,7 +223,7 @@ dict for {net x} $risers {
 
 # ---------------------------------------------------------------- token tracks
 # metal2 jog between two token tracks at x
-proc jog {x y0 y1} {
+proc token_jog {x y0 y1} {
     paint_box metal2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1
     draw::via2_at $x $y0
     draw::via2_at $x $y1
@@ -234,7 +234,7 @@ for {set j 1} {$j <= $behind_bias} {incr j} {
     draw::track metal3 $right_y($j) 0 [expr {$right_jog($j) + 0.3}] $track_w
     draw::track metal3 $right_y($j) [expr {$start - 0.3}] $pitch $track_w
     if {$j < $behind_bias} {
-        jog $right_jog($j) $right_y($j) $right_y([expr {$j + 1}])
+        token_jog $right_jog($j) $right_y($j) $right_y([expr {$j + 1}])
     }
 }
 for {set j 1} {$j <= $ahead} {incr j} {
@@ -242,7 +242,7 @@ for {set j 1} {$j <= $ahead} {incr j} {
     draw::track metal3 $left_y($j) 0 [expr {$end + 0.3}] $track_w
     draw::track metal3 $left_y($j) [expr {$left_jog($j) - 0.3}] $pitch $track_w
     if {$j < $ahead} {
-        jog $left_jog($j) $left_y($j) $left_y([expr {$j + 1}])
+        token_jog $left_jog($j) $left_y($j) $left_y([expr {$j + 1}])
     }
 }
 draw::track metal3 $bias_y 0 $pitch $track_w
