@@ -33,7 +33,7 @@ set tap_edge 0.4      ;# cell edge to the tap strip under a rail
 set ring_edge 0.8     ;# the same at the top, under sca_cell's guard ring
 set inner 0.6         ;# tap to diffusion
 set gap_n 0.6         ;# diffusion to diffusion between devices
-set gap_p 0.4
+set gap_p 0.4         ;# narrower in the PMOS row, which holds the long MEPB
 set track_pitch 0.75
 set track_w 0.4
 set stub_w 0.2
@@ -166,6 +166,7 @@ set channel_top [expr {$y + ($count(n) - 1) * $track_pitch + $track_w / 2}]
 
 set n_bottom [expr {$channel_top + 1.0}]
 set n_top [expr {$n_bottom + max($wn, $buffer_wn)}]
+
 # Magic draws hvi 0.185 around the p-tap, and sca_cell's guard ring above has its own
 # 0.115 over their shared edge. The tap keeps ring_edge from the edge so that the two
 # stay 0.7 apart (hvi.2a).
