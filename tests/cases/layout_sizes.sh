@@ -24,23 +24,30 @@ expect() {
     failed=1
 }
 
-grep -v '^pitch ' "$sizes" > "$work/missing.tcl"
-sed 's/^pitch .*/pitch 24.0.0/' "$sizes" > "$work/garbled.tcl"
+# bank_bias stands beside the storage row and reads no pitch
+for key in pitch bias_w; do
+    grep -v "^$key " "$sizes" > "$work/missing_$key.tcl"
+    sed "s/^$key .*/$key 24.0.0/" "$sizes" > "$work/garbled_$key.tcl"
+done
 sed 's/^l_min .*/l_min -0.5/' "$sizes" > "$work/negative.tcl"
 sed 's/^l_min .*/l_min 0/' "$sizes" > "$work/zero.tcl"
 
 for generator in layout/*.tcl; do
     cell=$(basename "$generator" .tcl)
     [ "$cell" = draw ] && continue
-    expect "$cell" missing "has no size pitch"
-    expect "$cell" garbled "gives pitch a value that is not a number: 24.0.0"
+    key=pitch
+    [ "$cell" = bank_bias ] && key=bias_w
+    expect "$cell" "missing_$key" "has no size $key"
+    expect "$cell" "garbled_$key" "gives $key a value that is not a number: 24.0.0"
     expect "$cell" negative "gives l_min a value that is not positive: -0.5"
     expect "$cell" zero "gives l_min a value that is not positive: 0"
 done
 
-# the same sizes whole draw the cell
+# the same sizes whole draw the cells
 rm -rf "$work/gds"
-draw "$sizes" sca_cell
-test -s "$work/gds/sca_cell.gds"
+for cell in sca_cell bank_bias; do
+    draw "$sizes" "$cell"
+    test -s "$work/gds/$cell.gds"
+done
 
 exit $failed
