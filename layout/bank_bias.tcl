@@ -130,6 +130,7 @@ set diode [list MD $diode_w $diode_l $diode_nf {VBIAS VSS} VBIAS]
 
 # x of every terminal on a track, for the spans of the tracks
 set reach [dict create]
+set p_reach [dict create]
 
 # An NMOS device with the top of its diffusion at n_top. Its columns and its gate rise
 # to their tracks on metal2, but the columns of the nets in grounded fall to the VSS
@@ -161,7 +162,7 @@ proc nmos {device x grounded} {
 
 # the PMOS with the bottom of its diffusion at p_bottom, its source up to the VDD rail
 proc pmos {device x} {
-    global p_bottom p_track stub_w vdd_y0
+    global p_bottom p_track stub_w vdd_y0 p_reach
     lassign $device name w l nf nets gate
     draw::fet p $name $w $l $nf [expr {$x - 0.18}] [expr {$p_bottom - 0.5}] 0 1
     set j 0
@@ -174,12 +175,14 @@ proc pmos {device x} {
         }
         via1_at $xc [expr {$p_bottom + 0.2}]
         draw::stub $xc [expr {$p_bottom + 0.2}] $p_track($net) $stub_w
+        dict lappend p_reach $net $xc
     }
     set gates [draw::fet_gates $x $l $nf]
     set xg [lindex $gates 0]
     paint_box metal1 [expr {$xg - 0.23}] [expr {$p_bottom - 0.435}] [expr {[lindex $gates end] + 0.23}] [expr {$p_bottom - 0.205}]
     via1_at $xg [expr {$p_bottom - 0.35}]
     draw::stub $xg [expr {$p_bottom - 0.32}] $p_track($gate) $stub_w
+    dict lappend p_reach $gate $xg
 }
 
 # ---------------------------------------------------------------- horizontal plan
@@ -240,17 +243,14 @@ foreach net {BEN BENB} {
 }
 
 # BEN from the bottom edge, BENB from its track, both up to the PMOS
-set inverter_x [expr {$riser(BENB) + 0.7}]
-lassign $inverter name w l nf
-set p_reach(BEN) [lindex [draw::fet_gates $inverter_x $l $nf] 0]
-set p_reach(BENB) [lindex [draw::fet_columns $inverter_x $l $nf] end]
 foreach net {BEN BENB} {
     set x $riser($net)
     set y0 [expr {$net eq "BEN" ? 0 : $track($net) - 0.2}]
     paint_box metal4 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] [expr {$p_track($net) + 0.2}]
     draw::via3_at $x $track($net)
     draw::via3_at $x $p_track($net)
-    draw::track metal3 $p_track($net) [expr {$x - 0.3}] [expr {max($p_reach($net), $x) + 0.3}] $track_w
+    lassign [span [dict get $p_reach $net]] x0 x1
+    draw::track metal3 $p_track($net) [expr {$x - 0.3}] [expr {$x1 + 0.3}] $track_w
 }
 
 # ---------------------------------------------------------------- ports
