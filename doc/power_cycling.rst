@@ -1,7 +1,7 @@
 Power-cycling cells
 ===================
 
-Three cells turn the buffers of the bank on and off around their reads. ``sr_cell`` is one stage of the one-hot readout register and drives the read switch of its storage cell. ``pc_cell`` turns the enable of its cell on when the token reaches stage n-b and off when it reaches stage n+f. ``bank_bias`` feeds the bias line of the 16 tails from ``IREF`` and turns it off while the bank is idle. All three are drawn as transistor-level schematics of nfet_g5v0d10v5 and pfet_g5v0d10v5 and read their sizes from the same parameter set as ``sca_cell``. ``sr_cell`` is drawn and its benches run on the extracted cell. The layouts of ``pc_cell`` and ``bank_bias`` are not drawn yet, so the sign-off holds their rows on the schematics, with the extracted ``sca_cell`` and ``sr_cell`` beside them where a bench uses them.
+Three cells turn the buffers of the bank on and off around their reads. ``sr_cell`` is one stage of the one-hot readout register and drives the read switch of its storage cell. ``pc_cell`` turns the enable of its cell on when the token reaches stage n-b and off when it reaches stage n+f. ``bank_bias`` feeds the bias line of the 16 tails from ``IREF`` and turns it off while the bank is idle. All three are drawn as transistor-level schematics of nfet_g5v0d10v5 and pfet_g5v0d10v5 and read their sizes from the same parameter set as ``sca_cell``. All three are drawn, and their benches run on the extracted cells.
 
 Cells
 -----
@@ -26,6 +26,24 @@ Layout of sr_cell
 ``layout/sr_cell.tcl`` draws the register row of a slice at the pitch of the parameter set, 24.0 um wide and 21.75 um tall. From the bottom up it holds the ``VSS`` rail over a p-tap, the long pull-down of the read driver in a row of its own, the NMOS row, a channel of metal3 tracks for each row, and the PMOS row in an n-well under the ``VDD`` rail. The n-well and both rails run the full width, so that slices abut. Each row is a few chains of fingers that share their diffusion, so the nodes inside a clocked inverter or a NAND never leave the diffusion, and every other terminal reaches its net's track on a metal2 stub. Nets whose stretches do not overlap share a track. ``CLK`` and ``RST`` run the full width, ``D`` enters at the left and ``Q`` leaves at the right on one track, so the token passes to the next slice by abutment, and ``Q`` and ``RD`` also rise on metal4 to the top edge for the enable row and the storage cell. All sizes come from the parameter set, and the cell is drawn at both ends of the capacitor range as well.
 
 The cell passes DRC, LVS and extraction in the sign-off. Two copies side by side at the pitch are clean in Magic's and KLayout's rules. The extraction adds 89 fF of wiring, about half of it coupling between neighbouring stubs and tracks, and slows the clock-to-token time at tt from 0.72 ns on the schematic to 1.33 ns.
+
+Layout of pc_cell
+-----------------
+
+``layout/pc_cell.tcl`` draws the enable row, which sits on ``sr_cell`` and is drawn as its plan upside down: the ``VDD`` rail at the bottom meets the top rail of ``sr_cell``, then come the PMOS row in the n-well, the PMOS channel, the token tracks, the NMOS channel with ``RST`` and ``ALLON``, the NMOS row and the ``VSS`` rail under the storage cell. At the pitch of 24.0 um it is 25.3 um tall, and the extraction adds 113 fF of wiring. The rows use 22.6 um of the 23.4 um between the margins, so the PMOS devices stand 0.4 um apart instead of 0.6 um to make room for the 6 um pull-up.
+
+The token tracks rotate, so that every slice is the same cell for any b, f and b_bias. Track j of the right-running group enters slice n at the left edge with token n-j and leaves at the right edge as track j+1, and the slice's own token comes up on the ``Q`` riser of ``sr_cell`` and leaves on track 1 to both sides. The left-running group is the mirror image, with f tracks. The look-behind input ``A`` is right-running track b at the left edge, the look-ahead input ``B`` is left-running track f at the right edge, and one more track runs the full length for the bias ``pc_cell`` at the bank's left end. The generator reads b, f and b_bias from the parameter set and stops with a message when b exceeds b_bias or a count is not a whole number.
+
+Only ``A`` and ``B`` carry port labels among the tracks. A track that passes through the cell joins its left and right ends into one net, and Magic keeps only one of two port labels on one net, so the sign-off's LVS would miss a pin. The ports of the cell are therefore those of the schematic, and the bank's ports sit at the track ends of its first and last slices. ``EN`` leaves on a metal4 riser at the top edge. The generator reads the x of the ``Q`` and ``RD`` risers from the drawn ``sr_cell``, lands on ``Q`` there, and keeps metal4 at least 0.5 um away from the ``RD`` column, so that ``RD`` can go straight up to the storage cell.
+
+The cell passes DRC, LVS (32 devices, 7 ports) and extraction in the sign-off, and DRC and LVS at both ends of the capacitor range. Drawn with b, f and b_bias of 1, 1 and 1, 2, 2 and 3, and 3, 4 and 6, it also passed DRC and LVS, and a KLayout connectivity run over stacked slices found token n-b on ``A`` and token n+f on ``B`` in each. About 12 right-running and 5 left-running tracks fit beside the ``Q`` riser at this pitch. Two faults of the storage row came to light on the way. Two ``sca_cell`` side by side fail the kit's deck at their common edge (hvi.2a and psdm.1), and the metal1 of the guard ring of ``sca_cell`` stops 0.3 um above its bottom edge, so it does not meet the ``VSS`` rail of ``pc_cell`` by abutment. Both stand in ``signoff/pending`` with the slice.
+
+Layout of bank_bias
+-------------------
+
+``layout/bank_bias.tcl`` draws the cell that stands left of the storage row of slice 0, 14.0 um wide at the height of ``sca_cell`` (52.1 um at the present sizes), with its ``VSS`` rail, n-well and ``VDD`` rail where ``sca_cell`` has them. ``VBIAS`` leaves at the right edge at the height of the ``VBIAS`` track of ``sca_cell``, between two ``VSS`` shields. The diode's source does not go to the nearest rail. It leaves on a strap of its own at the height of the ``VSS`` track of ``sca_cell``, where the tails' sources are, and joins the rail only at the right edge, so that the drop of the rail under the read current does not move the tail current (review finding R3-1). The diode is drawn like a tail, two fingers of 3.31 um against 3.3125 um in the schematic, because the kit's generator rounds a finger to 10 nm. ``IREF`` is at the left end of its track and ``BEN`` at the bottom edge, for the bias ``pc_cell`` below. The test ``tests/cases/bank_bias_abutment.sh`` checks at the present sizes and both ends of the range that the cell has the height, n-well and rails of ``sca_cell`` and that its strap and ``VBIAS`` meet the tracks of ``sca_cell``.
+
+The cell passes DRC, LVS (5 devices, 5 ports) and extraction, with 40.5 fF of wiring, of which about 7.5 fF load ``VBIAS``. Two gaps remain for the bank. The tracks and guard ring of ``sca_cell`` start 0.3 um inside its left edge and its ``VDD`` rail 1.45 um inside, so nothing meets by abutment yet, and in ``sca_cell`` ``VBIAS`` runs between ``TD`` and ``IN`` rather than between ``VSS`` wires, so only the piece inside ``bank_bias`` is shielded. Both are for the bank layout.
 
 Benches
 -------
