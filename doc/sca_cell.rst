@@ -69,7 +69,7 @@ The hand derivation below was the starting point of the tool, and it is kept bec
 Layout
 ------
 
-``layout/sca_cell.tcl`` draws the cell in Magic with the kit's device generators and reads the same sizes file as the schematic. Its drawing helpers (device placement, contacts, stubs, tracks, taps, ports and the final DRC and GDS) live in ``layout/draw.tcl``, which every generator sources. The pitch and the capacitor size are parameters, so the same script draws the 100 fF to 400 fF cells of the next release. With the sizes of the tool the cell is 24.0 um wide and 51.7 um tall (1240 um²), against 45.1 um with the hand sizes.
+``layout/sca_cell.tcl`` draws the cell in Magic with the kit's device generators and reads the same sizes file as the schematic. Its drawing helpers (device placement, contacts, stubs, tracks, taps, ports and the final DRC and GDS) live in ``layout/draw.tcl``, which every generator sources. The device table and the vertical plan are there too, in ``draw::storage_plan``, because ``bank_bias`` stands beside the storage row of slice 0 and takes its rails, n-well and tracks at the same heights. The pitch and the capacitor size are parameters, so the same script draws the 100 fF to 400 fF cells of the next release. With the sizes of the tool the cell is 24.0 um wide and 51.7 um tall (1240 um²), against 45.1 um with the hand sizes.
 
 From the bottom up, the cell holds:
 

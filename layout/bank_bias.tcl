@@ -30,60 +30,16 @@ set track_w 0.4
 set stub_w 0.2
 set riser_pitch 0.7
 
-# Heights of sca_cell at the same sizes, by the rules of layout/sca_cell.tcl, which must
-# change together with this: its VSS rail (the guard ring's bottom leg), the tracks of
-# its NMOS channel, its n-well, the bottom of its PMOS row and its VDD rail.
-proc storage_row {} {
-    set edge 0.3
-    set leg 0.6
-    set inner 0.6
-    set track_pitch 0.75
-    set nets {VSS VR TW TD VBIAS IN BP WT WTB WTD RDN EN RD RDB COL SRC VDD}
-    set p_tracks 12
-    set finger_max [expr {15.0 - $inner - 1.0}]
-
-    set n_tall [tcl::mathfunc::max [size top_w] \
-        [expr {[size follower_w] / [size follower_nf]}] [expr {[size enable_w] / [size enable_nf]}] \
-        [expr {[size tail_w] / [size tail_nf]}] [expr {[size read_wn] / [size read_nf]}] \
-        [size bot_wn] [size inv_wn] [size buffer_wn]]
-    set p_tall 0
-    foreach w [list [size clamp_w] [expr {[size read_wp] / [size read_nf]}] [size bot_wp] \
-            [size pullup_w] [size inv_wp] [size buffer_wp]] {
-        set p_tall [expr {max($p_tall, $w / ceil($w / $finger_max))}]
-    }
-
-    set n_top [expr {$edge + $leg + $inner + $n_tall}]
-    set cap_top [expr {$edge + $leg + 0.1 + [size cap_l] + 0.4}]
-    set ring_top [expr {max($cap_top, $n_top + 1.1) + 0.5 + $leg}]
-
-    set plan [dict create vss [list $edge [expr {$edge + $leg}]]]
-    set y [expr {$ring_top + 0.5 + 0.2}]
-    foreach net $nets {
-        dict set plan track,$net $y
-        set y [expr {$y + $track_pitch}]
-    }
-    set channel_top [expr {$y + ($p_tracks - 1) * $track_pitch + 0.2}]
-    set well_y0 [expr {$channel_top + 0.6}]
-    set p_bottom [expr {$well_y0 + 0.5}]
-    set tap_y0 [expr {$p_bottom + $p_tall + $inner}]
-    set tap_y1 [expr {$tap_y0 + $leg}]
-    set well_y1 [expr {$tap_y1 + 0.4}]
-    dict set plan well [list $well_y0 $well_y1]
-    dict set plan p_bottom $p_bottom
-    dict set plan vdd [list $tap_y0 $tap_y1]
-    dict set plan height [expr {$well_y1 + $edge}]
-    return $plan
-}
-
 # ---------------------------------------------------------------- vertical plan
-set row [storage_row]
+# the heights of sca_cell at the same sizes
+set row [draw::storage_plan]
 lassign [dict get $row vss] vss_y0 vss_y1
 lassign [dict get $row vdd] vdd_y0 vdd_y1
 lassign [dict get $row well] well_y0 well_y1
 set p_bottom [dict get $row p_bottom]
 set height [dict get $row height]
-set strap_y [dict get $row track,VSS]
-set bias_y [dict get $row track,VBIAS]
+set strap_y [dict get $row tracks n,VSS]
+set bias_y [dict get $row tracks n,VBIAS]
 
 # tracks of the NMOS row: IREF, BEN and BENB below the strap, VBIAS between its shields
 set track(VSS) $strap_y
@@ -104,8 +60,8 @@ set p_track(BENB) [expr {$p_track(BEN) - $track_pitch}]
 # than its row is folded into more fingers.
 proc fold {device room} {
     lassign $device name w l nf nets gate
-    set count [expr {int(ceil($w / $room - 1e-6))}]
-    list $name [on_grid [expr {$w / $count}]] $l [expr {$nf * $count}] $nets $gate
+    lassign [draw::folded $w $room] count w
+    list $name [on_grid $w] $l [expr {$nf * $count}] $nets $gate
 }
 set n_room [expr {$n_top - $vss_y1 - $inner}]
 set p_room [expr {$vdd_y0 - $inner - $p_bottom}]
@@ -225,20 +181,17 @@ foreach y [list $strap_y {*}$shields] {
 }
 
 # ---------------------------------------------------------------- tracks and risers
-proc span {xs} {
-    list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-}
-lassign [span [dict get $reach VSS]] x0
+lassign [draw::span [dict get $reach VSS]] x0
 draw::track metal3 $strap_y [expr {$x0 - 0.3}] $width $track_w
-lassign [span [dict get $reach VBIAS]] x0
+lassign [draw::span [dict get $reach VBIAS]] x0
 draw::track metal3 $bias_y [expr {$x0 - 0.3}] $width $track_w
 foreach y $shields {
     draw::track metal3 $y [expr {$x0 - 0.6}] [expr {$width - $edge}] $track_w
 }
-lassign [span [dict get $reach IREF]] x0 x1
+lassign [draw::span [dict get $reach IREF]] x0 x1
 draw::track metal3 $track(IREF) $edge [expr {$x1 + 0.3}] $track_w
 foreach net {BEN BENB} {
-    lassign [span [dict get $reach $net]] x0 x1
+    lassign [draw::span [dict get $reach $net]] x0 x1
     draw::track metal3 $track($net) [expr {$riser($net) - 0.3}] [expr {$x1 + 0.3}] $track_w
 }
 
@@ -249,7 +202,7 @@ foreach net {BEN BENB} {
     paint_box metal4 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] [expr {$p_track($net) + 0.2}]
     draw::via3_at $x $track($net)
     draw::via3_at $x $p_track($net)
-    lassign [span [dict get $p_reach $net]] x0 x1
+    lassign [draw::span [dict get $p_reach $net]] x0 x1
     draw::track metal3 $p_track($net) [expr {$x - 0.3}] [expr {$x1 + 0.3}] $track_w
 }
 

@@ -361,6 +361,115 @@ proc draw::riser {x y0 y1 ys} {
     }
 }
 
+# ---------------------------------------------------------------- storage row
+# The devices and the vertical plan of sca_cell, which bank_bias beside it follows too.
+# From the bottom up: the NMOS row inside the p+ guard ring, with the MIM capacitor over
+# it and the storage-node island beside the capacitor; the NMOS channel; the PMOS
+# channel; the PMOS row in one n-well under the n-tap VDD rail. The answer holds the
+# rules that set the heights, the nets of the channels, the device tables with the PMOS
+# folded, and the heights: pairs are {y0 y1}, and tracks gives the y of each track by
+# row,net (n,VSS).
+proc draw::storage_plan {} {
+    set edge 0.3          ;# cell edge to the guard ring and to the track ends
+    set leg 0.6           ;# width of a guard-ring leg and of the rails
+    set inner 0.6         ;# guard ring or tap to diffusion
+    set track_pitch 0.75
+    set track_w 0.4
+    set lmin [size l_min]
+
+    # tracks of the two channels, from the bottom; VSS lowest and VDD highest so that
+    # their stubs to the ring and to the n-tap rail cross no other track
+    set nets(n) {VSS VR TW TD VBIAS IN BP WT WTB WTD RDN EN RD RDB COL SRC VDD}
+    set nets(p) {IN BP WT WTB WTD RDN EN RD RDB COL SRC VDD}
+
+    # device table: name, width of a finger, length, fingers, the nets of the first two
+    # columns (columns alternate between them from the left), gate net. A chain of
+    # fingers with a gate each lists the net of every column and of every gate.
+    set nmos [list \
+        [list MT   [size top_w]                                    $lmin         1                 {VR TP}   WT] \
+        [list MF   [expr {[size follower_w] / [size follower_nf]}] $lmin         [size follower_nf] {SRC VDD} TP] \
+        [list ME   [expr {[size enable_w] / [size enable_nf]}]     $lmin         [size enable_nf]  {SRC TW}  EN] \
+        [list MEW  [expr {[size enable_w] / [size enable_nf]}]     $lmin         [size enable_nf]  {TD TW}   WTB] \
+        [list MTL  [expr {[size tail_w] / [size tail_nf]}]         [size tail_l] [size tail_nf]    {TD VSS}  VBIAS] \
+        [list MRN  [expr {[size read_wn] / [size read_nf]}]        $lmin         [size read_nf]    {SRC COL} RDN] \
+        [list MBN  [size bot_wn]                                   $lmin         1                 {IN BP}   WTD] \
+        [list MI1N [size inv_wn]                                   $lmin         1                 {VSS WTB} WT] \
+        [list MI2N [size inv_wn]                                   $lmin         1                 {VSS WTD} WTB] \
+        [list MRGN [size buffer_wn]                                 $lmin         3                 {RDB RDM VSS RDN} {RD WTB RDB}] \
+    ]
+    set pmos [list \
+        [list MC   [size clamp_w]                                  $lmin         1                 {VDD SRC} EN] \
+        [list MCW  [size clamp_w]                                  $lmin         1                 {VDD SRC} WTB] \
+        [list MRP  [expr {[size read_wp] / [size read_nf]}]        $lmin         [size read_nf]    {SRC COL} RDB] \
+        [list MBP  [size bot_wp]                                   $lmin         1                 {IN BP}   WTB] \
+        [list MPU  [size pullup_w]                                 $lmin         1                 {VDD BP}  WTD] \
+        [list MI1P [size inv_wp]                                   $lmin         1                 {VDD WTB} WT] \
+        [list MI2P [size inv_wp]                                   $lmin         1                 {VDD WTD} WTB] \
+        [list MRGP [size buffer_wp]                                 $lmin         3                 {VDD RDB VDD RDN} {RD WTB RDB}] \
+    ]
+
+    # A PMOS finger may reach at most 15 um from the n-tap rail (LU.3), so a wide device
+    # is folded into more fingers.
+    set finger_max [expr {15.0 - $inner - 1.0}]
+    set folded {}
+    foreach device $pmos {
+        lassign $device name w l nf column_nets gate
+        set fold [expr {int(ceil($w / $finger_max))}]
+        if {$fold > 1 && [llength $gate] > 1} {
+            fail "the chain $name is too wide to fold"
+        }
+        lappend folded [list $name [expr {$w / $fold}] $l [expr {$nf * $fold}] $column_nets $gate]
+    }
+    set pmos $folded
+
+    # NMOS diffusions share their top edge; the tallest sits on the ring's inner gap
+    set ring_y0 $edge
+    set n_tall 0
+    foreach device $nmos {
+        set n_tall [expr {max($n_tall, [lindex $device 1])}]
+    }
+    set n_top [expr {$ring_y0 + $leg + $inner + $n_tall}]
+
+    # the capacitor: metal3 plate of (cap_w + 1.86) by (cap_l + 0.4) from the kit generator
+    set cap_y [expr {$ring_y0 + $leg + 0.1}]
+    set cap_top [expr {$cap_y + [size cap_l] + 0.4}]
+
+    # the storage-node island sits beside the capacitor, above the gate pads
+    set island_y0 [expr {$n_top + 0.5}]
+    set island_y1 [expr {$island_y0 + 0.6}]
+
+    set ring_y1 [expr {max($cap_top, $island_y1, $n_top + 0.6) + 0.5}]
+    set ring_top [expr {$ring_y1 + $leg}]
+
+    # channel tracks
+    set y [expr {$ring_top + 0.5 + $track_w / 2}]
+    foreach row {n p} {
+        foreach net $nets($row) {
+            set track($row,$net) $y
+            set y [expr {$y + $track_pitch}]
+        }
+    }
+    set channel_top [expr {$y - $track_pitch + $track_w / 2}]
+
+    # PMOS diffusions share their bottom edge, 0.5 above the n-well edge
+    set well_y0 [expr {$channel_top + 0.6}]
+    set p_bottom [expr {$well_y0 + 0.5}]
+    set p_tall 0
+    foreach device $pmos {
+        set p_tall [expr {max($p_tall, [lindex $device 1])}]
+    }
+    set tap_y0 [expr {$p_bottom + $p_tall + $inner}]
+    set tap_y1 [expr {$tap_y0 + $leg}]
+    set well_y1 [expr {$tap_y1 + 0.4}]
+
+    dict create edge $edge leg $leg inner $inner track_pitch $track_pitch track_w $track_w \
+        nets [array get nets] nmos $nmos pmos $pmos \
+        vss [list $ring_y0 [expr {$ring_y0 + $leg}]] top_leg [list $ring_y1 $ring_top] \
+        n_top $n_top cap_y $cap_y island [list $island_y0 $island_y1] tracks [array get track] \
+        well [list $well_y0 $well_y1] p_bottom $p_bottom vdd [list $tap_y0 $tap_y1] \
+        height [expr {$well_y1 + $edge}]
+}
+
 # ---------------------------------------------------------------- ports and output
 
 # a port label on a box of metal
