@@ -179,9 +179,13 @@ while k < 32
   let k = k + 1
 end
 let worst_settle_mv = vecmax(error)*1000
-let b_cell0_error_mv = error[16]*1000
-let b_cell14_error_mv = error[30]*1000
-let a_cell14_error_mv = error[14]*1000
+
+* kicked reads, reads 0 to 15 being bank A's cells and 16 to 31 bank B's: bank A's
+* cells 16 - b_bias and 15 while bank B's bias turns on, and bank B's cell f - 1, read
+* on the edge where bank A's bias turns off
+let a_kicked_first_error_mv = error[16 - b_bias]*1000
+let a_kicked_last_error_mv = error[15]*1000
+let b_kicked_error_mv = error[16 + f - 1]*1000
 
 * bank A's branch 25 ns after bank B's bias enable rises, and bank B's after bank A's falls
 let ia = i(via)
@@ -211,7 +215,7 @@ meas tran held_off find i(vheld) at=$&t_off_end
 let branch_on_error_pct = abs(held_on25 - held_on)/abs(held_on)*100
 let branch_off_error_pct = abs(held_off25 - held_off)/abs(held_off)*100
 
-print b_cell0_error_mv b_cell14_error_mv a_cell14_error_mv worst_settle_mv
+print a_kicked_first_error_mv a_kicked_last_error_mv b_kicked_error_mv worst_settle_mv
 print a_branch_error_pct b_branch_error_pct branch_on_error_pct branch_off_error_pct
 .endc
 .end
