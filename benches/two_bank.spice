@@ -187,11 +187,12 @@ let a_kicked_first_error_mv = error[16 - b_bias]*1000
 let a_kicked_last_error_mv = error[15]*1000
 let b_kicked_error_mv = error[16 + f - 1]*1000
 
-* bank A's branch 25 ns after bank B's bias enable rises, and bank B's after bank A's falls
+* bank A's branch 25 ns after bank B's bias enable rises, and bank B's after bank A's falls.
+* Both enables are high under ALLON at power-up, so the search starts at the readout.
 let ia = i(via)
 let ib = i(vib)
-meas tran t_b_on when v(xbankb.ben)=$&half rise=1
-meas tran t_a_off when v(xbanka.ben)=$&half fall=1
+meas tran t_b_on when v(xbankb.ben)=$&half rise=1 td=$&read1
+meas tran t_a_off when v(xbanka.ben)=$&half fall=1 td=$&read1
 let t_before = t_b_on - 1n
 let t_after = t_b_on + 25n
 meas tran ia_before find ia at=$&t_before
