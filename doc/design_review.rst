@@ -185,9 +185,13 @@ R3-3  serious  The OR fault on the token track would stop the   The patch cuts t
                the reason named                                 ties it to ``VSS``, in schematic and layout      the port alone, and fails ``current_ratio`` with 1.65
                                                                                                                  to 1.66. Its layout half waits for the layout of
                                                                                                                  ``pc_cell`` (``unbuilt:layout:pc_cell``)
-R3-4  serious  The two-bank bench read cells that see neither   Read bank A's cells 16 - b_bias and 15 and       pending as ``unbuilt:run:two_bank_reads``: the bench
-               the step of bank B's bias branch nor the fall of bank B's cell f - 1, and take the datasheet's    rerun with the 1:1 master and 32 branches at the five
-               bank A's                                         bound on the branch error from those reads       corners on the schematic
+R3-4  serious  The two-bank bench read cells that see neither   Read bank A's cells 16 - b_bias and 15 and       ``two_bank`` with the 1:1 master and 32 branches at
+               the step of bank B's bias branch nor the fall of bank B's cell f - 1, and take the datasheet's    the five corners on the schematic (e284499) reads
+               bank A's                                         bound on the branch error from those reads       bank A's cells 14 and 15 and bank B's cell 0 within
+                                                                                                                 0.49 mV. The datasheet keeps 0.1 % for the step to
+                                                                                                                 full current and back, about half of the 0.2 % that
+                                                                                                                 the bank tolerates (design note "Two banks on one
+                                                                                                                 IREF source")
 R3-5  minor    Probes inside cells vanish under a layout fault  The bank generator labels every probed net       pending with the bank layout
                                                                 (follower sources, ``EN[k]``, ``RD[k]``, top     (``unbuilt:layout:sca_bank16``): each layout fault's
                                                                 plates)                                          log shows figures for every probed net

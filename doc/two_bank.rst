@@ -1,7 +1,7 @@
 Two banks on one IREF source
 ============================
 
-Every bank of a chip takes its bias from its own branch of the chip's ``IREF`` source, a PMOS mirror whose 32 branches share one gate line. A branch that feeds an idle bank carries no current and its drain sits at ``VDD``, because ``bank_bias`` has opened the path into its diode. When that bank's bias turns on, the drain falls from ``VDD`` to about 0.1 V within a nanosecond and then climbs back to about 1.16 V as the bias line charges, a net step of about 2 V. The step reaches the shared gate line through the branch's gate-drain capacitance and disturbs the current of every other branch, including that of the bank being read. The bias of bank k+1 turns on at the edge that starts period 16 - b_bias of bank k (period 14 with b_bias = 2), and the bias of bank k turns off at the edge that starts period 0 of bank k+1, so those two reads are the ones a weak source spoils.
+Every bank of a chip takes its bias from its own branch of the chip's ``IREF`` source, a PMOS mirror whose 32 branches share one gate line. A branch that feeds an idle bank carries no current and its drain sits at ``VDD``, because ``bank_bias`` has opened the path into its diode. When that bank's bias turns on, the drain falls from ``VDD`` to about 0.1 V within a nanosecond and then climbs back to about 1.16 V as the bias line charges, a net step of about 2 V. The step reaches the shared gate line through the branch's gate-drain capacitance and disturbs the current of every other branch, including that of the bank being read. The bias of bank k+1 turns on at the edge that starts period 16 - b_bias of bank k (period 14 with b_bias = 2), so its step lands under bank k's reads of cells 16 - b_bias to 15. The bias of bank k turns off at the edge that starts period f - 1 of bank k+1 (period 0 with f = 1). These are the kicked reads, the ones a weak source spoils.
 
 The bank can't fix this by itself, so it states what it needs from the source. The chip team designs the source to the statement below, and the two-bank bench checks a source model that meets it.
 
@@ -31,7 +31,7 @@ Drain    VDD    0.1 V  0.35 V 0.58 V 0.86 V 1.04 V 1.16 V
 
 We use this waveform rather than an ideal step to 1.2 V because the slow climb matters. It keeps pulling the gate line back up through the branch's overlap capacitance for several tens of ns.
 
-**How much the bank tolerates.** On the schematic, each 1 % of branch error at 25 ns costs the kicked read about 1.1 mV to 1.6 mV at 30 ns when the error decays slowly (the runs with a weak source below). A source whose error is small at 25 ns but large just after the step costs more per percent, because the bank's own bias line still carries the early part of the kick. A 1:1 master with no gate capacitor is such a source. It gave 0.11 % after the turn-on and 0.06 % after the turn-off, and cost 0.34 mV on cell 0 of bank B. At the 0.1 % limit a plain mirror therefore costs the bank up to about 0.35 mV of the 2 mV, which leaves room for the isolated step (0.43 mV at worst in the read bench) and for extraction. The figure at 25 ns is a screen rather than a guarantee, so a chip team that builds another kind of source should also run it in the two-bank bench.
+**How much the bank tolerates.** The bound comes from the kicked reads of the two-bank bench with a 1:1 master (``--at ratio=1``), a source that sits at the statement: 0.082 % to 0.124 % after the turn-on and 0.046 % to 0.0995 % after the turn-off over the five corners (Results below). Its kicked reads stay within 0.49 mV at 30 ns, a quarter of the 2 mV row. Against the same reads with the model, whose errors are 0.04 % and under 0.0002 %, the 1:1 master moved bank A's cell 14 by up to 0.36 mV and bank B's cell 0 by up to 0.49 mV. That is 4 mV to 5 mV per percent of turn-off error for cell 0 at every corner, and 0.6 mV to 8.6 mV per percent of turn-on error for cell 14, the most at ff_hot_high. Cell 15 of bank A did not move, because the step is almost 100 ns old by its 30 ns point. If we take the steepest slope from zero, a kicked read with 0.21 mV of its own settling error reaches 2 mV at about 0.2 % of branch error, and at 0.1 % it reads at most about 1.1 mV. The weak sources of the sensitivity runs cost less per percent (1.1 mV to 1.6 mV at 1.5 %), so that estimate is on the safe side. The bank therefore tolerates about 0.2 % on the schematic with nothing left for extraction, and the statement keeps 0.1 %, which leaves at least 0.9 mV of the 2 mV to extraction and the ``IREF`` wire (the wire alone raised bank B's cell 0 to 0.57 mV with the model). The limit holds for both steps, because the read of bank B's cell f - 1 lands on the step back to zero and is the largest kicked read at four of the five corners. The figure at 25 ns is a screen rather than a guarantee, as the spread of cell 14's slope shows, so a chip team that builds another kind of source should also run it in the two-bank bench.
 
 **Wire capacitance.** The wire is charged to ``VDD`` while the bank is idle and shares its charge with the bias line when the bias turns on. Up to about 0.7 pF this charge helps, and the turn-on gets faster, down to 21 ns to 31 ns at 0.5 pF to 0.7 pF depending on the corner. Beyond that the line overshoots and must be pulled back through the diode, and at 1.0 pF ff_hot_high takes 67.0 ns, past the 66.7 ns that b_bias = 2 leaves the bias. The largest wire measured to pass at every corner is 0.98 pF (66.1 ns at ff_hot_high), and the statement keeps 0.9 pF (62.3 ns at ff_hot_high). A wire that pushes the turn-on past 66.7 ns needs b_bias = 3, which means a new parameter set and a rebuilt bank.
 
@@ -102,23 +102,90 @@ statement probe   a second ``iref32`` with branch 0 held at 1.2 V, branch 1 step
 
 Each read is judged 30 ns after its edge against the column 1 ns before the next edge, as in the read bench.
 
-==================== ==========================================================================
-Figure               Meaning
-==================== ==========================================================================
-b_cell0_error_mv     read of cell 0 of bank B, on the edge where the bias of bank A turns off
-b_cell14_error_mv    read of cell 14 (16 - b_bias) of bank B
-a_cell14_error_mv    read of cell 14 of bank A, on the edge where the bias of bank B turns on
-worst_settle_mv      worst of the 32 reads
-a_branch_error_pct   bank A's branch 25 ns after bank B's bias enable rises, against 1 ns before
-b_branch_error_pct   bank B's branch 25 ns after bank A's bias enable falls, against 1 ns before
-branch_on_error_pct  the statement's first figure, measured on the probe
-branch_off_error_pct the same after the step back to zero current
-==================== ==========================================================================
+======================= ==========================================================================
+Figure                  Meaning
+======================= ==========================================================================
+a_kicked_first_error_mv read of cell 16 - b_bias of bank A, on the edge where the bias of bank B
+                        turns on
+a_kicked_last_error_mv  read of cell 15 of bank A, the last read before bank B
+b_kicked_error_mv       read of cell f - 1 of bank B, on the edge where the bias of bank A turns off
+worst_settle_mv         worst of the 32 reads
+a_branch_error_pct      bank A's branch 25 ns after bank B's bias enable rises, against 1 ns before
+b_branch_error_pct      bank B's branch 25 ns after bank A's bias enable falls, against 1 ns before
+branch_on_error_pct     the statement's first figure, measured on the probe
+branch_off_error_pct    the same after the step back to zero current
+======================= ==========================================================================
 
-Note that in a chain of two banks nothing turns on during the read of cell 14 of bank B, because no bank follows it. The read that the turn-on hits is cell 14 of bank A, so the bench prints that one as well. Cell 14 of bank B would be hit in the middle bank of a longer chain.
+The deck takes the cell numbers from b_bias and f of the parameter set, like the clock and the run length. Both bias enables are high under ``ALLON`` at power-up, so the branch figures look for the enable edges from the first readout edge on. Note that in a chain of two banks nothing turns on during the reads of cells 16 - b_bias to 15 of bank B, because no bank follows it. Those reads would be hit in the middle bank of a longer chain.
 
 Results
 -------
+
+Kicked reads
+~~~~~~~~~~~~
+
+The deck of e284499 ran on 2026-12-24 on the schematics (``--schematic``), because the bank has no layout yet, one corner to a run and three runs at a time, once with the 1:1 master and once with the model:
+
+.. code-block:: sh
+
+   signoff sim signoff/characterise.toml two_bank --schematic --corner tt --at ratio=1 -j 1 --out build/runs/r1_tt
+   signoff sim signoff/characterise.toml two_bank --schematic --corner tt --at ratio=4 -j 1 --out build/runs/r4_tt
+
+and the same at ss_cold_low, ss_hot_low, ff_hot_high and ff_hot_low. The runs have the power-up phase of the bank benches.
+
+With the 1:1 master (``--at ratio=1``):
+
+======================= ======= ======= ============ ============ ============ ============
+Figure                  Limit   tt      ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low
+======================= ======= ======= ============ ============ ============ ============
+a_kicked_first_error_mv < 2     0.057   0.133        0.134        0.148        0.063
+a_kicked_last_error_mv  < 2     0.086   0.060        0.296        0.209        0.201
+b_kicked_error_mv       < 2     0.345   0.275        0.365        0.492        0.410
+worst_settle_mv         < 2     0.345   0.275        1.067        0.492        0.562
+a_branch_error_pct              0.057   0.045        0.069        0.039        0.056
+b_branch_error_pct              0.90    0.31         0.020        0.38         0.028
+branch_on_error_pct     < 0.1   0.112   0.124        0.0855       0.0819       0.0999
+branch_off_error_pct    < 0.1   0.0632  0.0457       0.0821       0.0995       0.0824
+wall time (s)                   367     389          333          374          362
+======================= ======= ======= ============ ============ ============ ============
+
+With the model (ratio 4, the deck's default):
+
+======================= ======= ======= ============ ============ ============ ============
+Figure                  Limit   tt      ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low
+======================= ======= ======= ============ ============ ============ ============
+a_kicked_first_error_mv < 2     0.192   0.183        0.160        0.212        0.217
+a_kicked_last_error_mv  < 2     0.083   0.058        0.289        0.202        0.196
+b_kicked_error_mv       < 2     0.072   0.090        0.035        0.003        0.015
+worst_settle_mv         < 2     0.192   0.183        0.998        0.315        0.485
+a_branch_error_pct              0.030   0.0036       0.049        0.045        0.036
+b_branch_error_pct              0.94    0.34         0.042        0.46         0.037
+branch_on_error_pct     < 0.1   0.0381  0.0368       0.0370       0.0398       0.0400
+branch_off_error_pct    < 0.1   0.0001  0.0001       0.0001       0.0002       0.0001
+wall time (s)                   340     347          300          381          366
+======================= ======= ======= ============ ============ ============ ============
+
+Every read of both banks settles within 2 mV at 30 ns at every corner with either source. The 1:1 master misses the statement at tt and ss_cold_low (0.112 % and 0.124 % after the turn-on) and meets it at the other three corners, so it is a source right at the bound. The row ``iref_branch_off_error_pct`` was added to ``signoff/characterise.toml`` after these runs, and the model's figures meet it. The worst read at ss_hot_low and ff_hot_low, and at ff_hot_high with the model, is the first one after the reset, cell 0 of bank A. Its bias turned on only two periods earlier, and its own branch's step kicked the gate line at the same time. It sees no other bank's step, and the 1:1 master moves it by 0.08 mV at most, so it does not set the bound.
+
+The printed figures are magnitudes. The log prints the column at both times of every read, and the kick below is the signed error of the kicked read minus that of a read of the same level that no step reaches (bank A's cell 12 for cell 14, bank B's cell 15 for bank A's cell 15, bank B's cell 2 for its cell 0), in mV:
+
+=================== ======= ======= ============ ============ ============ ============
+Read                Source  tt      ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low
+=================== ======= ======= ============ ============ ============ ============
+bank A, cell 14     1:1     -0.116  -0.026       -0.292       -0.359       -0.265
+bank A, cell 14     model   +0.023  +0.026       -0.005       +0.004       +0.014
+bank A, cell 15     1:1     +0.001  -0.001       0.000        0.000        -0.003
+bank A, cell 15     model   +0.003  0.000        0.000        +0.002       0.000
+bank B, cell 0      1:1     +0.173  +0.114       +0.217       +0.278       +0.217
+bank B, cell 0      model   -0.097  -0.069       -0.188       -0.208       -0.180
+=================== ======= ======= ============ ============ ============ ============
+
+The turn-on pulls the read of bank A's cell 14 against its own settling error, so the read shrinks with the 1:1 master. A read of the other level would grow by the same amount, so the bound counts the kick and not the read. By the time bank A's cell 15 is judged, the step is almost 100 ns old and has no effect. Bank B's cell 0 sits 0.07 mV to 0.21 mV below the other reads with the model, whose turn-off error is under 0.0002 %. We think this is bank B's own branch, still settling from its own turn-on two periods earlier. 1 ns before bank A's bias turns off, that branch is still climbing towards the current of bank A's settled branch, so ``b_branch_error_pct`` (0.02 % to 0.94 %) measures bank B's own recovery more than the kick. Bank A's branch moved by 0.039 % to 0.069 % in the bench with the 1:1 master, between a third and four fifths of the statement's figure at the same corner, so the waveform of the statement is the harder case of the two.
+
+**Check by hand.** A copy of the deck of 962a7cd, which differs from e284499 only in the branch measures, also wrote the column, the clock, the tokens and both bias enables to a file, and ran at tt with the 1:1 master. Counting the readout edges from 0, the clock crosses 1.65 V at 1625.90 ns (edge 16), bank A's token 14 rises 0.70 ns later and bank B's bias enable 1.92 ns later. The column reads 0.846755 V at 1655.90 ns and 0.846698 V at 1691.60 ns, 1 ns before edge 17, an error of 0.0572 mV, as the deck printed for ``a_kicked_first_error_mv``. At edge 18 (1759.30 ns) bank B's token 0 rises 0.59 ns and bank A's bias enable falls 2.85 ns after the edge, and the column gives 0.847025 V and 0.846680 V, 0.345 mV, as printed for ``b_kicked_error_mv``.
+
+Earlier runs
+~~~~~~~~~~~~
 
 Both benches ran on 2026-12-23 with a scratch configuration that includes ``signoff/tutam.toml`` and adds them:
 
@@ -152,25 +219,9 @@ and the wire sweep of the statement came from
    signoff sim signoff/try_twobank.toml bias_on_wire \
        --corner tt,ss_cold_low,ss_hot_low,ff_hot_high,ff_hot_low --at c_wire=0.92p,0.94p,0.96p,0.98p
 
-``bias_on_wire`` ran without ``--schematic``, so its ``sca_cell`` tails are the extracted cell, as in the sign-off's ``bias_on``. The ``two_bank`` runs without a wire, except the one at tt, were made before the two wire capacitors (0 unless set) went into the deck. The tt run with the final deck gave the same figures to every printed digit. All of these runs were made before the bank benches took their power-up phase (every strobe and ``ALLON`` high for the first 20 ns, design note "The 16-cell bank", Solver), which the deck now has. It was not run again with it.
+``bias_on_wire`` ran without ``--schematic``, so its ``sca_cell`` tails are the extracted cell, as in the sign-off's ``bias_on``. The ``two_bank`` runs without a wire, except the one at tt, were made before the two wire capacitors (0 unless set) went into the deck. The tt run with the wire capacitors in the deck gave the same figures to every printed digit. All of these runs were made before the bank benches took their power-up phase (every strobe and ``ALLON`` high for the first 20 ns, design note "The 16-cell bank", Solver), which the deck now has. The wire and sensitivity runs were not repeated with it.
 
-With the model as above (ratio 4, no gate capacitor), one run for each corner:
-
-==================== ======= ======= ============ ============ ============ ============
-Figure               Limit   tt      ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low
-==================== ======= ======= ============ ============ ============ ============
-b_cell0_error_mv     < 2     0.070   0.087        0.005        0.009        0.025
-b_cell14_error_mv    < 2     0.167   0.155        0.175        0.206        0.204
-a_cell14_error_mv    < 2     0.189   0.178        0.181        0.216        0.225
-worst_settle_mv      < 2     0.189   0.178        0.831        0.282        0.386
-a_branch_error_pct           0.028   0.011        0.041        0.044        0.046
-b_branch_error_pct           0.026   0.042        0.075        0.018        0.044
-branch_on_error_pct  < 0.1   0.038   0.037        0.037        0.040        0.040
-branch_off_error_pct < 0.1   0.0001  0.0001       0.0001       0.0002       0.0001
-wall time (s)                342     352          316          362          345
-==================== ======= ======= ============ ============ ============ ============
-
-The branch of bank A moved by 0.011 % to 0.046 % in the bench itself, close to the 0.037 % to 0.040 % of the statement's step, so the waveform of the statement stands in well for a real turn-on. Every read of both banks settles within 2 mV at 30 ns at every corner. The worst read at ss_hot_low and at both ff corners is the first one after the reset, cell 0 of bank A. Its bias turned on only two periods earlier (64.7 ns of turn-on at ss_hot_low with no wire), and its own branch's step kicked the gate line at the same time, so this read also moves with the source (1.39 mV with the weak source below). Apart from that read the worst is 0.26 mV.
+These runs were made with the deck before 962a7cd, which printed ``b_cell0_error_mv`` (bank B's cell 0, now ``b_kicked_error_mv``), ``a_cell14_error_mv`` (bank A's cell 14, now ``a_kicked_first_error_mv``) and ``b_cell14_error_mv`` (bank B's cell 14, which no step reaches in two banks), and had no figure for bank A's cell 15.
 
 **With the stated wire.** The same bench with 0.9 pF from each bank's ``IREF`` to ground (``--at c_wire=0.9p``) still meets 2 mV on every read at every corner:
 
@@ -186,7 +237,7 @@ b_branch_error_pct           0.109   0.041        0.004        0.129        0.03
 wall time (s)                387     392          343          373          377
 ==================== ======= ======= ============ ============ ============ ============
 
-The wire hangs on the bias line through the series switch of ``bank_bias``, so the line recovers more slowly from the kicks of the tails turning on and off. Every full-scale read loses 0.04 mV to 0.1 mV. The last cell of each bank rises to 0.30 mV to 0.63 mV, we think because a tail turns off there with no tail of the same bank turning on to cancel its kick. The first read after the reset again is the worst, 1.38 mV at ss_hot_low, so with the wire the bank keeps only 0.6 mV of the 2 mV for extraction at that read. Bank A's branch moves less than without the wire (0.011 % at most), because the wire holds its drain still.
+The wire hangs on the bias line through the series switch of ``bank_bias``, so the line recovers more slowly from the kicks of the tails turning on and off. Every full-scale read loses 0.04 mV to 0.1 mV. The last cell of each bank rises to 0.30 mV to 0.63 mV, we think because a tail turns off there with no tail of the same bank turning on to cancel its kick. The first read after the reset again is the worst, 1.38 mV at ss_hot_low, so with the wire the bank keeps only 0.6 mV of the 2 mV for extraction at that read. Bank A's branch moves by 0.011 % at most, less than without the wire, because the wire holds its drain still.
 
 **Sensitivity.** The same bench with ``--at ratio=0.25``, a master a quarter of a branch, gives a source about 15 times worse than the statement, to show what the two figures measure.
 
@@ -203,4 +254,4 @@ ratio 0.25           ss_hot_low   1.37      1.54       1.93             1.69    
 
 On and off are ``branch_on_error_pct`` and ``branch_off_error_pct``, and a capacitance after the ratio is ``c_gate``. The kick of the turn-on pulls the read of cell 14 of bank A the other way from its own settling error, so that read first shrinks and then changes sign as the source gets weaker. Per percent of branch error the two kicked reads moved by 1.1 mV (cell 0 of bank B) and 1.4 mV to 1.6 mV (cell 14 of bank A) with the weak source. The source 15 times worse than the statement still stays just inside 2 mV on the schematic, so the 0.1 % of the statement leaves most of the margin to extraction.
 
-Not run: the two-bank bench on the extracted bank, which waits for the bank's layout, with a wire on ``IREF``, and with a third bank, which would put a turn-on under cell 14 of bank B. The wire sweep feeds ``IREF`` from the single 1:1 mirror of ``bias_on`` and not from a branch of ``iref32``.
+Not run: the two-bank bench on the extracted bank, which waits for the bank's layout, with a third bank, which would put a turn-on under cells 16 - b_bias to 15 of bank B, and the wire and sensitivity runs with the present deck. The wire sweep feeds ``IREF`` from the single 1:1 mirror of ``bias_on`` and not from a branch of ``iref32``.
