@@ -50,6 +50,8 @@ Wire (pF) tt     ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low
 
 The table gives ``bias_on_ns`` in ns. The wire does not change the turn-off (``bias_off_ns`` 7.2 ns at tt with and without it).
 
+The table was taken with the schematic ``bank_bias``. With the drawn ``bank_bias`` and 0.9 pF, ``signoff sim signoff/characterise.toml bias_on_wire --at c_wire=0.9p`` on 5dc799f (2026-12-24) gave 54.0 ns, 47.8 ns, 56.4 ns, 62.4 ns and 56.7 ns at the five corners of the table, and 63.6 ns at ss_hot_high, the worst of the eight corners of the characterisation, so the statement of 0.9 pF holds with 3.1 ns to spare. The wire of ``VBIAS`` along the drawn bank is not in this bench yet.
+
 The source model
 ----------------
 
