@@ -41,7 +41,7 @@ The cell passes DRC, LVS (32 devices, 7 ports) and extraction in the sign-off, a
 Layout of bank_bias
 -------------------
 
-``layout/bank_bias.tcl`` draws the cell that stands left of the storage row of slice 0, 14.0 um wide at the height of ``sca_cell`` (52.1 um at the present sizes), with its ``VSS`` rail, n-well and ``VDD`` rail where ``sca_cell`` has them. ``VBIAS`` leaves at the right edge at the height of the ``VBIAS`` track of ``sca_cell``, between two ``VSS`` shields. The diode's source does not go to the nearest rail. It leaves on a strap of its own at the height of the ``VSS`` track of ``sca_cell``, where the tails' sources are, and joins the rail only at the right edge, so that the drop of the rail under the read current does not move the tail current (review finding R3-1). The diode is drawn like a tail, two fingers of 3.31 um against 3.3125 um in the schematic, because the kit's generator rounds a finger to 10 nm. ``IREF`` is at the left end of its track and ``BEN`` at the bottom edge, for the bias ``pc_cell`` below. The test ``tests/cases/bank_bias_abutment.sh`` checks at the present sizes and both ends of the range that the cell has the height, n-well and rails of ``sca_cell`` and that its strap and ``VBIAS`` meet the tracks of ``sca_cell``.
+``layout/bank_bias.tcl`` draws the cell that stands left of the storage row of slice 0, 14.0 um wide at the height of ``sca_cell`` (52.1 um at the present sizes), with its ``VSS`` rail, n-well and ``VDD`` rail where ``sca_cell`` has them. ``VBIAS`` leaves at the right edge at the height of the ``VBIAS`` track of ``sca_cell``, between two ``VSS`` shields. The diode's source does not go to the nearest rail. It leaves on a strap of its own at the height of the ``VSS`` track of ``sca_cell``, where the tails' sources are, and joins the rail only at the right edge. That alone does not meet review finding R3-1, because ``sca_cell`` ties its ``VSS`` track to its guard ring in every cell, so in a bank the strap runs beside the rail and is tied to it in every slice. By a hand estimate of the fourth review round (about 1.8 ohm of ring and track per slice, two tails of 158 uA at mid-bank, the rail fed from both ends), a tail at mid-bank sees about 2.3 mV less than the diode, about 1.5 % of its current. The strap must be tied to the rail only beside the diode, or the drop budgeted, and the tail currents of cells 0, 8 and 15 printed on the RC-extracted bank. This stands in ``signoff/pending`` with the bank. The diode is drawn like a tail, two fingers of 3.31 um against 3.3125 um in the schematic, because the kit's generator rounds a finger to 10 nm. ``IREF`` is at the left end of its track and ``BEN`` at the bottom edge, for the bias ``pc_cell`` below. The test ``tests/cases/bank_bias_alignment.sh`` checks at the present sizes and both ends of the range that the cell has the height, n-well and rails of ``sca_cell`` and that its strap and ``VBIAS`` lie at the heights of the tracks of ``sca_cell``. It checks the heights only, because nothing meets by abutment yet (below).
 
 The cell passes DRC, LVS (5 devices, 5 ports) and extraction, with 40.5 fF of wiring, of which about 7.5 fF load ``VBIAS``. Two gaps remain for the bank. The tracks and guard ring of ``sca_cell`` start 0.3 um inside its left edge and its ``VDD`` rail 1.45 um inside, so nothing meets by abutment yet, and in ``sca_cell`` ``VBIAS`` runs between ``TD`` and ``IN`` rather than between ``VSS`` wires, so only the piece inside ``bank_bias`` is shielded. Both are for the bank layout.
 

@@ -1,4 +1,6 @@
-# bank_bias meets the storage row of slice 0, at the build's sizes and both range ends
+# bank_bias lines up with the storage row of slice 0 (height, n-well, rails, the VSS and
+# VBIAS tracks), at the build's sizes and both range ends. sca_cell's tracks and rails stop
+# short of its left edge, so the two do not touch yet.
 set -euo pipefail
 python=${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module}
 "$python" - build/gds build/range/100f/gds build/range/400f/gds <<'EOF'
