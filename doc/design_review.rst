@@ -183,8 +183,8 @@ R3-2  serious  The budget does not close with the extracted     Spend the levers
 R3-3  serious  The OR fault on the token track would stop the   The patch cuts the OR gate's look-ahead input    the schematic half of ``or_lookahead`` ties the two
                token chain, so the ratio would not fall for     inside the ``pc_cell`` master from its port and  gates on ``B`` inside ``pc_cell`` to ``VSS`` and leaves
                the reason named                                 ties it to ``VSS``, in schematic and layout      the port alone, and fails ``current_ratio`` with 1.65
-                                                                                                                 to 1.66. Its layout half waits for the layout of
-                                                                                                                 ``pc_cell`` (``unbuilt:layout:pc_cell``)
+                                                                                                                 to 1.66. Its layout half waits for the bank layout
+                                                                                                                 (``unbuilt:fault:layout_halves``)
 R3-4  serious  The two-bank bench read cells that see neither   Read bank A's cells 16 - b_bias and 15 and       ``two_bank`` with the 1:1 master and 32 branches at
                the step of bank B's bias branch nor the fall of bank B's cell f - 1, and take the datasheet's    the five corners on the schematic (e284499) reads
                bank A's                                         bound on the branch error from those reads       bank A's cells 14 and 15 and bank B's cell 0 within
@@ -203,4 +203,46 @@ R3-6  minor    b_bias rests on a prediction 2 ns from its limit From the bias tu
 R3-7  minor    Lead-in and tail rows can't reach the enable     Lead-in and tail with an enable row of the same  pending as ``unbuilt:layout:sca_chip16``: the one-bank
                row's tracks by abutment                         tracks, and the abutted one-bank chip            chip in DRC and LVS of the sign-off
                                                                 ``sca_chip16``
+===== ======== ================================================ ================================================ ======================================================
+
+Fourth round
+------------
+
+A reviewer who had no part in the enable row read the architecture and the change that drew ``pc_cell`` and ``bank_bias`` and reran the two-bank reads (68a5d1a to a6c1fba), and probed it with KLayout connectivity runs of stacked and tiled cells at nine sets of b, f and b_bias. No simulation was rerun in the review. The rotation of the token tracks was found right in every set, with the correct track ends and a continuous bias track.
+
+===== ======== ================================================ ================================================ ======================================================
+No    Severity Failing case                                     Fix                                              Test or run
+===== ======== ================================================ ================================================ ======================================================
+R4-1  serious  The slice's ``pc_cell`` abutted as the bias      A bias enable with A on right-running track      pending as ``unbuilt:layout:bias_enable``
+               enable took tokens -1 and 0 instead of -2 and    b_bias and B on the bias track, tracks passing
+               16 (b 1, f 1, b_bias 2), and its ``EN`` lies     straight, ``EN`` under ``BEN``
+               2.4 um from ``BEN`` of ``bank_bias``
+R4-2  serious  A straight metal4 from the ``EN`` riser of       ``EN`` and ``RD`` on columns that ``sca_cell``   STATE_R4_2
+               ``pc_cell`` joins the top plate of ``sca_cell``  keeps free of metal4
+               at 100, 250 and 400 fF, and the ``RD`` column
+               joins it at 400 fF
+R4-3  serious  The diode's ``VSS`` strap meets a track that     Tie the strap to the rail only beside the        pending as ``unbuilt:layout:bias_strap``; the note of
+               ``sca_cell`` ties to its ring in every cell, so  diode, or budget the drop, and print the tail    ``bank_bias`` no longer claims R3-1
+               it runs beside the rail; by hand about 2.3 mV,   currents of cells 0, 8 and 15 on the
+               1.5 % of a tail, at mid-bank                     RC-extracted bank
+R4-4  minor    A ``pc_cell`` with its left-running jogs moved   A committed test that tiles slices and traces    STATE_R4_4
+               by one track passed Magic DRC and netgen matched the tokens on ``A`` and ``B``, with a planted
+               it to the correct cell                           fault
+R4-5  minor    The ``bank_bias`` abutment test sampled          Check the common edge, or call it an alignment   renamed ``bank_bias_alignment.sh``; the missing
+               ``sca_cell`` 0.35 um and 1.7 um inside its edge, check                                            contact stands in ``unbuilt:layout:storage_edges``
+               where nothing meets
+R4-6  minor    ``VBIAS`` runs 0.35 um from ``TD`` in every      ``VBIAS`` between ``VSS`` tracks in              pending as ``unbuilt:layout:vbias_shield``
+               ``sca_cell``; only the piece in ``bank_bias`` is ``sca_cell``
+               shielded
+R4-7  minor    The two-bank deck stops for b, f and b_bias      Generate the chain from b_bias and f             pending as ``unbuilt:bench:two_bank_general``
+               other than 1, 1 and 2
+R4-8  minor    The 0.1 % bound on the branch error samples one  Bound the error at every time from 25 ns after   STATE_R4_8
+               instant, so a source that rings through zero at  the step to the next edge
+               25 ns meets it
+R4-9  minor    The note gave the ``IREF`` wire's margin at      Sweep 0 to 0.9 pF with the drawn cell and state  STATE_R4_9
+               0.9 pF (3.1 ns), but with no wire the drawn      the least margin
+               ``bank_bias`` leaves 1.1 ns
+R4-10 minor    The R3-3 row pointed to a removed pending row,   Mend the text                                    mended in this table and in the design note of the
+               and the note gave 0.5 um from the ``RD`` column                                                   power-cycling cells
+               where 0.3 um is kept
 ===== ======== ================================================ ================================================ ======================================================
