@@ -71,24 +71,21 @@ In ``timing`` a read switch counts as open once its NMOS gate ``RDN`` is below 1
 Timing
 ------
 
-``signoff run signoff/tutam.toml --only spec`` of 2026-12-24 gave the following, with the extracted ``sca_cell`` and ``sr_cell`` beside the schematics of ``pc_cell`` and ``bank_bias``. ``shift_errors``, ``shift_errors_30mhz`` and ``toggle_errors`` were 0 at every corner. The ``timing`` and ``toggle`` benches ran again with ``signoff sim`` after the enable gate of ``pc_cell`` above, and the rows of t_enable_off, the enable margin and t_on are from that run. ``toggle_errors`` stayed 0 at every corner.
+The sign-off of the clean-clone CI of 06e40d9 (2026-12-24) gave the following, with every cell of the benches extracted. ``shift_errors``, ``shift_errors_30mhz`` and ``toggle_errors`` were 0 at every corner.
 
 ====================== ============ ============ ============ ============ ============
 Figure                 tt           ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low
 ====================== ============ ============ ============ ============ ============
-
-The slowest turn-on is 21.0 ns at ss_hot_low, inside one period, so b = 1. The enable of cell n falls at least 0.45 ns after its read switch has opened (tt), so the clamp never pulls the column while cell n+1 settles it, and f = 1. Against the schematic ``sr_cell`` of 0ca1d53 the drawn register stage opens the read switch 0.8 ns to 1.3 ns later and the enable falls 0.5 ns to 0.8 ns later, so the least margin fell from 1.00 ns to 0.70 ns. The read gate then opened the switch another 0.23 ns to 0.34 ns later, and the least margin is now 0.45 ns. It also closes the switch of cell n+1 0.66 ns to 0.95 ns later, which widens the read gap and shortens the read. The bias line needs 64.7 ns at ss_hot_low, so b_bias = ceil(64.7 / 66.7) + b = 2, one less than the architecture expected. That leaves only 2 ns of the period, and the time depends strongly on the capacitance of the ``IREF`` wire. Plain ngspice runs of copies of the ``bias_on`` deck at tt, with the quarter diode and a capacitor added on ``IREF``, gave 48 ns with no wire, 13 ns with 0.5 pF and 95 ns with 2 pF, because the idle branch sits at ``VDD`` and dumps its charge on the line when ``BEN`` rises. The datasheet must therefore state the ``IREF`` capacitance that the bank accepts, and b_bias has to be checked there. This stands in ``signoff/pending`` as ``unbuilt:check:iref_cap``.
-=======
-t_enable_off (ns)      3.44         3.94         4.75         3.32         4.04
-t_holdoff (ns)         2.41         2.81         3.23         2.28         2.68
-enable margin (ns)     1.03         1.13         1.51         1.04         1.36
-read gap (ns)          0.69         0.85         1.26         0.68         1.07
-t_on (ns)              17.5         18.0         20.2         18.0         19.1
-t_on_bias (ns)         59.1         59.0         64.7         61.7         62.9
-idle tail (nA)         0.51         0.05         0.73         1.13         1.06
+t_enable_off (ns)      5.15         6.07         7.10         4.82         5.97
+t_holdoff (ns)         2.47         2.87         3.31         2.32         2.74
+enable margin (ns)     2.68         3.20         3.79         2.50         3.23
+read gap (ns)          1.32         1.51         2.14         1.37         1.87
+t_on (ns)              18.0         18.6         21.0         18.5         19.9
+t_on_bias (ns)         59.7         59.5         65.6         62.1         63.3
+idle tail (nA)         0.47         0.49         0.58         0.73         0.72
 ====================== ============ ============ ============ ============ ============
 
-The slowest turn-on is 20.2 ns at ss_hot_low, inside one period, so b = 1. The enable of cell n falls at least 1.03 ns after its read switch has opened (tt), so the clamp never pulls the column while cell n+1 settles it, and f = 1. Against the schematic ``sr_cell`` of 0ca1d53 the drawn register stage opens the read switch 0.8 ns to 1.3 ns later and the enable falls 0.5 ns to 0.8 ns later, so the least margin fell from 1.00 ns to 0.70 ns, and the long enable PMOS brought it back to 1.03 ns. The bias line needs 64.7 ns at ss_hot_low, so b_bias = ceil(64.7 / 66.7) + b = 2, one less than the architecture expected. That leaves only 2 ns of the period, and the time depends strongly on the capacitance of the ``IREF`` wire. Plain ngspice runs of copies of the ``bias_on`` deck at tt, with the quarter diode and a capacitor added on ``IREF``, gave 48 ns with no wire, 13 ns with 0.5 pF and 95 ns with 2 pF, because the idle branch sits at ``VDD`` and dumps its charge on the line when ``BEN`` rises. The datasheet must therefore state the ``IREF`` capacitance that the bank accepts, and b_bias has to be checked there. This stands in ``signoff/pending`` as ``unbuilt:check:iref_cap``.
+The slowest turn-on is 21.0 ns at ss_hot_low, inside one period, so b = 1. The enable of cell n falls at least 2.50 ns after its read switch has opened (ff_hot_high), so the clamp never pulls the column while cell n+1 settles it, and f = 1. The drawn ``pc_cell`` holds the enable about 2 ns longer than its schematic did (3.11 ns at tt beside the extracted ``sr_cell``), because its 113 fF of wiring slows the long pull-up and the buffer, and the margin grew from 0.45 ns to 2.50 ns at its worst corner. The read gate of ``sca_cell`` opens the switch of cell n 0.23 ns to 0.34 ns later and closes that of cell n+1 0.66 ns to 0.95 ns later, which widens the read gap and shortens the read. The bias line needs 65.6 ns at ss_hot_low with the drawn ``bank_bias``, 1.0 ns more than with its schematic, so b_bias = ceil(65.6 / 66.7) + b = 2 with 1.1 ns to spare. The ``VBIAS`` wire along the bank is not in this bench yet, and the architecture expects about 90 fF of it, so b_bias may grow to 3 on the extracted bank (``unbuilt:check:b_bias``). The time also depends strongly on the capacitance of the ``IREF`` wire, which the datasheet bounds (design note "Two banks on one IREF source").
 
 The turn-on of a buffer is not set by the logic but by the bias line and the column. When ``EN`` rises, the drain of the tail jumps from near ``VSS`` to about 2 V and kicks ``VBIAS`` up through the tail's gate-drain capacitance, by 60 mV at tt in a run of the ``timing`` deck with the schematic ``sca_cell`` and its waveforms written out. The follower source follows the tail current and rings for several ns before it is within 1 mV. The same kick reaches the cell that is being read at that edge. At the same edge the cell before reads onto the column, and a full-scale fall of the column reaches the turning-on source through the capacitance of its open read switch. In a run at tt with the waveforms written out, the source of cell 2 rose 3.9 mV above its final level 15 ns after the edge and was back within 1 mV after 17.5 ns. Until 2026-12-24 the deck had no cell 0, so the column floated until edge 2 and its level came from the operating point. On the schematic that level was near 0 V, the first step was small, and t_on read 8 to 10 ns. With the extracted ``sr_cell`` it was 3.3 V, and t_on read 16 to 22 ns. Cell 0 now reads in period 1 and leaves a full-scale fall for edge 2, as in the bank, whose ``turn_on_ns`` row reads 18 to 21 ns. The bank's read bench includes it, and its worst readout error at 30 ns is 0.43 mV (design note "The 16-cell bank").
 
