@@ -88,28 +88,28 @@ The read and power benches integrate with Gear. With the trapezoidal rule the fo
 Results
 -------
 
-The sign-off of the clean-clone CI of commit 782f478 (2026-12-24, on six cores) gave the following on the schematics, with the register stage of 36 transistors. Every row of the bank is met on the schematic at every corner, and each stands in ``signoff/pending`` for the extracted bank. The figures with the solver settings of f21904d, at each row's worst corner, are in the table of Solver.
+The sign-off of the clean-clone CI of commit 06e40d9 (2026-12-24, on six cores) gave the following on the schematics, with the register stage of 36 transistors, the enable of 32 and the storage cell of 22 with its read gate. Every row of the bank is met on the schematic at every corner, and each stands in ``signoff/pending`` for the extracted bank. The figures with the solver settings of f21904d, at each row's worst corner, are in the table of Solver.
 
 ====================== ========= ============ ============ ============ ============ ============
 Row                    Limit     tt           ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low
 ====================== ========= ============ ============ ============ ============ ============
-settle error (mV)      < 2       0.311        0.246        0.449        0.510        0.475
-turn-on (ns)           < 66.7    18.3         18.1         21.4         20.8         19.9
-INL (%)                < 1       0.362        0.597        0.560        0.332        0.494
+settle error (mV)      < 2       0.311        0.249        0.472        0.518        0.475
+turn-on (ns)           < 66.7    18.0         18.3         20.7         20.6         20.7
+INL (%)                < 1       0.334        0.571        0.555        0.160        0.351
 misread cells          0         0            0            0            0            0
 droop (mV)             < 2       0.0014       0.0011       0.0011       0.0021       0.0014
-current ratio          > 4       6.63         6.74         6.71         6.50         6.63
+current ratio          > 4       6.62         6.74         6.71         6.47         6.63
 misread after hold     0         0            0            0            0            0
-settle, ALLON (mV)     < 2       0.130        0.127        0.166        0.167        0.181
-settle, release (mV)   < 2       0.270        0.223        0.417        0.442        0.426
-read settle time (ns)            22.7         22.6         24.7         23.7         24.1
+settle, ALLON (mV)     < 2       0.135        0.132        0.169        0.168        0.184
+settle, release (mV)   < 2       0.277        0.230        0.432        0.449        0.436
+read settle time (ns)            22.8         22.8         25.0         23.9         24.3
 hand ratio                       6.76         6.84         6.83         6.68         6.77
-buffers on                       2.05         2.04         2.05         2.07         2.05
+buffers on                       2.05         2.04         2.05         2.08         2.05
 ====================== ========= ============ ============ ============ ============ ============
 
-The worst readout error is 0.51 mV, so the 1 mV share that the sizing gave the isolated step, and the rest for neighbours and extraction, leave the 2 mV limit with a wide margin on the schematic. About 0.08 mV of it is the numerical error of device bypass (see Solver). The slowest turn-on is that of cell 0 after the reset, because its bias has had only one period to settle when the buffer turns on.
+The worst readout error is 0.52 mV, so the 1 mV share that the sizing gave the isolated step, and the rest for neighbours and extraction, leave the 2 mV limit with a wide margin on the schematic. About 0.08 mV of it is the numerical error of device bypass (see Solver). The slowest turn-on is that of cell 0 after the reset, because its bias has had only one period to settle when the buffer turns on.
 
-**Checks against a second bench.** ``make compare`` sets the read bench's settling time beside that of ``column16`` at ss_hot_low (24.7 ns against 28.7 ns on the extracted cell with all 16 tails on) within 25 %, and the current ratio beside the bench's own hand value at tt (6.63 against 6.76, 2.0 % apart) within 10 %. A factor of 2 or a read edge taken a period off would fail both. The tool's predicted ratio of 7.19 is 8.5 % above the bench, because it counts the logic at 2 uA, while the bench draws about 33 uA in its clocked idle periods, clock buffer included.
+**Checks against a second bench.** ``make compare`` sets the read bench's settling time beside that of ``column16`` at ss_hot_low (25.0 ns against 29.4 ns on the extracted cell with all 16 tails on) within 25 %, and the current ratio beside the bench's own hand value at tt (6.62 against 6.76, 2.0 % apart) within 10 %. A factor of 2 or a read edge taken a period off would fail both. The tool's predicted ratio of 7.19 is 8.5 % above the bench, because it counts the logic at 2 uA, while the bench draws about 33 uA in its clocked idle periods, clock buffer included.
 
 **Cell written with its read token high.** The readout that stops at stage 15 leaves ``RD`` of cell 15 high while the complement is written. Until 782f478 that kept the read switch of cell 15 closed through the write, so the column loaded the follower source while the write gate clamped it. The cell then read 6.1 mV to 9.4 mV above the other 0.5 V cells of the second readout and set most of the INL. ``sca_cell`` now holds its read switch open while ``WT`` is high (design note "Storage cell ``sca_cell``"), and cell 15 reads within 0.17 mV of the mean of the other 0.5 V cells, which spread over 0.06 mV to 0.33 mV themselves. The INL is now set by the mid-scale reads of 1.6 V to 2.0 V, which lie up to 0.57 % below the endpoint line at the slow corners, so it fell most at the fast ones.
 
@@ -138,64 +138,13 @@ Faults
 ============== ==================================================== ===========================================
 Fault          Change                                               Result at the five corners
 ============== ==================================================== ===========================================
-or_lookahead   token n+f input of the ``pc_cell`` OR tied to        ``current_ratio`` 1.65 to 1.66, fails 4
+or_lookahead   token n+f input of the ``pc_cell`` OR tied to        ``current_ratio`` 1.65 to 1.66, fails 5
                ``VSS`` in the master, so every enable stays on
-quarter_bias   diode of ``bank_bias`` as wide as a tail, so each    ``settle_error_mv`` 522 mV to 585 mV,
-               tail gets a quarter of its current                   fails 2
+quarter_bias   diode of ``bank_bias`` as wide as a tail, so each    ``settle_error_mv`` 531 mV to 589 mV,
+               tail gets a quarter of its current                   fails 5
 ============== ==================================================== ===========================================
 
-The figures come from the fault runs of the same CI run of 782f478. Both faults are judged on the rows held on the schematic, ``current_ratio/schematic`` and ``settle_error_mv/schematic``. Their layout halves wait for the layouts of ``pc_cell`` and ``bank_bias``.
-
-Solver
-------
-
-The bank benches integrate with Gear, because the trapezoidal rule rang on a follower source that had just turned on, and the read and power benches take twice the default truncation tolerance (``trtol=14``). The other options are there for run time only. An option stays in a bench only where it moves none of that bench's figures by more than a tenth of the row's margin at the worst corner of the row, the margin being the distance from the figure with the settings of commit f21904d to the specification's limit. A count of misread cells has no margin, so it must not move at all.
-
-========= ================================= ==================================================================
-Bench     Options                           Left out
-========= ================================= ==================================================================
-``read``  ``klu reltol=2e-3 bypass=1``
-``hold``  ``klu reltol=2e-3 bypass=1``
-``power`` ``reltol=2e-3``                   ``klu``, which stopped at a strobe edge with ``ALLON`` high at every
-                                            corner, and ``bypass=1``, which moved ``allon_settle_mv`` by up to
-                                            0.42 mV against a tenth of its margin of 0.18 mV
-========= ================================= ==================================================================
-
-The figures below come from copies of the decks with ``rusage all`` added, run with ``signoff sim --schematic`` at the five corners on 2026-12-23: the decks of f21904d against those of the present commit (the read and hold options of a5cfb58 and the power options above). "Moved" is the change at the row's worst corner, and the last column is the largest change at any of the five corners.
-
-==================== ======== ============ ========= ========= ========= ================ ======================
-Row                  Limit    Worst corner f21904d   Now       Moved     Tenth of margin  Largest at any corner
-==================== ======== ============ ========= ========= ========= ================ ======================
-settle error (mV)    < 2      ff_hot_high  0.433     0.516     +0.083    0.157            +0.083 (ff_hot_high)
-turn-on (ns)         < 66.7   ss_hot_low   19.92     20.65     +0.73     4.68             +1.92 (ff_hot_high)
-INL (%)              < 1      ss_cold_low  0.5928    0.5940    +0.0012   0.041            +0.012 (ff_hot_low)
-misread cells        0        every        0         0         0         none             0
-droop (mV)           < 2      ff_hot_high  0.00228   0.00209   -0.00019  0.200            -0.00019 (ff_hot_high)
-misread after hold   0        every        0         0         0         none             0
-current ratio        > 4      ff_hot_high  6.492     6.464     -0.029    0.249            -0.030 (tt)
-settle, ALLON (mV)   < 2      ff_hot_low   0.176     0.179     +0.003    0.182            -0.006 (ss_hot_low)
-settle, release (mV) < 2      ff_hot_high  0.447     0.440     -0.007    0.155            +0.011 (ss_hot_low)
-==================== ======== ============ ========= ========= ========= ================ ======================
-
-The stretch figures moved as little: the read settling time by 0.20 ns at ss_hot_low (its comparison with ``column16`` allows 25 %), and the bench's hand ratio by 0.03 at tt, so that the current ratio and its hand value stay 2.3 % apart there. Device bypass makes most of the change in the read bench. KLU alone moved no figure by more than 1e-5 of its unit, and ``reltol=2e-3`` moved the settling error by at most 3 uV. It must be shown again on the extracted bank before that bank enters CI.
-
-**The stop with KLU.** With KLU the read bench had stopped on a time step too small at 251 ns at ss, 0 °C, 3.3 V in the CACE sweep. The deck of f21904d with ``.option klu`` stopped there again, at 251.5 ns, which is the rising edge of the first strobe of cell 7. The cause was the operating point. With every strobe and ``ALLON`` low, each top plate, and the node between a cell's enable switch and its write-gate switch, is held only by off transistors and the ``gmin`` of 1e-17 S. The default solver found an operating point at the CI corners, with the top plates at a few hundred millivolts or less, but with KLU all three homotopies failed at this point, and ngspice's transient fallback left the top plate of cell 7 at 615 V. The top switch of cell 7 then turned on into a drain 614 V above its source, far outside the models, and the step collapsed. Each bank bench therefore holds all strobes and ``ALLON`` high for the first 20 ns. The top plates then sit at ``VR``, the write gate clamps each follower source to ``VDD``, the enable switch passes that level to the node below it, and the enabled tail holds its drain at ground. The operating point has converged without the transient fallback in every run since. The read bench with KLU then ran through at that point and at its neighbours in the sweep (``signoff sim`` with the present deck):
-
-======================= ================= ============ ========= =============
-Point                   Settle error (mV) Turn-on (ns) INL (%)   Misread cells
-======================= ================= ============ ========= =============
-ss, 0 °C, 3.3 V         0.240             18.08        0.434     0
-ss, 0 °C, 3.0 V         0.245             18.22        0.594     0
-ss, 0 °C, 3.6 V         0.245             17.29        0.331     0
-ss, 27 °C, 3.3 V        0.314             18.03        0.414     0
-tt, 0 °C, 3.3 V         0.236             17.55        0.364     0
-======================= ================= ============ ========= =============
-
-The CACE sweep had read 0.199 mV and 0.427 % at ss, 0 °C, 3.3 V with the default solver. The hold bench, with the present options, read all 16 cells at ff, 27 °C, 3.6 V, where a 20 ns step had once lost the token, with 2.11 uV of droop.
-
-The read and hold benches of commit 6221dc5 then ran at all 27 points of the CACE sweep (tt, ss and ff, each with its passives, at 0, 27 and 85 °C and 3.0, 3.3 and 3.6 V) with ``signoff sim --schematic``, and no run stopped or needed the transient fallback for its operating point. The read bench gave 0.231 mV to 0.516 mV of settling error, 17.09 ns to 21.08 ns of turn-on, 0.249 % to 0.594 % of INL and no misread cell, and the hold bench 1.11 uV to 2.12 uV of droop and no misread cell. The CACE sweep itself has not been run again with these decks.
-
-**KLU in the power bench.** With KLU, alone or with ``reltol=2e-3``, the power bench stopped at every corner at 21 ns, the end of the falling edge of the 16 strobes of the power-up phase, which fall while every buffer is enabled. With device bypass as well it ran at ff_hot_high, stopped at ss_cold_low and had not finished after 30 minutes at the other three corners. A version in which each strobe stays high from the start until its first sample stopped at 462 ns instead, the first sample of cell 14. The node that ngspice named lies in the register stage or the read driver of slice 14 in each run, away from the edge. A ``gmin`` of 1e-14, a 1e15 ohm shunt on every node, ``pivrel=1e-2 pivtol=1e-10`` and a 5 ns strobe edge each left the stop in place, and the default solver runs through both versions. So the power bench stays on the default solver.
+The figures come from the fault runs of the same CI run of 06e40d9. Both faults are judged on the rows held on the schematic, ``current_ratio/schematic`` and ``settle_error_mv/schematic``. In the log of ``or_lookahead`` every read of the power bench still reaches its level (2.4953 V and 0.8468 V for the alternate cells at tt), so the ratio falls because the enables stay on and not because the token chain stopped. The layout halves wait for the bank layout, in which the drawn ``pc_cell`` and ``bank_bias`` stand.
 
 Run time
 --------
