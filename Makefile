@@ -69,8 +69,10 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl tutam/sizes.tcl $(SIZES)
 	TUTAM_SIZES=$(SIZES) $(MAGIC) $< </dev/null > build/gds/$*.magic.log 2>&1 || { tail -20 build/gds/$*.magic.log; exit 1; }
 	@test -s $@
 
-# pc_cell takes the x of sr_cell's Q and RD risers from sr_cell's GDS
-build/gds/pc_cell.gds: build/gds/sr_cell.gds
+# pc_cell takes the x of sr_cell's Q and RD risers from sr_cell's GDS, and both place
+# their risers to sca_cell clear of the metal4 in sca_cell's GDS
+build/gds/sr_cell.gds: build/gds/sca_cell.gds
+build/gds/pc_cell.gds: build/gds/sr_cell.gds build/gds/sca_cell.gds
 
 # The ends of the next release's capacitor range, from the committed parameter sets
 # of spec/sizes/: every drawn cell and its netlist, for signoff/range.toml.
@@ -89,7 +91,8 @@ build/range/$(1)/gds/%.gds: layout/%.tcl layout/draw.tcl tutam/sizes.tcl spec/si
 	TUTAM_SIZES=spec/sizes/$(DESIGN)_$(1).tcl TUTAM_GDS=build/range/$(1)/gds $(MAGIC) $$< </dev/null > build/range/$(1)/gds/$$*.magic.log 2>&1 || { tail -20 build/range/$(1)/gds/$$*.magic.log; exit 1; }
 	@test -s $$@
 
-build/range/$(1)/gds/pc_cell.gds: build/range/$(1)/gds/sr_cell.gds
+build/range/$(1)/gds/sr_cell.gds: build/range/$(1)/gds/sca_cell.gds
+build/range/$(1)/gds/pc_cell.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/sca_cell.gds
 endef
 $(foreach end,$(RANGE_ENDS),$(eval $(call range_end,$(end))))
 

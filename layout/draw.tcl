@@ -499,18 +499,18 @@ proc draw::gds_real {bytes} {
     expr {$head & 0x80 ? -$value : $value}
 }
 
-# The boxes and labels that cell name of a GDS file draws itself, in um: a dict with
-# boxes {layer datatype x0 y0 x1 y1} (the bounding box of each boundary) and labels
-# {layer datatype text x y}.
-proc draw::gds_shapes {path name} {
+# The cells of a GDS file, in um: a dict of cell name to a dict with boxes
+# {layer datatype x0 y0 x1 y1} (the bounding box of each boundary), labels
+# {layer datatype text x y} and placements {cell reflected angle x y} of other cells.
+proc draw::gds_cells {path} {
     if {[catch {open $path rb} channel]} {
         fail "can't read $path"
     }
     set data [read $channel]
     close $channel
-    set found [dict create boxes {} labels {}]
+    set names {}
     set unit 0.001
-    set inside 0
+    set cell ""
     set element ""
     set offset 0
     while {$offset + 4 <= [string length $data]} {
@@ -520,30 +520,137 @@ proc draw::gds_shapes {path name} {
         incr offset $length
         switch $type {
             3 {set unit [expr {[gds_real [string range $body 8 15]] * 1e6}]}
-            6 {set inside [expr {[string trimright $body \0] eq $name}]}
-            7 {set inside 0}
+            6 {
+                set cell [string trimright $body \0]
+                lappend names $cell
+                set boxes($cell) {}
+                set labels($cell) {}
+                set placements($cell) {}
+            }
+            7 {set cell ""}
             8 {set element box}
+            10 {
+                set element placement
+                set reflected 0
+                set angle 0
+            }
+            11 {set element array}
             12 {set element label}
             13 {binary scan $body S layer}
             14 - 22 {binary scan $body S datatype}
             16 {binary scan $body I* points}
+            18 {set child [string trimright $body \0]}
             25 {set text [string trimright $body \0]}
+            26 {
+                binary scan $body Su flags
+                set reflected [expr {$flags >> 15}]
+            }
+            28 {set angle [gds_real $body]}
             17 {
-                if {$inside && $element eq "box"} {
+                if {$cell ne "" && $element eq "box"} {
                     set xs [lmap {x y} $points {expr {$x * $unit}}]
                     set ys [lmap {x y} $points {expr {$y * $unit}}]
                     lassign [span $xs] x0 x1
                     lassign [span $ys] y0 y1
-                    dict lappend found boxes [list $layer $datatype $x0 $y0 $x1 $y1]
-                } elseif {$inside && $element eq "label"} {
+                    lappend boxes($cell) [list $layer $datatype $x0 $y0 $x1 $y1]
+                } elseif {$cell ne "" && $element eq "label"} {
                     lassign $points x y
-                    dict lappend found labels [list $layer $datatype $text [expr {$x * $unit}] [expr {$y * $unit}]]
+                    lappend labels($cell) [list $layer $datatype $text [expr {$x * $unit}] [expr {$y * $unit}]]
+                } elseif {$cell ne "" && $element eq "placement"} {
+                    lassign $points x y
+                    lappend placements($cell) [list $child $reflected $angle [expr {$x * $unit}] [expr {$y * $unit}]]
+                } elseif {$cell ne "" && $element eq "array"} {
+                    fail "$path places an array of cells in $cell, which is not read"
                 }
                 set element ""
             }
         }
     }
+    set cells [dict create]
+    foreach name $names {
+        dict set cells $name [dict create boxes $boxes($name) labels $labels($name) placements $placements($name)]
+    }
+    return $cells
+}
+
+# the boxes and labels that cell name of a GDS file draws itself, as in gds_cells
+proc draw::gds_shapes {path name} {
+    set cells [gds_cells $path]
+    if {![dict exists $cells $name]} {
+        return [dict create boxes {} labels {} placements {}]
+    }
+    dict get $cells $name
+}
+
+# the boxes of one layer in cell name and in every cell placed in it, in name's coordinates
+proc draw::gds_flat {cells name layer datatype} {
+    if {![dict exists $cells $name]} {
+        fail "the GDS places $name, which it does not hold"
+    }
+    set found {}
+    foreach item [dict get $cells $name boxes] {
+        if {[lindex $item 0] == $layer && [lindex $item 1] == $datatype} {
+            lappend found $item
+        }
+    }
+    foreach placement [dict get $cells $name placements] {
+        lassign $placement child reflected angle dx dy
+        set turns [expr {round($angle / 90.0)}]
+        if {abs($angle - 90 * $turns) > 1e-6} {
+            fail "$name places $child at $angle degrees, which is not read"
+        }
+        foreach item [gds_flat $cells $child $layer $datatype] {
+            set xs {}
+            set ys {}
+            foreach {x y} [lrange $item 2 5] {
+                if {$reflected} {
+                    set y [expr {-$y}]
+                }
+                for {set k 0} {$k < $turns % 4} {incr k} {
+                    lassign [list [expr {-$y}] $x] x y
+                }
+                lappend xs [expr {$x + $dx}]
+                lappend ys [expr {$y + $dy}]
+            }
+            lappend found [list $layer $datatype {*}[span $xs] {*}[span $ys]]
+        }
+    }
     return $found
+}
+
+# The stretch of x, up to high, where a metal4 riser 0.4 wide can run straight up from
+# the bottom edge of sca_cell to the track of net, from sca_cell's GDS in the folder.
+# It starts 0.3 right of all metal4 of sca_cell below that track, so that the bottom-plate
+# strip stands between the riser and the top plate. Beside the plate, every edge of EN
+# or RD would kick the storage node through the sidewall capacitance.
+proc draw::storage_window {net high} {
+    set path [file join [folder] sca_cell.gds]
+    set cells [gds_cells $path]
+    if {![dict exists $cells sca_cell]} {
+        fail "$path has no cell sca_cell"
+    }
+    set track ""
+    foreach item [dict get $cells sca_cell labels] {
+        lassign $item layer datatype text x y
+        if {$text eq $net && $layer == 70} {
+            set track $y
+        }
+    }
+    if {$track eq ""} {
+        fail "$path has no $net label on metal3"
+    }
+    set low 0
+    foreach item [gds_flat $cells sca_cell 71 20] {
+        lassign $item layer datatype x0 y0 x1 y1
+        if {$y0 < $track + 0.2 + 0.3} {
+            set low [expr {max($low, $x1 + 0.3 + 0.2)}]
+        }
+    }
+    set low [expr {ceil($low * 200.0 - 1e-6) / 200.0}]
+    if {$low > $high} {
+        fail "sca_cell's metal4 leaves no room for a riser to its $net track left of $high um"
+    }
+    list $low $high
 }
 
 # Magic's DRC of the whole cell into the log, then CELL.gds in TUTAM_GDS (build/gds)

@@ -1,7 +1,7 @@
-# Magic generator of pc_cell, run from the repository root after sr_cell:
+# Magic generator of pc_cell, run from the repository root after sca_cell and sr_cell:
 #   TUTAM_SIZES=build/sizes/sca_bank16.tcl magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pc_cell.tcl
-# Writes build/gds/pc_cell.gds, or the folder TUTAM_GDS, and reads sr_cell.gds there.
-# Lengths are in um.
+# Writes build/gds/pc_cell.gds, or the folder TUTAM_GDS, and reads sr_cell.gds and
+# sca_cell.gds there. Lengths are in um.
 #
 # The enable row sits on sr_cell, so it is sr_cell's plan upside down. From the bottom
 # up: the n-tap VDD rail that sr_cell's top rail meets; the PMOS row in the n-well; the
@@ -67,6 +67,14 @@ foreach item [dict get $below boxes] {
 if {$read_x eq "" || [llength $token_x] != 1} {
     draw::fail "sr_cell.gds has no RD label and Q riser on metal4 at its top edge"
 }
+
+# ---------------------------------------------------------------- sca_cell above
+# EN and RD go straight up on metal4 to their tracks in sca_cell, right of its metal4
+set storage_x1 [expr {$pitch - $margin}]
+if {$read_x < [lindex [draw::storage_window RD $storage_x1] 0]} {
+    draw::fail "sr_cell's RD riser at $read_x um meets the metal4 of sca_cell; draw sr_cell again"
+}
+lassign [draw::storage_window EN $storage_x1] enable_low enable_high
 
 # ---------------------------------------------------------------- devices
 lassign [draw::folded [size buffer_wn] $wn] fold_n buffer_wn
@@ -173,6 +181,22 @@ set n_top [expr {$n_bottom + max($wn, $buffer_wn)}]
 set vss_tap_y0 [expr {$n_top + $inner}]
 set height [expr {$vss_tap_y0 + $leg + $ring_edge}]
 
+# EN leaves for sca_cell on a column in its window, clear of RD's column. When the
+# riser stands elsewhere, a metal3 jog between the NMOS channel and row leads there.
+set enable_x [dict get $risers EN]
+set column_x [expr {min(max($enable_x, $enable_low), $enable_high)}]
+if {abs($column_x - $read_x) < $riser_pitch} {
+    set column_x [expr {$read_x - $riser_pitch}]
+    if {$column_x < $enable_low} {
+        set column_x [expr {$read_x + $riser_pitch}]
+    }
+}
+set column_x [on_grid $column_x]
+if {$column_x > $enable_high} {
+    draw::fail "no room for EN beside RD right of the metal4 of sca_cell"
+}
+set jog_y [expr {$channel_top + 0.6}]
+
 # ---------------------------------------------------------------- devices
 # gate contacts face the channels: on top of the PMOS and under the NMOS fingers
 foreach device $pmos_row {
@@ -214,12 +238,21 @@ dict for {net x} $risers {
     set y_n [dict get $track_y(n) $net]
     set y_p [dict get $track_y(p) $net]
     set ys [list $y_n $y_p]
+    set y1 [expr {$y_n + 0.2}]
     switch $net {
         A {lappend ys $right_y($behind)}
         B {lappend ys $left_y($ahead)}
+        EN {set y1 $height}
     }
-    set y1 [expr {$net eq "EN" ? $height : $y_n + 0.2}]
+    if {$net eq "EN" && $column_x != $x} {
+        lappend ys $jog_y
+        set y1 [expr {$jog_y + 0.2}]
+    }
     draw::riser $x [expr {$y_p - 0.2}] $y1 $ys
+}
+if {$column_x != $enable_x} {
+    draw::track metal3 $jog_y [expr {min($enable_x, $column_x) - 0.22}] [expr {max($enable_x, $column_x) + 0.22}] $track_w
+    draw::riser $column_x [expr {$jog_y - 0.2}] $height [list $jog_y]
 }
 
 # ---------------------------------------------------------------- token tracks
@@ -270,8 +303,7 @@ foreach name {VDD VSS A B RST ALLON EN} {
             draw::pin B metal3 [expr {$pitch - 0.5}] [expr {$y - $track_w / 2}] [expr {$pitch - 0.1}] [expr {$y + $track_w / 2}] $index
         }
         EN {
-            set x [dict get $risers EN]
-            draw::pin EN metal4 [expr {$x - 0.2}] [expr {$height - 0.4}] [expr {$x + 0.2}] $height $index
+            draw::pin EN metal4 [expr {$column_x - 0.2}] [expr {$height - 0.4}] [expr {$column_x + 0.2}] $height $index
         }
         default {
             set y [dict get $track_y(n) $name]

@@ -1,6 +1,7 @@
-# Magic generator of sr_cell, run from the repository root:
+# Magic generator of sr_cell, run from the repository root after sca_cell:
 #   TUTAM_SIZES=build/sizes/sca_bank16.tcl magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sr_cell.tcl
-# Writes build/gds/sr_cell.gds, or the folder TUTAM_GDS. Lengths are in um.
+# Writes build/gds/sr_cell.gds, or the folder TUTAM_GDS, and reads sca_cell.gds there.
+# Lengths are in um.
 #
 # From the bottom up: the p-tap VSS rail; the long pull-down MRANA alone at the right;
 # the NMOS row; the NMOS channel of metal3 tracks; the PMOS channel; the PMOS row in
@@ -88,7 +89,9 @@ foreach net [dict keys $stubs(n)] {
         draw::fail "$net has no PMOS terminal"
     }
 }
-set risers [draw::risers $stubs(n) $stubs(p) $margin [expr {$pitch - $margin}] $riser_pitch]
+# RD goes on straight up through pc_cell to its track in sca_cell
+set windows [dict create RD [draw::storage_window RD [expr {$pitch - $margin}]]]
+set risers [draw::risers $stubs(n) $stubs(p) $margin [expr {$pitch - $margin}] $riser_pitch {} $windows]
 
 # ---------------------------------------------------------------- channels
 # spans of the nets in each channel, with D and Q end to end on the token track

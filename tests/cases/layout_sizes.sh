@@ -53,7 +53,18 @@ expect pc_cell no_f "has no size f"
 expect pc_cell fraction "gives b_bias a value that is not a whole number: 2.5"
 expect pc_cell behind "gives b = 3 above b_bias = 2"
 
-# the same sizes whole draw the cells, sr_cell before pc_cell
+# sr_cell and pc_cell stop without the GDS of the cells that they stand by
+rm -rf "$work/gds"
+for cell in sr_cell pc_cell; do
+    status=0
+    draw "$sizes" "$cell" || status=$?
+    if [ "$status" -eq 0 ] || ! grep -qF "$cell.tcl: can't read $work/gds/" "$work/log"; then
+        echo "$cell with no GDS beside it should stop with can't read, gave exit $status"
+        failed=1
+    fi
+done
+
+# the same sizes whole draw the cells, each after those it reads
 rm -rf "$work/gds"
 for cell in sca_cell sr_cell pc_cell bank_bias; do
     draw "$sizes" "$cell"
