@@ -30,13 +30,25 @@ The cell passes DRC, LVS and extraction in the sign-off. Two copies side by side
 Layout of pc_cell
 -----------------
 
-``layout/pc_cell.tcl`` draws the enable row, which sits on ``sr_cell`` and is drawn as its plan upside down: the ``VDD`` rail at the bottom meets the top rail of ``sr_cell``, then come the PMOS row in the n-well, the PMOS channel, the token tracks, the NMOS channel with ``RST`` and ``ALLON``, the NMOS row and the ``VSS`` rail under the storage cell. At the pitch of 24.0 um it is 25.3 um tall, and the extraction adds 113 fF of wiring. The rows use 22.6 um of the 23.4 um between the margins, so the PMOS devices stand 0.4 um apart instead of 0.6 um to make room for the 6 um pull-up.
+``layout/pc_cell.tcl`` draws the enable row, which sits on ``sr_cell`` and is drawn as its plan upside down: the ``VDD`` rail at the bottom meets the top rail of ``sr_cell``, then come the PMOS row in the n-well, the PMOS channel, the token tracks, the NMOS channel with ``RST`` and ``ALLON``, the NMOS row and the ``VSS`` rail under the storage cell. At the pitch of 24.0 um it is 25.3 um tall, and the extraction adds 114 fF of wiring. The rows use 22.6 um of the 23.4 um between the margins, so the PMOS devices stand 0.4 um apart instead of 0.6 um to make room for the 6 um pull-up.
 
 The token tracks rotate, so that every slice is the same cell for any b, f and b_bias. Track j of the right-running group enters slice n at the left edge with token n-j and leaves at the right edge as track j+1, and the slice's own token comes up on the ``Q`` riser of ``sr_cell`` and leaves on track 1 to both sides. The left-running group is the mirror image, with f tracks. The look-behind input ``A`` is right-running track b at the left edge, the look-ahead input ``B`` is left-running track f at the right edge, and one more track runs the full length for the bias ``pc_cell`` at the bank's left end. The generator reads b, f and b_bias from the parameter set and stops with a message when b exceeds b_bias or a count is not a whole number.
 
-Only ``A`` and ``B`` carry port labels among the tracks. A track that passes through the cell joins its left and right ends into one net, and Magic keeps only one of two port labels on one net, so the sign-off's LVS would miss a pin. The ports of the cell are therefore those of the schematic, and the bank's ports sit at the track ends of its first and last slices. ``EN`` leaves on a metal4 riser at the top edge. The generator reads the x of the ``Q`` and ``RD`` risers from the drawn ``sr_cell``, lands on ``Q`` there, and keeps metal4 at least 0.5 um away from the ``RD`` column, so that ``RD`` can go straight up to the storage cell.
+Only ``A`` and ``B`` carry port labels among the tracks. A track that passes through the cell joins its left and right ends into one net, and Magic keeps only one of two port labels on one net, so the sign-off's LVS would miss a pin. The ports of the cell are therefore those of the schematic, and the bank's ports sit at the track ends of its first and last slices. The generator reads the x of the ``Q`` and ``RD`` risers from the drawn ``sr_cell`` and lands on ``Q`` there.
 
-The cell passes DRC, LVS (32 devices, 7 ports) and extraction in the sign-off, and DRC and LVS at both ends of the capacitor range. Drawn with b, f and b_bias of 1, 1 and 1, 2, 2 and 3, and 3, 4 and 6, it also passed DRC and LVS, and a KLayout connectivity run over stacked slices found token n-b on ``A`` and token n+f on ``B`` in each. About 12 right-running and 5 left-running tracks fit beside the ``Q`` riser at this pitch. Two faults of the storage row came to light on the way. Two ``sca_cell`` side by side fail the kit's deck at their common edge (hvi.2a and psdm.1), and the metal1 of the guard ring of ``sca_cell`` stops 0.3 um above its bottom edge, so it does not meet the ``VSS`` rail of ``pc_cell`` by abutment. Both stand in ``signoff/pending`` with the slice.
+``EN`` and ``RD`` go straight up on metal4 to their tracks in the NMOS channel of ``sca_cell``. Below those tracks ``sca_cell`` has metal4 in its risers at the left, in the top plate over the capacitor and in the bottom-plate strip at its right edge. The columns stand right of the strip, because beside the top plate every edge of ``EN`` or ``RD`` would couple into the storage node. ``sr_cell`` and ``pc_cell`` read that stretch from the drawn ``sca_cell`` (``draw::storage_window``), 0.3 um clear of the strip, and ``sr_cell`` places its ``RD`` riser in it. ``pc_cell`` keeps the ``RD`` column empty, with every riser centre 0.7 um from it, so its 0.4 um risers stay 0.3 um from ``RD``. ``EN`` runs from its riser on a metal3 jog under the NMOS row to a column 0.7 um beside ``RD``'s, or at the start of the stretch when ``RD`` stands further right, which adds 2 fF to ``EN``.
+
+============================== ======== ======== ========
+x in um                        100 fF   250 fF   400 fF
+============================== ======== ======== ========
+right edge of the strip        14.51    18.12    21.06
+``RD`` column                  18.94    18.94    21.59
+``EN`` column                  15.01    19.64    22.29
+============================== ======== ======== ========
+
+``tests/cases/slice_columns.sh`` stacks three slices of ``sr_cell``, ``pc_cell`` and ``sca_cell`` at the main sizes and both range ends, draws a straight metal4 column and a via3 for each of ``EN`` and ``RD``, and checks with KLayout that each column joins its two nets and no other and keeps 0.3 um from other metal4. With ``EN`` at 8.385 um, where it stood before, the column joined the top plate at all three sizes, and ``RD`` joined it at 400 fF (review finding R4-2).
+
+The cell passes DRC, LVS (32 devices, 7 ports) and extraction in the sign-off, and DRC and LVS at both ends of the capacitor range. Drawn with b, f and b_bias of 1, 1 and 1, 2, 2 and 3, 3, 4 and 6, and 1, 5 and 5, it is clean in Magic's DRC and netgen matches it to its schematic. ``tests/cases/token_tracks.sh`` draws it with those counts, stacks 16 slices of ``sr_cell`` and ``pc_cell`` and follows the nets with KLayout. ``A`` of slice n must carry token n-b and ``B`` token n+f, the first f and the last b_bias tokens must leave at the ends beside the tracks from ``TPREV`` and ``TNEXT``, and the bias track must run the whole row on no token and no port. The fault ``left_jog_shift`` moves the jogs of the left-running group by one jog pitch, which DRC and LVS of one cell do not see, and the test must fail on it. About 12 right-running and 5 left-running tracks fit beside the ``Q`` riser at this pitch. Two faults of the storage row came to light on the way. Two ``sca_cell`` side by side fail the kit's deck at their common edge (hvi.2a and psdm.1), and the metal1 of the guard ring of ``sca_cell`` stops 0.3 um above its bottom edge, so it does not meet the ``VSS`` rail of ``pc_cell`` by abutment. Both stand in ``signoff/pending`` with the slice.
 
 Layout of bank_bias
 -------------------
