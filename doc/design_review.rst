@@ -217,17 +217,19 @@ R4-1  serious  The slice's ``pc_cell`` abutted as the bias      A bias enable wi
                enable took tokens -1 and 0 instead of -2 and    b_bias and B on the bias track, tracks passing
                16 (b 1, f 1, b_bias 2), and its ``EN`` lies     straight, ``EN`` under ``BEN``
                2.4 um from ``BEN`` of ``bank_bias``
-R4-2  serious  A straight metal4 from the ``EN`` riser of       ``EN`` and ``RD`` on columns that ``sca_cell``   STATE_R4_2
-               ``pc_cell`` joins the top plate of ``sca_cell``  keeps free of metal4
-               at 100, 250 and 400 fF, and the ``RD`` column
-               joins it at 400 fF
+R4-2  serious  A straight metal4 from the ``EN`` riser of       ``EN`` and ``RD`` on columns that ``sca_cell``   ``sr_cell`` and ``pc_cell`` read the metal4 of the
+               ``pc_cell`` joins the top plate of ``sca_cell``  keeps free of metal4                             drawn ``sca_cell`` and put ``RD`` and ``EN`` in
+               at 100, 250 and 400 fF, and the ``RD`` column                                                     columns right of its bottom-plate strip (ab30850);
+               joins it at 400 fF                                                                                ``slice_columns.sh`` stacks three slices at 100, 250
+                                                                                                                 and 400 fF and checks that each column joins only its
+                                                                                                                 own nets
 R4-3  serious  The diode's ``VSS`` strap meets a track that     Tie the strap to the rail only beside the        pending as ``unbuilt:layout:bias_strap``; the note of
                ``sca_cell`` ties to its ring in every cell, so  diode, or budget the drop, and print the tail    ``bank_bias`` no longer claims R3-1
                it runs beside the rail; by hand about 2.3 mV,   currents of cells 0, 8 and 15 on the
                1.5 % of a tail, at mid-bank                     RC-extracted bank
-R4-4  minor    A ``pc_cell`` with its left-running jogs moved   A committed test that tiles slices and traces    STATE_R4_4
-               by one track passed Magic DRC and netgen matched the tokens on ``A`` and ``B``, with a planted
-               it to the correct cell                           fault
+R4-4  minor    A ``pc_cell`` with its left-running jogs moved   A committed test that tiles slices and traces    ``token_tracks.sh`` traces 16 slices at 1/1/2, 1/1/1,
+               by one track passed Magic DRC and netgen matched the tokens on ``A`` and ``B``, with a planted    2/2/3, 3/4/6 and 1/5/5, and catches the planted fault
+               it to the correct cell                           fault                                            ``left_jog_shift``, which passes DRC and LVS
 R4-5  minor    The ``bank_bias`` abutment test sampled          Check the common edge, or call it an alignment   renamed ``bank_bias_alignment.sh``; the missing
                ``sca_cell`` 0.35 um and 1.7 um inside its edge, check                                            contact stands in ``unbuilt:layout:storage_edges``
                where nothing meets
@@ -239,9 +241,10 @@ R4-7  minor    The two-bank deck stops for b, f and b_bias      Generate the cha
 R4-8  minor    The 0.1 % bound on the branch error samples one  Bound the error at every time from 25 ns after   STATE_R4_8
                instant, so a source that rings through zero at  the step to the next edge
                25 ns meets it
-R4-9  minor    The note gave the ``IREF`` wire's margin at      Sweep 0 to 0.9 pF with the drawn cell and state  STATE_R4_9
-               0.9 pF (3.1 ns), but with no wire the drawn      the least margin
-               ``bank_bias`` leaves 1.1 ns
+R4-9  minor    The note gave the ``IREF`` wire's margin at      Sweep 0 to 0.9 pF with the drawn cell and state  the sweep of 0 to 1.2 pF ran again with the drawn
+               0.9 pF (3.1 ns), but with no wire the drawn      the least margin                                 ``bank_bias``: the least margin is 1.0 ns with no wire
+               ``bank_bias`` leaves 1.1 ns                                                                       at ss_hot_low, and 0.9 pF holds at every corner
+                                                                                                                 (design note "Two banks on one IREF source")
 R4-10 minor    The R3-3 row pointed to a removed pending row,   Mend the text                                    mended in this table and in the design note of the
                and the note gave 0.5 um from the ``RD`` column                                                   power-cycling cells
                where 0.3 um is kept

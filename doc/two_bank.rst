@@ -50,7 +50,22 @@ Wire (pF) tt     ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low
 
 The table gives ``bias_on_ns`` in ns. The wire does not change the turn-off (``bias_off_ns`` 7.2 ns at tt with and without it).
 
-The table was taken with the schematic ``bank_bias``. With the drawn ``bank_bias`` and 0.9 pF, ``signoff sim signoff/characterise.toml bias_on_wire --at c_wire=0.9p`` on 5dc799f (2026-12-24) gave 54.0 ns, 47.8 ns, 56.4 ns, 62.4 ns and 56.7 ns at the five corners of the table, and 63.6 ns at ss_hot_high, the worst of the eight corners of the characterisation, so the statement of 0.9 pF holds with 3.1 ns to spare. The wire of ``VBIAS`` along the drawn bank is not in this bench yet.
+The table was taken with the schematic ``bank_bias``. The same sweep with the drawn ``bank_bias`` of 06e40d9 (``signoff sim signoff/characterise.toml bias_on_wire --at c_wire=0,0.3p,0.5p,0.7p,0.9p,0.98p,1.0p,1.2p``, 2026-12-24, at the eight corners of the characterisation) gave the following, with ss_hot_high, the slowest of the three corners outside CI, in the last column.
+
+========= ====== ============ ============ ============ ============ ============
+Wire (pF) tt     ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low   ss_hot_high
+========= ====== ============ ============ ============ ============ ============
+0         59.8   59.8         65.7         62.3         63.5         64.4
+0.3       50.6   52.9         60.2         51.5         57.0         54.2
+0.5       42.1   47.8         55.5         33.5         50.9         40.9
+0.7       38.6   32.8         36.6         50.3         15.4         49.6
+0.9       54.0   47.8         56.4         62.4         56.7         63.6
+0.98      58.1   53.6         63.5         66.2         62.2         67.8
+1.0       59.0   54.9         65.1         67.2         63.4         68.9
+1.2       67.7   65.8         78.4         75.9         74.4         78.4
+========= ====== ============ ============ ============ ============ ============
+
+Every wire from 0 to 0.9 pF still turns the bias on within 66.7 ns at every corner. The least margin is not at the stated wire but with none, 1.0 ns at ss_hot_low (65.7 ns), because the drawn cell is about 1 ns slower than its schematic. 0.98 pF no longer passes (67.8 ns at ss_hot_high), so 0.9 pF stays the statement, with 3.1 ns to spare at 0.9 pF itself. The wire of ``VBIAS`` along the drawn bank is not in this bench yet.
 
 The source model
 ----------------
