@@ -204,17 +204,23 @@ meas tran ib_after find ib at=$&t_after
 let a_branch_error_pct = abs(ia_after - ia_before)/abs(ia_before)*100
 let b_branch_error_pct = abs(ib_after - ib_before)/abs(ib_before)*100
 
-* the statement: held branch 25 ns after each step against its level before the next
+* the statement: the held branch's largest error against its settled current, from 25 ns
+* after each step until one period after it, the latest the next clock edge can come.
+* A point at 25 ns alone passes a source that rings through zero there.
 let t_on25 = tstep + 25n
+let t_on_edge = tstep + tclk
 let t_on_end = tstep_off - 10n
 let t_off25 = tstep_off + 25n
+let t_off_edge = tstep_off + tclk
 let t_off_end = tstop - 10n
-meas tran held_on25 find i(vheld) at=$&t_on25
 meas tran held_on find i(vheld) at=$&t_on_end
-meas tran held_off25 find i(vheld) at=$&t_off25
 meas tran held_off find i(vheld) at=$&t_off_end
-let branch_on_error_pct = abs(held_on25 - held_on)/abs(held_on)*100
-let branch_off_error_pct = abs(held_off25 - held_off)/abs(held_off)*100
+let held_on_error = abs(i(vheld) - held_on)
+let held_off_error = abs(i(vheld) - held_off)
+meas tran held_on_worst max held_on_error from=$&t_on25 to=$&t_on_edge
+meas tran held_off_worst max held_off_error from=$&t_off25 to=$&t_off_edge
+let branch_on_error_pct = held_on_worst/abs(held_on)*100
+let branch_off_error_pct = held_off_worst/abs(held_off)*100
 
 print a_kicked_first_error_mv a_kicked_last_error_mv b_kicked_error_mv worst_settle_mv
 print a_branch_error_pct b_branch_error_pct branch_on_error_pct branch_off_error_pct
