@@ -29,8 +29,9 @@ charge_share     0.25
 write_error      0.1e-3
 pedestal_max     8e-3
 
-# what the bank needs from its branch of the chip's IREF source: the branch's error 25 ns
-# after another branch on its gate line steps from zero to full current or back, and the wire on IREF
+# what the bank needs from its branch of the chip's IREF source: the branch's largest error
+# from 25 ns after another branch on its gate line steps from zero to full current or back
+# until the next clock edge, and the wire on IREF
 iref_step_error  1e-3
 iref_wire_cap    0.9e-12
 

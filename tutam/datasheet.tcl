@@ -296,7 +296,7 @@ proc tutam::datasheet {spec sizes rows templates design source {only {}}} {
         }
         lassign [dict get $pin_text $base] type direction text
         if {$base eq "IREF"} {
-            append text [format ". The bank needs the branch's current within %.3g %% 25 ns after another branch on its gate line steps from zero to full current or back to zero, and at most %.3g pF of wire from IREF to ground" \
+            append text [format ". The bank needs the branch's current within %.3g %% of its settled value at every time from 25 ns after another branch on its gate line steps from zero to full current or back to zero until the next clock edge, and at most %.3g pF of wire from IREF to ground" \
                              [expr {[dict get $spec iref_step_error] * 100}] [expr {[dict get $spec iref_wire_cap] * 1e12}]]
         }
         lappend lines "  $port:" "    description: [yaml_string $text]" "    type: $type" "    direction: $direction"

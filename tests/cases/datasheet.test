@@ -176,7 +176,7 @@ test datasheet-ports {the pins follow b_bias and f} -body {
 test datasheet-iref {the statement of the IREF source comes from the specification} -body {
     set odd $spec
     dict set odd iref_wire_cap 1.5e-12
-    regexp {within 0.1 % 25 ns after another branch.*at most 1.5 pF of wire} \
+    regexp {within 0.1 % of its settled value at every time from 25 ns after another branch.*until the next clock edge, and at most 1.5 pF of wire} \
         [tutam::datasheet $odd $sizes $rows $work/templates sca_bank16 test]
 } -result 1
 
