@@ -217,10 +217,24 @@ meas tran held_on find i(vheld) at=$&t_on_end
 meas tran held_off find i(vheld) at=$&t_off_end
 let held_on_error = abs(i(vheld) - held_on)
 let held_off_error = abs(i(vheld) - held_off)
-meas tran held_on_worst max held_on_error from=$&t_on25 to=$&t_on_edge
-meas tran held_off_worst max held_off_error from=$&t_off25 to=$&t_off_edge
-let branch_on_error_pct = held_on_worst/abs(held_on)*100
-let branch_off_error_pct = held_off_worst/abs(held_off)*100
+
+* meas max looks only at time points inside the window, so the ends are read as well.
+* The turn-off error is largest right at 25 ns, and the first point after it is lower.
+let held_worst = vector(3)
+meas tran held_on_first find held_on_error at=$&t_on25
+meas tran held_on_inside max held_on_error from=$&t_on25 to=$&t_on_edge
+meas tran held_on_last find held_on_error at=$&t_on_edge
+let held_worst[0] = held_on_first
+let held_worst[1] = held_on_inside
+let held_worst[2] = held_on_last
+let branch_on_error_pct = vecmax(held_worst)/abs(held_on)*100
+meas tran held_off_first find held_off_error at=$&t_off25
+meas tran held_off_inside max held_off_error from=$&t_off25 to=$&t_off_edge
+meas tran held_off_last find held_off_error at=$&t_off_edge
+let held_worst[0] = held_off_first
+let held_worst[1] = held_off_inside
+let held_worst[2] = held_off_last
+let branch_off_error_pct = vecmax(held_worst)/abs(held_off)*100
 
 print a_kicked_first_error_mv a_kicked_last_error_mv b_kicked_error_mv worst_settle_mv
 print a_branch_error_pct b_branch_error_pct branch_on_error_pct branch_off_error_pct
