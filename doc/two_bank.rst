@@ -11,10 +11,11 @@ Statement of the source
 ==================================== ========== ===================================================================
 Quantity                             Limit      Conditions
 ==================================== ========== ===================================================================
-error of one branch's current 25 ns  0.1 %      branch held at 1.2 V, another branch on the same gate line stepped
-after another branch steps from                 from zero to full current with the drain waveform of a bank whose
-zero to full current                            bias turns on (table below), 30 idle branches, error against the
-                                                settled current, at the five CI corners.
+largest error of one branch's        0.1 %      branch held at 1.2 V, another branch on the same gate line stepped
+current from 25 ns after another                from zero to full current with the drain waveform of a bank whose
+branch steps from zero to full                  bias turns on (table below), 30 idle branches, error against the
+current until the next clock edge               settled current at every time from 25 ns after the step to one
+                                                clock period (66.7 ns) after it, at the five CI corners.
                                                 The same limit holds for the step back to zero (drain to ``VDD`` in
                                                 2 ns)
 wire capacitance from the bank's     0.9 pF     ``bias_on`` bench with the wire on ``IREF``, 16 extracted
@@ -31,7 +32,7 @@ Drain    VDD    0.1 V  0.35 V 0.58 V 0.86 V 1.04 V 1.16 V
 
 We use this waveform rather than an ideal step to 1.2 V because the slow climb matters. It keeps pulling the gate line back up through the branch's overlap capacitance for several tens of ns.
 
-**How much the bank tolerates.** The bound comes from the kicked reads of the two-bank bench with a 1:1 master (``--at ratio=1``), a source that sits at the statement: 0.082 % to 0.124 % after the turn-on and 0.046 % to 0.0995 % after the turn-off over the five corners (Results below). Its kicked reads stay within 0.49 mV at 30 ns, a quarter of the 2 mV row. Against the same reads with the model, whose errors are 0.04 % and under 0.0002 %, the 1:1 master moved bank A's cell 14 by up to 0.36 mV and bank B's cell 0 by up to 0.49 mV. That is 4 mV to 5 mV per percent of turn-off error for cell 0 at every corner, and 0.6 mV to 8.6 mV per percent of turn-on error for cell 14, the most at ff_hot_high. Cell 15 of bank A did not move, because the step is almost 100 ns old by its 30 ns point. If we take the steepest slope from zero, a kicked read with 0.21 mV of its own settling error reaches 2 mV at about 0.2 % of branch error, and at 0.1 % it reads at most about 1.1 mV. The weak sources of the sensitivity runs cost less per percent (1.1 mV to 1.6 mV at 1.5 %), so that estimate is on the safe side. The bank therefore tolerates about 0.2 % on the schematic with nothing left for extraction, and the statement keeps 0.1 %, which leaves at least 0.9 mV of the 2 mV to extraction and the ``IREF`` wire (the wire alone raised bank B's cell 0 to 0.57 mV with the model). The limit holds for both steps, because the read of bank B's cell f - 1 lands on the step back to zero and is the largest kicked read at four of the five corners. The figure at 25 ns is a screen rather than a guarantee, as the spread of cell 14's slope shows, so a chip team that builds another kind of source should also run it in the two-bank bench.
+**How much the bank tolerates.** The bound comes from the kicked reads of the two-bank bench with a 1:1 master (``--at ratio=1``), a source near the statement: 0.082 % to 0.124 % after the turn-on and 0.046 % to 0.0995 % after the turn-off at 25 ns over the five corners, and 0.118 % to 0.137 % after the turn-on over the window of the statement (Results below). Its kicked reads stay within 0.49 mV at 30 ns, a quarter of the 2 mV row. Against the same reads with the model, whose errors are 0.04 % and under 0.0002 %, the 1:1 master moved bank A's cell 14 by up to 0.36 mV and bank B's cell 0 by up to 0.49 mV. That is 4 mV to 5 mV per percent of turn-off error for cell 0 at every corner, and 0.6 mV to 8.6 mV per percent of turn-on error for cell 14, the most at ff_hot_high. Cell 15 of bank A did not move, because the step is almost 100 ns old by its 30 ns point. If we take the steepest slope from zero, a kicked read with 0.21 mV of its own settling error reaches 2 mV at about 0.2 % of branch error, and at 0.1 % it reads at most about 1.1 mV. The weak sources of the sensitivity runs cost less per percent (1.1 mV to 1.6 mV at 1.5 %), so that estimate is on the safe side. The slopes are per percent of the error at 25 ns, and a source that meets the bound over the whole window also meets it at 25 ns, so the estimate holds for the statement as it now reads. The bank therefore tolerates about 0.2 % on the schematic with nothing left for extraction, and the statement keeps 0.1 %, which leaves at least 0.9 mV of the 2 mV to extraction and the ``IREF`` wire (the wire alone raised bank B's cell 0 to 0.57 mV with the model). The limit holds for both steps, because the read of bank B's cell f - 1 lands on the step back to zero and is the largest kicked read at four of the five corners. The bound is a screen rather than a guarantee, as the spread of cell 14's slope shows, so a chip team that builds another kind of source should also run it in the two-bank bench.
 
 **Wire capacitance.** The wire is charged to ``VDD`` while the bank is idle and shares its charge with the bias line when the bias turns on. Up to about 0.7 pF this charge helps, and the turn-on gets faster, down to 21 ns to 31 ns at 0.5 pF to 0.7 pF depending on the corner. Beyond that the line overshoots and must be pulled back through the diode, and at 1.0 pF ff_hot_high takes 67.0 ns, past the 66.7 ns that b_bias = 2 leaves the bias. The largest wire measured to pass at every corner is 0.98 pF (66.1 ns at ff_hot_high), and the statement keeps 0.9 pF (62.3 ns at ff_hot_high). A wire that pushes the turn-on past 66.7 ns needs b_bias = 3, which means a new parameter set and a rebuilt bank.
 
@@ -114,7 +115,8 @@ b_kicked_error_mv       read of cell f - 1 of bank B, on the edge where the bias
 worst_settle_mv         worst of the 32 reads
 a_branch_error_pct      bank A's branch 25 ns after bank B's bias enable rises, against 1 ns before
 b_branch_error_pct      bank B's branch 25 ns after bank A's bias enable falls, against 1 ns before
-branch_on_error_pct     the statement's first figure, measured on the probe
+branch_on_error_pct     the statement's first figure on the probe, the held branch's largest error
+                        from 25 ns after the step to one period after it
 branch_off_error_pct    the same after the step back to zero current
 ======================= ==========================================================================
 
@@ -122,6 +124,31 @@ The deck takes the cell numbers from b_bias and f of the parameter set, like the
 
 Results
 -------
+
+Branch error over the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The branch figures used to be read at one instant, 25 ns after the step, and a source whose error rings through zero there would pass and still disturb the read at 30 ns. The deck of 9cee013 therefore takes the largest error from 25 ns after each step to one period after it, the latest the next clock edge can come. It ran on 2026-12-24 on the schematics, one corner to a run and three runs at a time, as in
+
+.. code-block:: sh
+
+   signoff sim signoff/characterise.toml two_bank --schematic --corner tt -j 1 --out build/runs/m_tt
+   signoff sim signoff/characterise.toml two_bank --schematic --corner tt --at ratio=1 -j 1 --out build/runs/r1_tt
+
+and the same at ss_cold_low, ss_hot_low, ff_hot_high and ff_hot_low.
+
+===================== ====== ====== ======= ============ ============ ============ ============
+Figure                Source Limit  tt      ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low
+===================== ====== ====== ======= ============ ============ ============ ============
+branch_on_error_pct   model  < 0.1  0.0381  0.0368       0.0370       0.0397       0.0400
+branch_off_error_pct  model  < 0.1  0.00011 0.00007      0.00014      0.00018      0.00014
+branch_on_error_pct   1:1    < 0.1  0.135   0.137        0.118        0.123        0.131
+branch_off_error_pct  1:1    < 0.1  0.0632  0.0457       0.0821       0.0996       0.0824
+===================== ====== ====== ======= ============ ============ ============ ============
+
+The model's turn-on error is largest right at 25 ns, so its figure is the one at 25 ns, and the model meets both rows at every corner with more than half the bound to spare. The 1:1 master's turn-on error is largest 30 ns after the step, where the drain waveform bends, and at 0.118 % to 0.137 % it now misses the bound at all five corners instead of at tt and ss_cold_low. Its turn-off error is also largest at 25 ns and did not change. Only the branch measures changed, so the kicked reads, the worst reads and the two in-bench branch figures equal those of the tables below to their printed digits. The kicked reads stay within 0.49 mV with the 1:1 master and 0.22 mV with the model, and the worst read is bank A's cell 0 at ss_hot_low, 1.07 mV with the 1:1 master and 1.00 mV with the model. The tables below give the branch figures at 25 ns.
+
+**Check by hand.** A scratch copy of the deck of 0a667e1 also printed the held current every 2.5 ns in both windows and ran on 2026-12-24 at tt with the 1:1 master, from a scratch configuration that adds it as a bench. The settled current is 41.3698 uA. After the turn-on the current reads 41.3234 uA at 25 ns, 41.3141 uA at 30 ns and 41.3226 uA at 32.5 ns, and the error at 30 ns, 0.0557 uA or 0.1346 %, is the largest in the window, as the deck printed (0.13462). After the turn-off it climbs from 41.3437 uA at 25 ns, 0.0632 % below the settled current, and the deck of 9cee013 printed 0.063243. The deck of 0a667e1 printed 0.0589 % there, because ``meas max`` looks only at the time points inside the window and the first one came 0.35 ns after its start, so the deck now reads both ends of the window as well.
 
 Kicked reads
 ~~~~~~~~~~~~
