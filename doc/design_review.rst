@@ -238,9 +238,12 @@ R4-6  minor    ``VBIAS`` runs 0.35 um from ``TD`` in every      ``VBIAS`` betwee
                shielded
 R4-7  minor    The two-bank deck stops for b, f and b_bias      Generate the chain from b_bias and f             pending as ``unbuilt:bench:two_bank_general``
                other than 1, 1 and 2
-R4-8  minor    The 0.1 % bound on the branch error samples one  Bound the error at every time from 25 ns after   STATE_R4_8
-               instant, so a source that rings through zero at  the step to the next edge
-               25 ns meets it
+R4-8  minor    The 0.1 % bound on the branch error samples one  Bound the error at every time from 25 ns after   the branch error is now the largest over 25 ns after
+               instant, so a source that rings through zero at  the step to the next edge                        the step to one period after it (0a667e1, 9cee013),
+               25 ns meets it                                                                                    and the datasheet states the bound so; the source
+                                                                                                                 model gives at most 0.040 % and 0.0002 %, and the 1:1
+                                                                                                                 master now misses the step up at all five corners
+                                                                                                                 (0.118 % to 0.137 %)
 R4-9  minor    The note gave the ``IREF`` wire's margin at      Sweep 0 to 0.9 pF with the drawn cell and state  the sweep of 0 to 1.2 pF ran again with the drawn
                0.9 pF (3.1 ns), but with no wire the drawn      the least margin                                 ``bank_bias``: the least margin is 1.0 ns with no wire
                ``bank_bias`` leaves 1.1 ns                                                                       at ss_hot_low, and 0.9 pF holds at every corner
