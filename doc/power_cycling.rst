@@ -83,21 +83,21 @@ In ``timing`` a read switch counts as open once its NMOS gate ``RDN`` is below 1
 Timing
 ------
 
-The sign-off of the clean-clone CI of 06e40d9 (2026-12-24) gave the following, with every cell of the benches extracted. ``shift_errors``, ``shift_errors_30mhz`` and ``toggle_errors`` were 0 at every corner.
+The sign-off of the clean-clone CI of 33a3b4e (2026-12-24) gave the following, with every cell of the benches extracted. ``shift_errors``, ``shift_errors_30mhz`` and ``toggle_errors`` were 0 at every corner.
 
 ====================== ============ ============ ============ ============ ============
 Figure                 tt           ss_cold_low  ss_hot_low   ff_hot_high  ff_hot_low
 ====================== ============ ============ ============ ============ ============
-t_enable_off (ns)      5.15         6.07         7.10         4.82         5.97
+t_enable_off (ns)      5.16         6.09         7.12         4.83         5.98
 t_holdoff (ns)         2.47         2.87         3.31         2.32         2.74
-enable margin (ns)     2.68         3.20         3.79         2.50         3.23
+enable margin (ns)     2.69         3.22         3.81         2.51         3.25
 read gap (ns)          1.32         1.51         2.14         1.37         1.87
 t_on (ns)              18.0         18.6         21.0         18.5         19.9
 t_on_bias (ns)         59.7         59.5         65.6         62.1         63.3
 idle tail (nA)         0.47         0.49         0.58         0.73         0.72
 ====================== ============ ============ ============ ============ ============
 
-The slowest turn-on is 21.0 ns at ss_hot_low, inside one period, so b = 1. The enable of cell n falls at least 2.50 ns after its read switch has opened (ff_hot_high), so the clamp never pulls the column while cell n+1 settles it, and f = 1. The drawn ``pc_cell`` holds the enable about 2 ns longer than its schematic did (3.11 ns at tt beside the extracted ``sr_cell``), because its 113 fF of wiring slows the long pull-up and the buffer, and the margin grew from 0.45 ns to 2.50 ns at its worst corner. The read gate of ``sca_cell`` opens the switch of cell n 0.23 ns to 0.34 ns later and closes that of cell n+1 0.66 ns to 0.95 ns later, which widens the read gap and shortens the read. The bias line needs 65.6 ns at ss_hot_low with the drawn ``bank_bias``, 1.0 ns more than with its schematic, so b_bias = ceil(65.6 / 66.7) + b = 2 with 1.1 ns to spare. The ``VBIAS`` wire along the bank is not in this bench yet, and the architecture expects about 90 fF of it, so b_bias may grow to 3 on the extracted bank (``unbuilt:check:b_bias``). The time also depends strongly on the capacitance of the ``IREF`` wire, which the datasheet bounds (design note "Two banks on one IREF source").
+The slowest turn-on is 21.0 ns at ss_hot_low, inside one period, so b = 1. The enable of cell n falls at least 2.51 ns after its read switch has opened (ff_hot_high), so the clamp never pulls the column while cell n+1 settles it, and f = 1. The drawn ``pc_cell`` holds the enable 1.4 ns to 2.2 ns longer than its schematic, because its 114 fF of wiring slows the long pull-up and the buffer. With the schematic ``pc_cell`` beside the other extracted cells, a ``signoff sim`` run of ``timing`` on 2026-12-24 gave an enable margin of 1.11 ns to 1.62 ns, and the drawn cell gives 2.51 ns to 3.81 ns. The read gate of ``sca_cell`` opens the switch of cell n 0.23 ns to 0.34 ns later and closes that of cell n+1 0.66 ns to 0.95 ns later, which widens the read gap and shortens the read. The bias line needs 65.6 ns at ss_hot_low with the drawn ``bank_bias``, 1.0 ns more than with its schematic, so b_bias = ceil(65.6 / 66.7) + b = 2 with 1.1 ns to spare. The ``VBIAS`` wire along the bank is not in this bench yet, and the architecture expects about 90 fF of it, so b_bias may grow to 3 on the extracted bank (``unbuilt:check:b_bias``). The time also depends strongly on the capacitance of the ``IREF`` wire, which the datasheet bounds (design note "Two banks on one IREF source").
 
 The turn-on of a buffer is not set by the logic but by the bias line and the column. When ``EN`` rises, the drain of the tail jumps from near ``VSS`` to about 2 V and kicks ``VBIAS`` up through the tail's gate-drain capacitance, by 60 mV at tt in a run of the ``timing`` deck with the schematic ``sca_cell`` and its waveforms written out. The follower source follows the tail current and rings for several ns before it is within 1 mV. The same kick reaches the cell that is being read at that edge. At the same edge the cell before reads onto the column, and a full-scale fall of the column reaches the turning-on source through the capacitance of its open read switch. In a run at tt with the waveforms written out, the source of cell 2 rose 3.9 mV above its final level 15 ns after the edge and was back within 1 mV after 17.5 ns. Until 2026-12-24 the deck had no cell 0, so the column floated until edge 2 and its level came from the operating point. On the schematic that level was near 0 V, the first step was small, and t_on read 8 to 10 ns. With the extracted ``sr_cell`` it was 3.3 V, and t_on read 16 to 22 ns. Cell 0 now reads in period 1 and leaves a full-scale fall for edge 2, as in the bank, whose ``turn_on_ns`` row reads 18 to 21 ns. The bank's read bench includes it, and its worst readout error at 30 ns is 0.43 mV (design note "The 16-cell bank").
 
