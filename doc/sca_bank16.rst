@@ -222,5 +222,5 @@ CI wall time           4317 s     2829 s     2644 s     2513 s
 
 A clean clone of 782f478, with the drawn ``sr_cell``, the range check and the 100 ns hold step, ran pinned to cores 0 and 1 on 2026-12-24, beside a second clean clone on cores 2 to 7 and a few short simulations of other work that were not pinned. It ended green in 2644 s, 44 minutes, inside the 45-minute aim of the budget. Its spec check took about as long as that of e907fe2, although the read and hold benches became cheaper; the time of each bench inside that run was not measured. Until then CI ended in 47 minutes on two cores (e907fe2), inside the 60 minutes of the budget and 2 minutes over its 45-minute aim. After the spec check the faults take longest. Each simulated fault runs its bench at the five corners one after another, and the power bench of ``or_lookahead``, about 250 s a corner on the default solver, sets their time. An earlier run of f21904d, pinned to cores 0 and 1 while six simulations of this work shared the other cores, took 5138 s.
 
-A clean clone of e3793c6, with the drawn ``pc_cell`` and ``bank_bias`` in the timing, toggle and bias benches and in the range check, and the token-track fault, ran pinned to cores 0 and 1 on 2026-12-24 and ended green in 2513 s, 42 minutes. For most of that time a second clean clone ran pinned to cores 2 to 7, and for its first ten minutes a few two-bank simulations of other work ran beside it, most of them moved to cores 2 to 7 but not all. The spec check took 182 s less than at 782f478, although every cell of the timing bench is now extracted, because the enable of 32 transistors made the bank benches cheaper. The later commits up to the one that closes this work changed documents, the two-bank deck outside CI and the wording of the datasheet, and no bench or layout of CI.
+A clean clone of e3793c6, with the drawn ``pc_cell`` and ``bank_bias`` in the timing, toggle and bias benches and in the range check, and the token-track fault, ran pinned to cores 0 and 1 on 2026-12-24 and ended green in 2513 s, 42 minutes. For most of that time a second clean clone ran pinned to cores 2 to 7, and for its first ten minutes a few two-bank simulations of other work ran beside it, most of them moved to cores 2 to 7 but not all. The spec check took 182 s less than at 782f478, although every cell of the timing bench is now extracted, most likely because the enable of 32 transistors made the bank benches cheaper; the time of each bench inside the run was not measured. The later commits up to the one that closes this work changed documents, the two-bank deck outside CI and the wording of the datasheet, and no bench or layout of CI.
 
