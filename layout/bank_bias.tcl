@@ -168,9 +168,9 @@ draw::rail 0 $vss_y0 $width $vss_y1 $vss_y0 $vss_y1 $leg mvpsubdiff mvpsubdiffco
 draw::rail 0 $vdd_y0 $width $vdd_y1 $vdd_y0 $vdd_y1 $leg mvnsubdiff mvnsubdiffcont
 paint_box nwell 0 $well_y0 $width $well_y1
 
-# The strap meets the rail at the right edge, where sca_cell's VSS track starts, so that
-# the diode's source sees the potential of the tails' sources. The shields are tied to
-# the strap beside it.
+# The strap meets the rail only at the right edge, where sca_cell's VSS track starts.
+# sca_cell ties that track to its ring in every cell, so in a bank the strap still runs
+# beside the rail. The shields are tied to the strap beside it.
 set junction [expr {$tap_right + $leg / 2}]
 via1_at $junction [expr {$n_top - 0.3}]
 draw::stub $junction [expr {$n_top - 0.3}] $strap_y $stub_w

@@ -3,66 +3,49 @@
 # short of its left edge, so the two do not touch yet.
 set -euo pipefail
 python=${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module}
-"$python" - build/gds build/range/100f/gds build/range/400f/gds <<'EOF'
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+failed=0
+
+# expect VERDICT FINDING FOLDER..., FINDING a fixed string of a FAIL
+expect() {
+    local verdict=$1 finding=$2 status=0
+    shift 2
+    "$python" tests/cases/bank_bias_alignment.py "$@" > "$work/out" 2>&1 || status=$?
+    local last
+    last=$(tail -n 1 "$work/out")
+    if [ "$verdict" = PASS ]; then
+        [ "$status" -eq 0 ] && [ "$last" = "bank_bias alignment: PASS" ] && return
+    else
+        [ "$status" -ne 0 ] && grep -qF -- "$finding" "$work/out" && return
+    fi
+    echo "bank_bias_alignment.py $* should give $verdict ${finding:+($finding)}, gave exit $status:"
+    sed 's/^/    /' "$work/out"
+    failed=1
+}
+
+expect PASS "" build/gds build/range/100f/gds build/range/400f/gds
+
+# the tracks of bank_bias one grid step, 5 nm, above those of sca_cell
+mkdir "$work/shifted"
+cp build/gds/sca_cell.gds "$work/shifted/"
+"$python" - build/gds/bank_bias.gds "$work/shifted/bank_bias.gds" <<'PYTHON'
 import sys
 import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+metal3 = layout.find_layer(70, 20)
+layout.cell("bank_bias").shapes(metal3).transform(db.DTrans(0, 0.005))
+layout.write(sys.argv[2])
+PYTHON
+expect FAIL "metal3 at the right edge" "$work/shifted"
 
-NWELL, MET1, MET3 = (64, 20), (68, 20), (70, 20)
+# inputs that cannot be checked
+expect FAIL "cannot read it" "$work/missing"
+mkdir "$work/garbled"
+cp build/gds/sca_cell.gds "$work/garbled/"
+head -c 700 build/gds/bank_bias.gds > "$work/garbled/bank_bias.gds"
+expect FAIL "cannot read it" "$work/garbled"
+expect FAIL "usage"
 
-
-class Cell:
-    def __init__(self, folder, name):
-        self.layout = db.Layout()
-        self.layout.read(f"{folder}/{name}.gds")
-        self.top = self.layout.cell(name)
-        self.dbu = self.layout.dbu
-        self.box = self.top.dbbox()
-
-    # y spans of the merged shapes of a layer that cross the vertical line at x
-    def spans(self, layer, x):
-        index = self.layout.find_layer(*layer)
-        if index is None:
-            return []
-        shapes = db.Region(self.top.begin_shapes_rec(index)).merged()
-        line = db.Region(db.Box(round(x / self.dbu), -10**9, round(x / self.dbu) + 1, 10**9))
-        return sorted((round(p.bbox().bottom * self.dbu, 3), round(p.bbox().top * self.dbu, 3))
-                      for p in (shapes & line).each())
-
-    def label(self, text):
-        for index in self.layout.layer_indexes():
-            for shape in self.top.shapes(index).each():
-                if shape.is_text() and shape.text.string == text:
-                    return shape.text.x * self.dbu, shape.text.y * self.dbu
-        raise SystemExit(f"sca_cell has no label {text}")
-
-
-failed = 0
-for folder in sys.argv[1:]:
-    bias = Cell(folder, "bank_bias")
-    storage = Cell(folder, "sca_cell")
-    edge = bias.box.right - 0.01
-    found = []
-
-    if abs(bias.box.top - storage.box.top) > 1e-3:
-        found.append(f"top edge at {bias.box.top}, sca_cell's at {storage.box.top}")
-    if bias.spans(NWELL, edge) != storage.spans(NWELL, 0.01):
-        found.append(f"n-well {bias.spans(NWELL, edge)}, sca_cell's {storage.spans(NWELL, 0.01)}")
-
-    # the tails' VSS track is the lowest of the channel, and VBIAS carries its label
-    tracks = storage.spans(MET3, 0.35)
-    _, y = storage.label("VBIAS")
-    wanted = [tracks[0]] + [span for span in tracks if span[0] < y < span[1]]
-    if bias.spans(MET3, edge) != wanted:
-        found.append(f"metal3 at the right edge {bias.spans(MET3, edge)}, sca_cell's VSS and VBIAS tracks {wanted}")
-
-    # the rails: the guard ring's bottom leg and the n-tap strip
-    x, _ = storage.label("VDD")
-    rails = [storage.spans(MET1, storage.box.center().x)[0], storage.spans(MET1, x)[-1]]
-    if bias.spans(MET1, edge) != rails:
-        found.append(f"metal1 at the right edge {bias.spans(MET1, edge)}, sca_cell's rails {rails}")
-
-    for finding in found:
-        print(f"bank_bias in {folder}: {finding}")
-    failed |= bool(found)
-sys.exit(failed)
-EOF
+exit $failed

@@ -1,0 +1,72 @@
+# bank_bias against sca_cell at the right edge, for bank_bias_alignment.sh
+import sys
+import klayout.db as db
+
+NWELL, MET1, MET3 = (64, 20), (68, 20), (70, 20)
+
+
+class Cell:
+    def __init__(self, folder, name):
+        self.layout = db.Layout()
+        self.layout.read(f"{folder}/{name}.gds")
+        self.top = self.layout.cell(name)
+        if self.top is None:
+            raise RuntimeError(f"{folder}/{name}.gds has no cell {name}")
+        self.dbu = self.layout.dbu
+        self.box = self.top.dbbox()
+
+    # y spans of the merged shapes of a layer that cross the vertical line at x
+    def spans(self, layer, x):
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            return []
+        shapes = db.Region(self.top.begin_shapes_rec(index)).merged()
+        line = db.Region(db.Box(round(x / self.dbu), -10**9, round(x / self.dbu) + 1, 10**9))
+        return sorted((round(p.bbox().bottom * self.dbu, 3), round(p.bbox().top * self.dbu, 3))
+                      for p in (shapes & line).each())
+
+    def label(self, text):
+        for index in self.layout.layer_indexes():
+            for shape in self.top.shapes(index).each():
+                if shape.is_text() and shape.text.string == text:
+                    return shape.text.x * self.dbu, shape.text.y * self.dbu
+        raise SystemExit(f"sca_cell has no label {text}")
+
+
+if len(sys.argv) < 2:
+    sys.exit("usage: bank_bias_alignment.py FOLDER...")
+failed = 0
+for folder in sys.argv[1:]:
+    try:
+        bias = Cell(folder, "bank_bias")
+        storage = Cell(folder, "sca_cell")
+    except RuntimeError as error:
+        print(f"bank_bias in {folder}: cannot read it: {str(error).splitlines()[0]}")
+        failed = 1
+        continue
+    edge = bias.box.right - 0.01
+    found = []
+
+    if abs(bias.box.top - storage.box.top) > 1e-3:
+        found.append(f"top edge at {bias.box.top}, sca_cell's at {storage.box.top}")
+    if bias.spans(NWELL, edge) != storage.spans(NWELL, 0.01):
+        found.append(f"n-well {bias.spans(NWELL, edge)}, sca_cell's {storage.spans(NWELL, 0.01)}")
+
+    # the tails' VSS track is the lowest of the channel, and VBIAS carries its label
+    tracks = storage.spans(MET3, 0.35)
+    _, y = storage.label("VBIAS")
+    wanted = [tracks[0]] + [span for span in tracks if span[0] < y < span[1]]
+    if bias.spans(MET3, edge) != wanted:
+        found.append(f"metal3 at the right edge {bias.spans(MET3, edge)}, sca_cell's VSS and VBIAS tracks {wanted}")
+
+    # the rails: the guard ring's bottom leg and the n-tap strip
+    x, _ = storage.label("VDD")
+    rails = [storage.spans(MET1, storage.box.center().x)[0], storage.spans(MET1, x)[-1]]
+    if bias.spans(MET1, edge) != rails:
+        found.append(f"metal1 at the right edge {bias.spans(MET1, edge)}, sca_cell's rails {rails}")
+
+    for finding in found:
+        print(f"bank_bias in {folder}: {finding}")
+    failed |= bool(found)
+print("bank_bias alignment: FAIL" if failed else "bank_bias alignment: PASS")
+sys.exit(failed)
