@@ -30,7 +30,7 @@ The cell passes DRC, LVS and extraction in the sign-off. Two copies side by side
 Layout of pc_cell
 -----------------
 
-``layout/pc_cell.tcl`` draws the enable row, which sits on ``sr_cell`` and is drawn as its plan upside down: the ``VDD`` rail at the bottom meets the top rail of ``sr_cell``, then come the PMOS row in the n-well, the PMOS channel, the token tracks, the NMOS channel with ``RST`` and ``ALLON``, the NMOS row and the ``VSS`` rail under the storage cell. At the pitch of 24.0 um it is 25.3 um tall, and the extraction adds 114 fF of wiring. The rows use 22.6 um of the 23.4 um between the margins, so the PMOS devices stand 0.4 um apart instead of 0.6 um to make room for the 6 um pull-up.
+``layout/pc_cell.tcl`` draws the enable row, which sits on ``sr_cell`` and is drawn as its plan upside down: the ``VDD`` rail at the bottom meets the top rail of ``sr_cell``, then come the PMOS row in the n-well, the PMOS channel, the token tracks, the NMOS channel with ``RST`` and ``ALLON``, the NMOS row and the ``VSS`` rail under the storage cell. At the pitch of 24.0 um it is 25.3 um tall, and the extraction in the sign-off of 33a3b4e adds 114 fF of wiring. The rows use 22.6 um of the 23.4 um between the margins, so the PMOS devices stand 0.4 um apart instead of 0.6 um to make room for the 6 um pull-up.
 
 The token tracks rotate, so that every slice is the same cell for any b, f and b_bias. Track j of the right-running group enters slice n at the left edge with token n-j and leaves at the right edge as track j+1, and the slice's own token comes up on the ``Q`` riser of ``sr_cell`` and leaves on track 1 to both sides. The left-running group is the mirror image, with f tracks. The look-behind input ``A`` is right-running track b at the left edge, the look-ahead input ``B`` is left-running track f at the right edge, and one more track runs the full length for the bias ``pc_cell`` at the bank's left end. The generator reads b, f and b_bias from the parameter set and stops with a message when b exceeds b_bias or a count is not a whole number.
 
@@ -55,7 +55,7 @@ Layout of bank_bias
 
 ``layout/bank_bias.tcl`` draws the cell that stands left of the storage row of slice 0, 14.0 um wide at the height of ``sca_cell`` (52.1 um at the present sizes), with its ``VSS`` rail, n-well and ``VDD`` rail where ``sca_cell`` has them. ``VBIAS`` leaves at the right edge at the height of the ``VBIAS`` track of ``sca_cell``, between two ``VSS`` shields. The diode's source does not go to the nearest rail. It leaves on a strap of its own at the height of the ``VSS`` track of ``sca_cell``, where the tails' sources are, and joins the rail only at the right edge. That alone does not meet review finding R3-1, because ``sca_cell`` ties its ``VSS`` track to its guard ring in every cell, so in a bank the strap runs beside the rail and is tied to it in every slice. By a hand estimate of the fourth review round (about 1.8 ohm of ring and track per slice, two tails of 158 uA at mid-bank, the rail fed from both ends), a tail at mid-bank sees about 2.3 mV less than the diode, about 1.5 % of its current. The strap must be tied to the rail only beside the diode, or the drop budgeted, and the tail currents of cells 0, 8 and 15 printed on the RC-extracted bank. This stands in ``signoff/pending`` with the bank. The diode is drawn like a tail, two fingers of 3.31 um against 3.3125 um in the schematic, because the kit's generator rounds a finger to 10 nm. ``IREF`` is at the left end of its track and ``BEN`` at the bottom edge, for the bias ``pc_cell`` below. The test ``tests/cases/bank_bias_alignment.sh`` checks at the present sizes and both ends of the range that the cell has the height, n-well and rails of ``sca_cell`` and that its strap and ``VBIAS`` lie at the heights of the tracks of ``sca_cell``. It checks the heights only, because nothing meets by abutment yet (below).
 
-The cell passes DRC, LVS (5 devices, 5 ports) and extraction, with 40.5 fF of wiring, of which about 7.5 fF load ``VBIAS``. Two gaps remain for the bank. The tracks and guard ring of ``sca_cell`` start 0.3 um inside its left edge and its ``VDD`` rail 1.45 um inside, so nothing meets by abutment yet, and in ``sca_cell`` ``VBIAS`` runs between ``TD`` and ``IN`` rather than between ``VSS`` wires, so only the piece inside ``bank_bias`` is shielded. Both are for the bank layout.
+The cell passes DRC, LVS (5 devices, 5 ports) and extraction in the sign-off of the clean-clone CI of 33a3b4e, with 40.5 fF of wiring, of which 7.5 fF load ``VBIAS`` (``signoff extract`` of 4de99b9, whose drawing of the cell is that of 33a3b4e). Two gaps remain for the bank. The tracks and guard ring of ``sca_cell`` start 0.3 um inside its left edge and its ``VDD`` rail 1.45 um inside, so nothing meets by abutment yet, and in ``sca_cell`` ``VBIAS`` runs between ``TD`` and ``IN`` rather than between ``VSS`` wires, so only the piece inside ``bank_bias`` is shielded. Both are for the bank layout.
 
 Benches
 -------
