@@ -9,7 +9,7 @@ SIZES := build/sizes/$(DESIGN).tcl
 CELLS := sca_cell sr_cell pc_cell bank_bias sca_slice
 BANK := build/xschem/bank
 GENERATED := $(DESIGN) sca_leadin sca_leadout
-DRAWN := sca_cell sr_cell pc_cell bank_bias
+DRAWN := sca_cell sr_cell pc_cell bank_bias sca_slice
 RING_CELLS := sca_cell
 PYTHON_EXE ?= python3
 CONFIG := signoff/tutam.toml signoff/tutam.limits.toml
@@ -73,6 +73,7 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl tutam/sizes.tcl $(SIZES)
 # their risers to sca_cell clear of the metal4 in sca_cell's GDS
 build/gds/sr_cell.gds: build/gds/sca_cell.gds
 build/gds/pc_cell.gds: build/gds/sr_cell.gds build/gds/sca_cell.gds
+build/gds/sca_slice.gds: build/gds/sr_cell.gds build/gds/pc_cell.gds build/gds/sca_cell.gds
 
 # The ends of the next release's capacitor range, from the committed parameter sets
 # of spec/sizes/: every drawn cell and its netlist, for signoff/range.toml.
@@ -93,6 +94,7 @@ build/range/$(1)/gds/%.gds: layout/%.tcl layout/draw.tcl tutam/sizes.tcl spec/si
 
 build/range/$(1)/gds/sr_cell.gds: build/range/$(1)/gds/sca_cell.gds
 build/range/$(1)/gds/pc_cell.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/sca_cell.gds
+build/range/$(1)/gds/sca_slice.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/pc_cell.gds build/range/$(1)/gds/sca_cell.gds
 endef
 $(foreach end,$(RANGE_ENDS),$(eval $(call range_end,$(end))))
 

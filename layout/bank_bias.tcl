@@ -159,12 +159,14 @@ set diode_x [expr {$tap_left + $leg + $apart}]
 set diode_right [nmos $diode $diode_x {}]
 set tap_right [expr {$diode_right + $apart}]
 set width [expr {$tap_right + $leg + $edge}]
-foreach x0 [list $tap_left $tap_right] {
-    draw::tap_strip $x0 $vss_y1 [expr {$x0 + $leg}] $n_top mvpsubdiff mvpsubdiffcont
-}
+# The right column reaches the right edge, where it merges with the left leg of
+# sca_cell's guard ring, so that no implant gap is left between them (hvi.2a).
+draw::tap_strip $tap_left $vss_y1 [expr {$tap_left + $leg}] $n_top mvpsubdiff mvpsubdiffcont
+draw::tap_strip $tap_right $vss_y1 $width $n_top mvpsubdiff mvpsubdiffcont
 
 # ---------------------------------------------------------------- supplies
 draw::rail 0 $vss_y0 $width $vss_y1 $vss_y0 $vss_y1 $leg mvpsubdiff mvpsubdiffcont
+draw::tap_strip [expr {$width - $leg}] $vss_y0 $width $vss_y1 mvpsubdiff mvpsubdiffcont
 draw::rail 0 $vdd_y0 $width $vdd_y1 $vdd_y0 $vdd_y1 $leg mvnsubdiff mvnsubdiffcont
 paint_box nwell 0 $well_y0 $width $well_y1
 

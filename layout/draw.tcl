@@ -470,6 +470,118 @@ proc draw::storage_plan {} {
         height [expr {$well_y1 + $edge}]
 }
 
+# a stack of vias from metal1 at (x, y) up to metal5, each pad at its metal's least size
+proc draw::via_stack {x y} {
+    via1_at $x $y
+    via2_at $x $y
+    via3_at $x $y
+    paint_box metal3 [expr {$x - 0.3}] [expr {$y - 0.22}] [expr {$x + 0.3}] [expr {$y + 0.22}]
+    paint_box metal4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    paint_cut via4 $x $y 0.59
+    paint_box metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+}
+
+# ---------------------------------------------------------------- cells of cells
+# The stretches of x in lo..hi where a column of half-width half between heights y0
+# and y1 keeps space from every box {x0 y0 x1 y1} of the list: a list of {x0 x1}.
+proc draw::free_columns {boxes y0 y1 half space lo hi} {
+    set blocked {}
+    foreach b $boxes {
+        lassign $b bx0 by0 bx1 by1
+        if {$by1 + $space <= $y0 || $by0 - $space >= $y1} continue
+        lappend blocked [list [expr {$bx0 - $space - $half}] [expr {$bx1 + $space + $half}]]
+    }
+    set free {}
+    set x $lo
+    foreach b [lsort -real -index 0 $blocked] {
+        lassign $b b0 b1
+        if {$b0 > $x} {
+            lappend free [list $x [expr {min($b0, $hi)}]]
+        }
+        set x [expr {max($x, $b1)}]
+        if {$x >= $hi} break
+    }
+    if {$x < $hi} {
+        lappend free [list $x $hi]
+    }
+    lmap stretch $free {
+        lassign $stretch a b
+        if {$a > $b} continue
+        set stretch
+    }
+}
+
+# the stretches that two lists of stretches share
+proc draw::common {stretches others} {
+    set both {}
+    foreach s $stretches {
+        lassign $s a0 a1
+        foreach o $others {
+            lassign $o b0 b1
+            set x0 [expr {max($a0, $b0)}]
+            set x1 [expr {min($a1, $b1)}]
+            if {$x0 <= $x1} {
+                lappend both [list $x0 $x1]
+            }
+        }
+    }
+    return $both
+}
+
+
+# An instance of cell, read from its GDS in the folder, with its origin at (x, y) of the
+# cell being drawn, named id if given. Magic keeps the GDS of a cell read this way and
+# writes it unchanged.
+proc draw::subcell {name x y {id ""}} {
+    variable cell
+    variable read
+    if {![info exists read($name)]} {
+        set path [file join [folder] $name.gds]
+        if {![file readable $path]} {
+            fail "can't read $path"
+        }
+        gds readonly true
+        gds rescale false
+        gds read $path
+        if {[lsearch -exact [cellname list allcells] $name] < 0} {
+            fail "$path holds no cell $name"
+        }
+        set read($name) $path
+        load $cell -quiet
+    }
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    getcell $name child 0 0
+    if {$id ne ""} {
+        identify $id
+    }
+}
+
+# the height of a row cell: the top edge of its metal1, which is its top rail
+proc draw::rail_top {name} {
+    set path [file join [folder] $name.gds]
+    set top 0
+    foreach item [gds_flat [gds_cells $path] $name 68 20] {
+        set top [expr {max($top, [lindex $item 5])}]
+    }
+    if {$top <= 0} {
+        fail "$path has no metal1 in $name"
+    }
+    on_grid $top
+}
+
+# The labels of cell name in its GDS, which are its ports, moved by (dx, dy): a list of name, layer,
+# x and y. A label of the cell being drawn joins the metal under it in the child only
+# when that metal is painted here too, so the caller paints a pad under each.
+proc draw::gds_ports {name dx dy} {
+    set path [file join [folder] $name.gds]
+    set found {}
+    foreach item [dict get [gds_shapes $path $name] labels] {
+        lassign $item layer datatype text x y
+        lappend found [list $text $layer [expr {$x + $dx}] [expr {$y + $dy}]]
+    }
+    return $found
+}
+
 # ---------------------------------------------------------------- ports and output
 
 # a port label on a box of metal

@@ -31,6 +31,9 @@ set stub_w 0.2
 # the series node of the read gate's NAND, which stays in its diffusion
 set local {RDM}
 
+# the nets that run the length of the bank, from edge to edge
+set through {VSS VR VBIAS IN COL VDD}
+
 # ---------------------------------------------------------------- vertical plan
 set ring_x0 $edge
 set ring_x1 [expr {$pitch - $edge}]
@@ -174,20 +177,31 @@ foreach device $pmos {
 # the n-well runs edge to edge, so that it merges with the next slice's (nwell.8)
 paint_box nwell 0 $well_y0 $pitch $well_y1
 
-# guard ring of p+ tap legs
-draw::tap_strip $ring_x0 $ring_y0 $ring_x1 [expr {$ring_y0 + $leg}] mvpsubdiff mvpsubdiffcont
-draw::tap_strip $ring_x0 $ring_y1 $ring_x1 $ring_top mvpsubdiff mvpsubdiffcont
-draw::tap_strip $ring_x0 $ring_y0 [expr {$ring_x0 + $leg}] $ring_top mvpsubdiff mvpsubdiffcont
-draw::tap_strip [expr {$ring_x1 - $leg}] $ring_y0 $ring_x1 $ring_top mvpsubdiff mvpsubdiffcont
+# Guard ring of p+ tap legs. The side legs reach the cell's side edges, so that the
+# legs of two cells side by side merge into one strip and no implant gap is left
+# between them (hvi.2a, psdm.1); each cell's ring stays closed. The metal1 of the
+# bottom leg goes down to the bottom edge, onto the VSS rail of pc_cell below.
+draw::tap_strip 0 $ring_y0 $pitch [expr {$ring_y0 + $leg}] mvpsubdiff mvpsubdiffcont
+draw::tap_strip 0 $ring_y1 $pitch $ring_top mvpsubdiff mvpsubdiffcont
+draw::tap_strip 0 $ring_y0 [expr {$ring_x0 + $leg}] $ring_top mvpsubdiff mvpsubdiffcont
+draw::tap_strip [expr {$ring_x1 - $leg}] $ring_y0 $pitch $ring_top mvpsubdiff mvpsubdiffcont
+paint_box metal1 0 0 $pitch [expr {$ring_y0 + $leg}]
 
-# n-tap VDD rail over the PMOS row
+# n-tap VDD rail over the PMOS row, its metal1 from edge to edge
 draw::tap_strip [expr {$row_x0 - 0.05}] $tap_y0 [expr {$ring_x1 - 0.4}] $tap_y1 mvnsubdiff mvnsubdiffcont
+paint_box metal1 0 $tap_y0 $pitch $tap_y1
 
-# channel tracks, and metal4 risers from the left for the nets of both rows
+# Channel tracks, and metal4 risers from the left for the nets of both rows. The
+# tracks of the nets that run the length of the bank reach both side edges; the
+# others stop short of them, clear of the next cell's.
 foreach row {n p} {
     foreach net $nets($row) {
         set y $track($row,$net)
-        draw::track metal3 $y $edge [expr {$pitch - $edge}] $track_w
+        if {$net in $through} {
+            draw::track metal3 $y 0 $pitch $track_w
+        } else {
+            draw::track metal3 $y $edge [expr {$pitch - $edge}] $track_w
+        }
     }
 }
 set x [expr {$ring_x0 + 0.5}]
