@@ -5,7 +5,8 @@
 #
 # The three rows abut from the bottom up: sr_cell, pc_cell, sca_cell. Two metal5 straps
 # join the rails of each supply, VSS on the left and VDD on the right, and a metal4
-# riser at the right joins the RST tracks of the register and enable rows.
+# riser at the right joins the RST tracks of the register and enable rows. EN and RD
+# rise to sca_cell on metal4 columns.
 
 source [file join [pwd] layout draw.tcl]
 namespace import draw::size draw::on_grid draw::paint_box
@@ -56,6 +57,23 @@ foreach layer {69 70 71} {
                     [expr {$x1 + $shift}] [expr {$y1 + $base($row)}]]
             }
         }
+    }
+}
+
+# ---------------------------------------------------------------- EN and RD columns
+# straight up on metal4 from the top edge of the row that drives them to their tracks
+# in sca_cell, where pc_cell and sr_cell left them room
+foreach {net row start} [list EN pc_cell $base(sca_cell) RD sr_cell $base(pc_cell)] {
+    lassign [row_port $row $net] layer x
+    lassign [row_port sca_cell $net] layer track_x track_y
+    if {$layer != 70} {
+        draw::fail "sca_cell has no $net port on its metal3 track"
+    }
+    paint_box metal4 [expr {$x - $riser_half}] [expr {$start - 0.4}] [expr {$x + $riser_half}] [expr {$track_y + 0.2}]
+    draw::via3_at $x $track_y
+    foreach shift [list [expr {-$pitch}] 0 $pitch] {
+        lappend boxes(71) [list [expr {$x - $riser_half + $shift}] [expr {$start - 0.4}] \
+            [expr {$x + $riser_half + $shift}] [expr {$track_y + 0.2}]]
     }
 }
 
