@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Guard-ring rule of the storage node, run as $PYTHON_EXE layout/guard_ring.py GDS [CELL]
+# Guard-ring rule of the storage node, run as $PYTHON_EXE layout/guard_ring.py GDS [CELL] [--nodes N]
 import sys
 
 # a missing KLayout must still end in the verdict line
@@ -226,7 +226,7 @@ def check_node(layout, l2n, layer, region, net, rings):
     return findings
 
 
-def check(path, cell_name):
+def check(path, cell_name, expected=None):
     layout, cell = read_top(path, cell_name)
     l2n, layer, region = extract(layout, cell)
     nets = list(l2n.netlist().circuit_by_name(cell.name).each_net())
@@ -237,17 +237,33 @@ def check(path, cell_name):
 
     rings = find_rings(l2n, layer, region, nets)
     findings = []
+    if expected is not None and len(storage) != expected:
+        findings.append(f"{cell.name} has {len(storage)} storage nodes, not {expected}")
     for net in storage:
         findings += check_node(layout, l2n, layer, region, net, rings)
+    if not findings:
+        holes = {id(hole) for ring in rings for hole in ring["holes"]
+                 for net in storage
+                 if inside(l2n.shapes_of_net(net, layer["capm"], True), hole)}
+        print(f"{len(storage)} storage nodes in {len(holes)} closed rings")
     return findings
 
 
 def main(arguments):
+    expected = None
+    if "--nodes" in arguments:
+        at = arguments.index("--nodes")
+        count = arguments[at + 1] if at + 1 < len(arguments) else ""
+        arguments = arguments[:at] + arguments[at + 2:]
+        if count.isdigit() and int(count) > 0:
+            expected = int(count)
+        else:
+            arguments = []
     if len(arguments) not in (1, 2):
-        findings = ["usage: guard_ring.py GDS [CELL]"]
+        findings = ["usage: guard_ring.py GDS [CELL] [--nodes N]"]
     else:
         try:
-            findings = check(arguments[0], arguments[1] if len(arguments) == 2 else None)
+            findings = check(arguments[0], arguments[1] if len(arguments) == 2 else None, expected)
         except Fail as error:
             findings = [str(error)]
         except Exception as error:

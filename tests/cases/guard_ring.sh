@@ -51,6 +51,20 @@ expect FAIL "TP2: capm at .* not inside" "$work/two_caps_inner_first.gds"
 expect FAIL "TP2: capm at .* not inside" "$work/two_caps_outer_first.gds"
 expect PASS "" "$work/two_rings.gds"
 
+# the count of storage nodes, one each side of the drawn two, and rings that share a leg
+expect PASS "" "$work/two_rings.gds" --nodes 2
+expect FAIL "sca_cell has 2 storage nodes, not 1" "$work/two_rings.gds" --nodes 1
+expect FAIL "sca_cell has 2 storage nodes, not 3" "$work/two_rings.gds" --nodes 3
+expect PASS "" "$work/shared_leg.gds" --nodes 2
+if ! grep -q "^2 storage nodes in 2 closed rings$" "$work/out"; then
+    echo "guard_ring.py shared_leg.gds --nodes 2 should count 2 closed rings:"
+    sed 's/^/    /' "$work/out"
+    failed=1
+fi
+expect FAIL "usage" "$work/clean.gds" --nodes
+expect FAIL "usage" "$work/clean.gds" --nodes 0
+expect FAIL "usage" "$work/clean.gds" --nodes two
+
 # inputs that cannot be checked
 printf 'not a layout\n' > "$work/garbled.gds"
 head -c 700 "$work/clean.gds" > "$work/truncated.gds"

@@ -190,6 +190,13 @@ def variants():
         storage(drawing, x, 0, name=f"TP{x}")
     yield "two_rings", drawing
 
+    # neighbours whose rings share a leg, as slices of the bank do
+    drawing = Drawing()
+    for x in [0, 29]:
+        ring(drawing, x, 0, x + 30, 30)
+        storage(drawing, x, 0, name=f"TP{x}")
+    yield "shared_leg", drawing
+
     drawing = clean()
     capm = drawing.layout.layer(*LAYERS["capm"])
     drawing.cell.shapes(capm).clear()
