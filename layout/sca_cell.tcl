@@ -49,8 +49,9 @@ array set track [dict get $plan tracks]
 # ---------------------------------------------------------------- drawing
 # metal2 stub from (x, y) to the track of net in the channel of row
 proc stub {x y row net} {
-    global track stub_w
+    global track stub_w reach
     draw::stub $x $y $track($row,$net) $stub_w
+    lappend reach($row,$net) $x
 }
 
 # gate pads of a device with their nets: all pads on one strap, or one pad for
@@ -145,6 +146,7 @@ set strip_x1 [expr {$cap_x + $cap_w + 1.84}]
 paint_box metal4 $strip_x0 [expr {$cap_y + $cap_l}] $strip_x1 [expr {$track(p,BP) + 0.2}]
 foreach row {n p} {
     paint_cut via3 [expr {($strip_x0 + $strip_x1) / 2}] $track($row,BP) 0.16
+    lappend reach($row,BP) [expr {$strip_x0 - 0.1}] [expr {$strip_x1 + 0.1}]
 }
 
 # PMOS row, gate pads and stubs below
@@ -191,25 +193,14 @@ paint_box metal1 0 0 $pitch [expr {$ring_y0 + $leg}]
 draw::tap_strip [expr {$row_x0 - 0.05}] $tap_y0 [expr {$ring_x1 - 0.4}] $tap_y1 mvnsubdiff mvnsubdiffcont
 paint_box metal1 0 $tap_y0 $pitch $tap_y1
 
-# Channel tracks, and metal4 risers from the left for the nets of both rows. The
-# tracks of the nets that run the length of the bank reach both side edges; the
-# others stop short of them, clear of the next cell's.
-foreach row {n p} {
-    foreach net $nets($row) {
-        set y $track($row,$net)
-        if {$net in $through} {
-            draw::track metal3 $y 0 $pitch $track_w
-        } else {
-            draw::track metal3 $y $edge [expr {$pitch - $edge}] $track_w
-        }
-    }
-}
+# metal4 risers from the left for the nets of both rows
 set x [expr {$ring_x0 + 0.5}]
 foreach net $nets(p) {
     if {$net eq "BP"} continue
     paint_box metal4 [expr {$x - 0.2}] [expr {$track(n,$net) - 0.2}] [expr {$x + 0.2}] [expr {$track(p,$net) + 0.2}]
     foreach row {n p} {
         draw::via3_at $x $track($row,$net)
+        lappend reach($row,$net) $x
     }
     set x [expr {$x + 0.7}]
 }
@@ -221,6 +212,29 @@ stub $x_rail [expr {$ring_top - $leg / 2}] n VSS
 set x_tap [expr {$ring_x1 - 0.8}]
 via1_at $x_tap [expr {($tap_y0 + $tap_y1) / 2}]
 stub $x_tap [expr {($tap_y0 + $tap_y1) / 2}] p VDD
+
+# Channel tracks. The nets that run the length of the bank reach both side edges. The
+# others span their stubs and risers, which keeps the wiring on the follower source and
+# the column low; EN and RD run on to the right, where their columns from the rows below
+# land, and the ports reach the left end.
+foreach row {n p} {
+    foreach net $nets($row) {
+        set y $track($row,$net)
+        if {$net in $through} {
+            draw::track metal3 $y 0 $pitch $track_w
+            continue
+        }
+        set xs $reach($row,$net)
+        if {$row eq "n" && $net in {IN WT VR VBIAS EN RD COL}} {
+            lappend xs $edge
+        }
+        if {$net in {EN RD}} {
+            lappend xs [expr {$pitch - $edge}]
+        }
+        lassign [draw::span $xs] x0 x1
+        draw::track metal3 $y [expr {max($edge, $x0 - 0.3)}] [expr {min($pitch - $edge, $x1 + 0.3)}] $track_w
+    }
+}
 
 # ports: signals on their tracks at the left end, supplies on their rails
 set index 0
