@@ -470,6 +470,274 @@ proc draw::storage_plan {} {
         height [expr {$well_y1 + $edge}]
 }
 
+# ---------------------------------------------------------------- enable row
+# The devices, channels and heights of pc_cell, which bias_enable and the lead-in and
+# lead-out pieces beside it follow too. The row sits on sr_cell, so it is sr_cell's plan
+# upside down. From the bottom up: the n-tap VDD rail that sr_cell's top rail meets; the
+# PMOS row in the n-well; the PMOS channel; the token tracks; the NMOS channel with RST
+# and ALLON; the NMOS row; the p-tap VSS rail. The own token comes up sr_cell's Q riser,
+# whose x is read from sr_cell's GDS in the folder, and the jogs of the rotating token
+# tracks step away from it. Pairs in the answer are {y0 y1}; rows, stubs, spans, tracks
+# and track heights are dicts by channel (n, p); right_y, left_y and the jogs are dicts
+# by track number from 1.
+proc draw::enable_plan {} {
+    global env
+    set pitch [size pitch]
+    set lmin [size l_min]
+    set wn [size logic_wn]
+    set wp [size logic_wp]
+    set delay_l [size enable_delay_l]
+    set behind [count b]
+    set ahead [count f]
+    set behind_bias [count b_bias]
+    if {$behind > $behind_bias} {
+        fail "$env(TUTAM_SIZES) gives b = $behind above b_bias = $behind_bias"
+    }
+
+    # rules of the floorplan
+    set margin 0.6        ;# cell edge to diffusion, and the taps' inset from the sides
+    set rail 1.2          ;# width of the metal1 rails
+    set leg 0.6           ;# width of a tap strip
+    set tap_edge 0.4      ;# cell edge to the tap strip under a rail
+    set ring_edge 0.8     ;# the same at the top, under sca_cell's guard ring
+    set inner 0.6         ;# tap to diffusion
+    set gap_n 0.6         ;# diffusion to diffusion between devices
+    set gap_p 0.4         ;# narrower in the PMOS row, which holds the long MEPB
+    set track_pitch 0.75
+    set track_w 0.4
+    set stub_w 0.2
+    set riser_pitch 0.7
+    set track_gap 0.6     ;# end to end of two nets on one track
+    set jog_pitch 1.2     ;# between the jogs of the token tracks
+
+    # Q and RD risers of sr_cell below: its metal4 boxes that reach its top edge, RD's
+    # with its label
+    set below [gds_shapes [file join [folder] sr_cell.gds] sr_cell]
+    set below_top 0
+    foreach item [dict get $below boxes] {
+        set below_top [expr {max($below_top, [lindex $item 5])}]
+    }
+    set read_x ""
+    foreach item [dict get $below labels] {
+        lassign $item layer datatype text x y
+        if {$text eq "RD" && $layer == 71} {
+            set read_x [on_grid $x]
+        }
+    }
+    set token_x {}
+    foreach item [dict get $below boxes] {
+        lassign $item layer datatype x0 y0 x1 y1
+        if {$layer != 71 || $datatype != 20 || abs($y1 - $below_top) > 0.001} continue
+        if {$read_x ne "" && $x0 < $read_x && $read_x < $x1} continue
+        lappend token_x [on_grid [expr {($x0 + $x1) / 2}]]
+    }
+    if {$read_x eq "" || [llength $token_x] != 1} {
+        fail "sr_cell.gds has no RD label and Q riser on metal4 at its top edge"
+    }
+
+    # devices
+    lassign [folded [size buffer_wn] $wn] fold_n buffer_wn
+    lassign [folded [size buffer_wp] $wp] fold_p buffer_wp
+    set nmos [list \
+        [list NENABLE $wn $lmin {QB Q VSS SA Q RST VSS Q ENB ALLON VSS}] \
+        [list NBUFFER $buffer_wn $lmin [folded_nets EN ENB VSS $fold_n]] \
+        [list NLOGIC $wn $lmin {CK CKB VSS A CKB B VSS MA MB CK SA CKB QB CKB MA CK MF MB VSS RST MF}] \
+    ]
+    set pmos [list \
+        [list PALLON $wp $lmin {VDD ALLON EP}] \
+        [list PDELAY $wp $delay_l {EP Q ENB}] \
+        [list PBUFFER $buffer_wp $lmin [folded_nets EN ENB VDD $fold_p]] \
+        [list PNOR $wp $lmin {CK CKB VDD A ORP B CKB}] \
+        [list PLATCH $wp $lmin {Q SA QP RST VDD RST MFP MB MF CKB MA CK QB CK SA CKB MB MA VDD Q QB}] \
+    ]
+
+    # series nodes, which stay in their diffusion
+    set local {ORP QP MFP}
+
+    # horizontal plan
+    lassign [place $nmos $margin $gap_n] row(n) n_end
+    lassign [place $pmos $margin $gap_p] row(p) p_end
+    if {max($n_end, $p_end) > $pitch - $margin} {
+        fail "the rows need [on_grid [expr {max($n_end, $p_end) + $margin}]] um of the pitch of $pitch um"
+    }
+    foreach channel {n p} {
+        set stubs($channel) [stubs $row($channel) [concat $local VDD VSS]]
+    }
+
+    # Token tracks. Right-running track j jogs at right_jog(j) from left position j to
+    # right position j + 1, and track b_bias ends there; the jogs step left from the own
+    # token's riser. The left-running ones mirror them to the right of it.
+    for {set j 1} {$j <= $behind_bias} {incr j} {
+        dict set right_jog $j [expr {$token_x - $j * $jog_pitch}]
+    }
+    for {set j 1} {$j <= $ahead} {incr j} {
+        dict set left_jog $j [expr {$token_x + $j * $jog_pitch}]
+    }
+    if {[dict get $right_jog $behind_bias] < $margin + 0.5 || [dict get $left_jog $ahead] > $pitch - $margin - 0.5} {
+        fail "the jogs of b_bias = $behind_bias and f = $ahead token tracks do not fit beside the Q riser at $token_x um"
+    }
+
+    # A meets its track left of that track's jog, B right of its own
+    set windows [dict create \
+        A [list $margin [expr {[dict get $right_jog $behind] - 0.5}]] \
+        B [list [expr {[dict get $left_jog $ahead] + 0.5}] [expr {$pitch - $margin}]]]
+    set risers [risers $stubs(n) $stubs(p) $margin [expr {$pitch - $margin}] $riser_pitch \
+        [list $token_x $read_x] $windows]
+
+    # channels; the PMOS channel counts up from its row and the NMOS channel down to its own
+    foreach channel {n p} {
+        set spans($channel) [channel_spans $stubs($channel) $risers]
+    }
+    foreach net {RST ALLON} {
+        dict set spans(n) $net [list 0 $pitch]
+    }
+    foreach channel {n p} {
+        set tracks($channel) [pack $spans($channel) $track_gap]
+    }
+    lassign [rank_tracks $tracks(p) $stubs(p) first] tracks(p) count(p)
+    lassign [rank_tracks $tracks(n) $stubs(n) last] tracks(n) count(n)
+
+    # vertical plan
+    set vdd_tap_y0 $tap_edge
+    set vdd_tap_y1 [expr {$vdd_tap_y0 + $leg}]
+    set p_top [expr {$vdd_tap_y1 + $inner + max($wp, $buffer_wp)}]
+    set well_y1 [expr {$p_top + 0.6}]
+
+    set y [expr {$p_top + 1.0}]
+    set track_y(p) [dict create]
+    dict for {net index} $tracks(p) {
+        dict set track_y(p) $net [expr {$y + $index * $track_pitch}]
+    }
+    set y [expr {$y + $count(p) * $track_pitch}]
+
+    # token tracks from the bottom: right-running, left-running, the bias pc_cell's
+    for {set j 1} {$j <= $behind_bias} {incr j} {
+        dict set right_y $j $y
+        set y [expr {$y + $track_pitch}]
+    }
+    for {set j 1} {$j <= $ahead} {incr j} {
+        dict set left_y $j $y
+        set y [expr {$y + $track_pitch}]
+    }
+    set bias_y $y
+    set y [expr {$y + $track_pitch}]
+
+    set track_y(n) [dict create]
+    dict for {net index} $tracks(n) {
+        dict set track_y(n) $net [expr {$y + $index * $track_pitch}]
+    }
+    set channel_top [expr {$y + ($count(n) - 1) * $track_pitch + $track_w / 2}]
+
+    set n_bottom [expr {$channel_top + 1.0}]
+    set n_top [expr {$n_bottom + max($wn, $buffer_wn)}]
+
+    # Magic draws hvi 0.185 around the p-tap, and sca_cell's guard ring above has its own
+    # 0.115 over their shared edge. The tap keeps ring_edge from the edge so that the two
+    # stay 0.7 apart (hvi.2a).
+    set vss_tap_y0 [expr {$n_top + $inner}]
+    set height [expr {$vss_tap_y0 + $leg + $ring_edge}]
+
+    dict create pitch $pitch margin $margin rail $rail leg $leg track_w $track_w stub_w $stub_w \
+        riser_pitch $riser_pitch track_gap $track_gap \
+        b $behind f $ahead b_bias $behind_bias token_x $token_x read_x $read_x \
+        local $local rows [array get row] stubs [array get stubs] risers $risers \
+        spans [array get spans] tracks [array get tracks] track_y [array get track_y] \
+        right_jog $right_jog left_jog $left_jog right_y $right_y left_y $left_y bias_y $bias_y \
+        vdd_tap [list $vdd_tap_y0 $vdd_tap_y1] p_top $p_top well_y1 $well_y1 \
+        channel_top $channel_top n_bottom $n_bottom n_top $n_top \
+        vss_tap [list $vss_tap_y0 [expr {$vss_tap_y0 + $leg}]] height $height
+}
+
+# the rails of an enable row, its n-well, and RST and ALLON from edge to edge
+proc draw::enable_rails {plan} {
+    dict with plan {}
+    array set channel_y $track_y
+    draw::rail 0 0 $pitch $rail {*}$vdd_tap $margin mvnsubdiff mvnsubdiffcont
+    draw::rail 0 [expr {$height - $rail}] $pitch $height {*}$vss_tap $margin mvpsubdiff mvpsubdiffcont
+    paint_box nwell 0 0 $pitch $well_y1
+    foreach net {RST ALLON} {
+        track metal3 [dict get $channel_y(n) $net] 0 $pitch $track_w
+    }
+}
+
+# The devices of an enable row wired to their channel tracks, with the rails. The
+# gate contacts face the channels: on top of the PMOS and under the NMOS fingers.
+proc draw::enable_row {plan} {
+    dict with plan {}
+    array set row $rows
+    array set channel_y $track_y
+    array set span $spans
+    array set track_of $tracks
+
+    foreach device $row(p) {
+        lassign $device name w l nf nets x
+        fet p $name $w $l $nf [expr {$x - 0.18}] [expr {$p_top - $w - 0.31}] 1 0
+    }
+    set vdd_columns [wire_row $row(p) $channel_y(p) [expr {$p_top - 0.2}] [expr {$p_top + 0.35}] VDD $local $stub_w]
+    foreach device $row(n) {
+        lassign $device name w l nf nets x
+        fet n $name $w $l $nf $x [expr {$n_bottom - 0.44}] 0 1
+    }
+    set vss_columns [wire_row $row(n) $channel_y(n) [expr {$n_bottom + 0.2}] [expr {$n_bottom - 0.305}] VSS $local $stub_w]
+
+    foreach column $vdd_columns {
+        lassign $column x w
+        paint_box metal1 [expr {$x - 0.115}] [expr {$rail - 0.1}] [expr {$x + 0.115}] [expr {$p_top - $w + 0.1}]
+    }
+    foreach column $vss_columns {
+        lassign $column x w
+        paint_box metal1 [expr {$x - 0.115}] [expr {$n_bottom + $w - 0.1}] [expr {$x + 0.115}] [expr {$height - $rail + 0.1}]
+    }
+    enable_rails $plan
+
+    foreach channel {n p} {
+        dict for {net index} $track_of($channel) {
+            lassign [dict get $span($channel) $net] x0 x1
+            track metal3 [dict get $channel_y($channel) $net] $x0 $x1 $track_w
+        }
+    }
+}
+
+# The rotating token tracks of the groups named (right, left) and the own token from
+# sr_cell's Q riser onto the first track of each. A metal2 jog moves a track over.
+proc draw::token_tracks {plan groups} {
+    dict with plan {}
+    if {"right" in $groups} {
+        for {set j 1} {$j <= $b_bias} {incr j} {
+            set jog [dict get $right_jog $j]
+            set y [dict get $right_y $j]
+            set start [expr {$j == 1 ? $token_x : [dict get $right_jog [expr {$j - 1}]]}]
+            track metal3 $y 0 [expr {$jog + 0.3}] $track_w
+            track metal3 $y [expr {$start - 0.3}] $pitch $track_w
+            if {$j < $b_bias} {
+                token_jog $jog $y [dict get $right_y [expr {$j + 1}]]
+            }
+        }
+        lappend vias [dict get $right_y 1]
+    }
+    if {"left" in $groups} {
+        for {set j 1} {$j <= $f} {incr j} {
+            set jog [dict get $left_jog $j]
+            set y [dict get $left_y $j]
+            set end [expr {$j == 1 ? $token_x : [dict get $left_jog [expr {$j - 1}]]}]
+            track metal3 $y 0 [expr {$end + 0.3}] $track_w
+            track metal3 $y [expr {$jog - 0.3}] $pitch $track_w
+            if {$j < $f} {
+                token_jog $jog $y [dict get $left_y [expr {$j + 1}]]
+            }
+        }
+        lappend vias [dict get $left_y 1]
+    }
+    riser $token_x 0 [expr {[tcl::mathfunc::max {*}$vias] + 0.2}] $vias
+}
+
+# metal2 jog between two token tracks at x
+proc draw::token_jog {x y0 y1} {
+    paint_box metal2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1
+    via2_at $x $y0
+    via2_at $x $y1
+}
+
 # a stack of vias from metal1 at (x, y) up to metal5, each pad at its metal's least size
 proc draw::via_stack {x y} {
     via1_at $x $y
