@@ -64,8 +64,10 @@ $(GENERATED:%=build/xschem/%.spice): build/xschem/%.spice: $(BANK)/%.sch $(BANK)
 	$(XSCHEM) $<
 	@test -s $@
 
+# Magic exits 0 after a Tcl error in a generator, so the old GDS goes first
 build/gds/%.gds: layout/%.tcl layout/draw.tcl tutam/sizes.tcl $(SIZES)
 	@mkdir -p build/gds
+	@rm -f $@
 	TUTAM_SIZES=$(SIZES) $(MAGIC) $< </dev/null > build/gds/$*.magic.log 2>&1 || { tail -20 build/gds/$*.magic.log; exit 1; }
 	@test -s $@
 
@@ -89,6 +91,7 @@ build/range/$(1)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc tutam
 
 build/range/$(1)/gds/%.gds: layout/%.tcl layout/draw.tcl tutam/sizes.tcl spec/sizes/$(DESIGN)_$(1).tcl
 	@mkdir -p build/range/$(1)/gds
+	@rm -f $$@
 	TUTAM_SIZES=spec/sizes/$(DESIGN)_$(1).tcl TUTAM_GDS=build/range/$(1)/gds $(MAGIC) $$< </dev/null > build/range/$(1)/gds/$$*.magic.log 2>&1 || { tail -20 build/range/$(1)/gds/$$*.magic.log; exit 1; }
 	@test -s $$@
 
