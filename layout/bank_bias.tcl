@@ -2,8 +2,8 @@
 #   TUTAM_SIZES=build/sizes/sca_bank16.tcl magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bank_bias.tcl
 # Writes build/gds/bank_bias.gds, or the folder TUTAM_GDS. Lengths are in um.
 #
-# The cell stands left of the storage row of slice 0 at that row's height, with the VSS
-# rail, the n-well and the n-tap VDD rail where sca_cell has them. VBIAS leaves at the
+# The cell stands left of the storage row of slice 0 at that row's height and one pitch
+# wide, with the VSS rail, the n-well and the n-tap VDD rail where sca_cell has them. VBIAS leaves at the
 # right edge on the height of sca_cell's VBIAS track, between two VSS shields that stop
 # short of the edge. The diode's source leaves beside it on the height of sca_cell's VSS
 # track, and joins the rail only at that edge. IREF is at the left end of its track and
@@ -15,6 +15,7 @@ source [file join [pwd] layout draw.tcl]
 namespace import draw::size draw::on_grid draw::paint_box draw::via1_at
 
 draw::start bank_bias
+set width [size pitch]
 set lmin [size l_min]
 set diode_l [size tail_l]
 set diode_nf [draw::count tail_nf]
@@ -158,11 +159,16 @@ set tap_left [expr {$switches_right + $apart}]
 set diode_x [expr {$tap_left + $leg + $apart}]
 set diode_right [nmos $diode $diode_x {}]
 set tap_right [expr {$diode_right + $apart}]
-set width [expr {$tap_right + $leg + $edge}]
-# The right column reaches the right edge, where it merges with the left leg of
-# sca_cell's guard ring, so that no implant gap is left between them (hvi.2a).
+set edge_column [expr {$width - $leg - $edge}]
+if {$tap_right + $leg > $edge_column - $apart} {
+    draw::fail "the devices need [on_grid [expr {$tap_right + 2 * $leg + $apart + $edge}]] um of the pitch of $width um"
+}
 draw::tap_strip $tap_left $vss_y1 [expr {$tap_left + $leg}] $n_top mvpsubdiff mvpsubdiffcont
-draw::tap_strip $tap_right $vss_y1 $width $n_top mvpsubdiff mvpsubdiffcont
+draw::tap_strip $tap_right $vss_y1 [expr {$tap_right + $leg}] $n_top mvpsubdiff mvpsubdiffcont
+
+# A third column reaches the right edge, where it merges with the left leg of
+# sca_cell's guard ring, so that no implant gap is left between them (hvi.2a).
+draw::tap_strip $edge_column $vss_y1 $width $n_top mvpsubdiff mvpsubdiffcont
 
 # ---------------------------------------------------------------- supplies
 draw::rail 0 $vss_y0 $width $vss_y1 $vss_y0 $vss_y1 $leg mvpsubdiff mvpsubdiffcont
@@ -173,7 +179,7 @@ paint_box nwell 0 $well_y0 $width $well_y1
 # The strap meets the rail only at the right edge, where sca_cell's VSS track starts.
 # sca_cell ties that track to its ring in every cell, so in a bank the strap still runs
 # beside the rail. The shields are tied to the strap beside it.
-set junction [expr {$tap_right + $leg / 2}]
+set junction [expr {$edge_column + $leg / 2}]
 via1_at $junction [expr {$n_top - 0.3}]
 draw::stub $junction [expr {$n_top - 0.3}] $strap_y $stub_w
 set tie [expr {$diode_right + $apart / 2}]

@@ -2,7 +2,7 @@
 import sys
 import klayout.db as db
 
-NWELL, MET1, MET3 = (64, 20), (68, 20), (70, 20)
+NWELL, TAP, MET1, MET3 = (64, 20), (65, 44), (68, 20), (70, 20)
 
 
 class Cell:
@@ -14,6 +14,9 @@ class Cell:
             raise RuntimeError(f"{folder}/{name}.gds has no cell {name}")
         self.dbu = self.layout.dbu
         self.box = self.top.dbbox()
+        # Magic's implants reach past the cell's edges, and the rails run edge to edge
+        index = self.layout.find_layer(*MET1)
+        self.right = 0 if index is None else db.Region(self.top.begin_shapes_rec(index)).bbox().right * self.dbu
 
     # y spans of the merged shapes of a layer that cross the vertical line at x
     def spans(self, layer, x):
@@ -33,6 +36,11 @@ class Cell:
         raise SystemExit(f"sca_cell has no label {text}")
 
 
+# whether every span of one list overlaps a span of the other
+def meet(spans, others):
+    return all(any(a0 < b1 and b0 < a1 for b0, b1 in others) for a0, a1 in spans)
+
+
 if len(sys.argv) < 2:
     sys.exit("usage: bank_bias_alignment.py FOLDER...")
 failed = 0
@@ -44,9 +52,11 @@ for folder in sys.argv[1:]:
         print(f"bank_bias in {folder}: cannot read it: {str(error).splitlines()[0]}")
         failed = 1
         continue
-    edge = bias.box.right - 0.01
+    edge = bias.right - 0.01
     found = []
 
+    if abs(bias.right - storage.right) > 1e-3:
+        found.append(f"right edge at {bias.right}, not at sca_cell's pitch of {storage.right}")
     if abs(bias.box.top - storage.box.top) > 1e-3:
         found.append(f"top edge at {bias.box.top}, sca_cell's at {storage.box.top}")
     if bias.spans(NWELL, edge) != storage.spans(NWELL, 0.01):
@@ -59,11 +69,12 @@ for folder in sys.argv[1:]:
     if bias.spans(MET3, edge) != wanted:
         found.append(f"metal3 at the right edge {bias.spans(MET3, edge)}, sca_cell's VSS and VBIAS tracks {wanted}")
 
-    # the rails: the guard ring's bottom leg and the n-tap strip
-    x, _ = storage.label("VDD")
-    rails = [storage.spans(MET1, storage.box.center().x)[0], storage.spans(MET1, x)[-1]]
-    if bias.spans(MET1, edge) != rails:
-        found.append(f"metal1 at the right edge {bias.spans(MET1, edge)}, sca_cell's rails {rails}")
+    # The rails, and the right tap column with the left leg of sca_cell's guard ring: each
+    # piece at the right edge meets one of sca_cell's at its left edge, and the other way.
+    for name, layer in (("metal1", MET1), ("tap", TAP)):
+        ours, theirs = bias.spans(layer, edge), storage.spans(layer, 0.01)
+        if not ours or not meet(ours, theirs) or not meet(theirs, ours):
+            found.append(f"{name} at the right edge {ours}, sca_cell's at its left edge {theirs}")
 
     for finding in found:
         print(f"bank_bias in {folder}: {finding}")

@@ -1,6 +1,6 @@
-# bank_bias lines up with the storage row of slice 0 (height, n-well, rails, the VSS and
-# VBIAS tracks), at the build's sizes and both range ends. sca_cell's tracks and rails stop
-# short of its left edge, so the two do not touch yet.
+# bank_bias lines up with the storage row of slice 0 (width, height, n-well, rails, the
+# VSS and VBIAS tracks, the tap column at the ring leg), at the build's sizes and both
+# range ends
 set -euo pipefail
 python=${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module}
 work=$(mktemp -d)
@@ -39,6 +39,31 @@ layout.cell("bank_bias").shapes(metal3).transform(db.DTrans(0, 0.005))
 layout.write(sys.argv[2])
 PYTHON
 expect FAIL "metal3 at the right edge" "$work/shifted"
+
+# bank_bias cut 5 nm short of the pitch, and its tap columns 0.1 short of its edge
+mkdir "$work/narrow" "$work/tapless"
+cp build/gds/sca_cell.gds "$work/narrow/"
+cp build/gds/sca_cell.gds "$work/tapless/"
+"$python" - build/gds/bank_bias.gds "$work" <<'PYTHON'
+import sys
+import klayout.db as db
+for folder, layers, cut in (("narrow", None, 0.005), ("tapless", [(65, 44)], 0.1)):
+    layout = db.Layout()
+    layout.read(sys.argv[1])
+    cell = layout.cell("bank_bias")
+    cell.flatten(-1, True)
+    right = db.Region(cell.shapes(layout.find_layer(68, 20))).bbox().right
+    keep = db.Region(db.Box(-10**9, -10**9, right - round(cut / layout.dbu), 10**9))
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if layers is None or (info.layer, info.datatype) in layers:
+            shapes = db.Region(cell.shapes(index)) & keep
+            cell.shapes(index).clear()
+            cell.shapes(index).insert(shapes)
+    layout.write(f"{sys.argv[2]}/{folder}/bank_bias.gds")
+PYTHON
+expect FAIL "right edge at 23.995, not at sca_cell's pitch of 24.0" "$work/narrow"
+expect FAIL "tap at the right edge []" "$work/tapless"
 
 # inputs that cannot be checked
 expect FAIL "cannot read it" "$work/missing"
