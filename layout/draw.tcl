@@ -992,7 +992,9 @@ proc draw::gds_flat {cells name layer datatype} {
                 lappend xs [expr {$x + $dx}]
                 lappend ys [expr {$y + $dy}]
             }
-            lappend found [list $layer $datatype {*}[span $xs] {*}[span $ys]]
+            lassign [span $xs] x0 x1
+            lassign [span $ys] y0 y1
+            lappend found [list $layer $datatype $x0 $y0 $x1 $y1]
         }
     }
     return $found
