@@ -13,6 +13,7 @@ namespace import draw::size draw::on_grid draw::paint_box
 
 draw::start sca_slice
 set pitch [size pitch]
+set storage [draw::storage_plan]
 set strap 0.8         ;# half-width of a metal5 strap and of its via4 pad
 set strap_space 1.6   ;# metal5 to metal5
 set riser_half 0.2
@@ -27,7 +28,7 @@ foreach row $rows id {xreg xpc xcell} {
         set y [expr {$y + [draw::rail_top $row]}]
     }
 }
-set height [expr {$base(sca_cell) + [dict get [draw::storage_plan] height]}]
+set height [expr {$base(sca_cell) + [dict get $storage height]}]
 
 # ports of the rows, in the slice's coordinates
 foreach row $rows {
@@ -100,7 +101,7 @@ foreach shift [list [expr {-$pitch}] 0 $pitch] {
 # The via stacks sit on the rails at the row boundaries, or as close to the slice's
 # edge as the metal5 pad allows. A stack takes a column where metal2 to metal4 are free.
 set rails(VSS) [list [expr {$strap}] [expr {$base(sca_cell) - 0.15}]]
-lassign [dict get [draw::storage_plan] vdd] vdd_y0 vdd_y1
+lassign [dict get $storage vdd] vdd_y0 vdd_y1
 set rails(VDD) [list $base(pc_cell) [expr {min($base(sca_cell) + ($vdd_y0 + $vdd_y1) / 2, $height - $strap)}]]
 if {[lindex $rails(VDD) 1] - 0.16 < $base(sca_cell) + $vdd_y0} {
     draw::fail "the VDD rail of sca_cell lies too close to its top edge for a via stack"
