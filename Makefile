@@ -9,7 +9,9 @@ SIZES := build/sizes/$(DESIGN).tcl
 CELLS := sca_cell sr_cell pc_cell bank_bias sca_slice
 BANK := build/xschem/bank
 GENERATED := $(DESIGN) sca_leadin sca_leadout
-DRAWN := sca_cell sr_cell pc_cell bank_bias sca_slice
+DRAWN := sca_cell sr_cell pc_cell bank_bias sca_slice bias_enable bank_head
+# drawn pieces of the bank with no schematic of their own, checked inside the bank
+PIECES := bias_enable bank_head
 RING_CELLS := sca_cell
 PYTHON_EXE ?= python3
 CONFIG := signoff/tutam.toml signoff/tutam.limits.toml
@@ -77,6 +79,11 @@ build/gds/sr_cell.gds: build/gds/sca_cell.gds
 build/gds/pc_cell.gds: build/gds/sr_cell.gds build/gds/sca_cell.gds
 build/gds/sca_slice.gds: build/gds/sr_cell.gds build/gds/pc_cell.gds build/gds/sca_cell.gds
 
+# the left end of the bank: bias_enable takes its plan from sr_cell and its EN column
+# from bank_bias, and bank_head its buffers' risers from bias_enable
+build/gds/bias_enable.gds: build/gds/sr_cell.gds build/gds/bank_bias.gds
+build/gds/bank_head.gds: build/gds/sr_cell.gds build/gds/bias_enable.gds
+
 # The ends of the next release's capacitor range, from the committed parameter sets
 # of spec/sizes/: every drawn cell and its netlist, for signoff/range.toml.
 RANGE_ENDS := 100f 400f
@@ -98,10 +105,12 @@ build/range/$(1)/gds/%.gds: layout/%.tcl layout/draw.tcl tutam/sizes.tcl spec/si
 build/range/$(1)/gds/sr_cell.gds: build/range/$(1)/gds/sca_cell.gds
 build/range/$(1)/gds/pc_cell.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/sca_cell.gds
 build/range/$(1)/gds/sca_slice.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/pc_cell.gds build/range/$(1)/gds/sca_cell.gds
+build/range/$(1)/gds/bias_enable.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/bank_bias.gds
+build/range/$(1)/gds/bank_head.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/bias_enable.gds
 endef
 $(foreach end,$(RANGE_ENDS),$(eval $(call range_end,$(end))))
 
-range: $(foreach end,$(RANGE_ENDS),$(RANGE_CELLS:%=build/range/$(end)/xschem/%.spice) $(RANGE_CELLS:%=build/range/$(end)/gds/%.gds))
+range: $(foreach end,$(RANGE_ENDS),$(patsubst %,build/range/$(end)/xschem/%.spice,$(filter-out $(PIECES),$(RANGE_CELLS))) $(RANGE_CELLS:%=build/range/$(end)/gds/%.gds))
 
 # storage nodes inside their grounded p+ rings, on the drawn GDS
 rings: $(LAYOUTS)

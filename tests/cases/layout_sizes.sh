@@ -24,7 +24,6 @@ expect() {
     failed=1
 }
 
-# bank_bias stands beside the storage row and reads no pitch
 for key in pitch bias_w; do
     grep -v "^$key " "$sizes" > "$work/missing_$key.tcl"
     sed "s/^$key .*/$key 24.0.0/" "$sizes" > "$work/garbled_$key.tcl"
@@ -39,13 +38,15 @@ sed -e 's/^b .*/b 3/' -e 's/^b_bias .*/b_bias 2/' "$sizes" > "$work/behind.tcl"
 for generator in layout/*.tcl; do
     cell=$(basename "$generator" .tcl)
     [ "$cell" = draw ] && continue
-    key=pitch
-    [ "$cell" = bank_bias ] && key=bias_w
-    expect "$cell" "missing_$key" "has no size $key"
-    expect "$cell" "garbled_$key" "gives $key a value that is not a number: 24.0.0"
+    expect "$cell" missing_pitch "has no size pitch"
+    expect "$cell" garbled_pitch "gives pitch a value that is not a number: 24.0.0"
     expect "$cell" negative "gives l_min a value that is not positive: -0.5"
     expect "$cell" zero "gives l_min a value that is not positive: 0"
 done
+
+# the diode of bank_bias
+expect bank_bias missing_bias_w "has no size bias_w"
+expect bank_bias garbled_bias_w "gives bias_w a value that is not a number: 24.0.0"
 
 # the token tracks of pc_cell
 expect pc_cell no_b "has no size b"
@@ -53,9 +54,9 @@ expect pc_cell no_f "has no size f"
 expect pc_cell fraction "gives b_bias a value that is not a whole number: 2.5"
 expect pc_cell behind "gives b = 3 above b_bias = 2"
 
-# sr_cell and pc_cell stop without the GDS of the cells that they stand by
+# the cells that read other cells' GDS stop without it
 rm -rf "$work/gds"
-for cell in sr_cell pc_cell; do
+for cell in sr_cell pc_cell sca_slice bias_enable bank_head; do
     status=0
     draw "$sizes" "$cell" || status=$?
     if [ "$status" -eq 0 ] || ! grep -qF "$cell.tcl: can't read $work/gds/" "$work/log"; then
@@ -66,7 +67,7 @@ done
 
 # the same sizes whole draw the cells, each after those it reads
 rm -rf "$work/gds"
-for cell in sca_cell sr_cell pc_cell bank_bias; do
+for cell in sca_cell sr_cell pc_cell bank_bias sca_slice bias_enable bank_head; do
     draw "$sizes" "$cell"
     test -s "$work/gds/$cell.gds"
 done
