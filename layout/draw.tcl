@@ -797,6 +797,36 @@ proc draw::common {stretches others} {
 }
 
 
+# The metal2 to metal4 boxes {x0 y0 x1 y1} of a stack of row cells, each read from its
+# GDS in the folder and raised by its base (bases: cell to y), and of the same stack a
+# pitch to either side: a dict of GDS layer (69 to 71) to boxes.
+proc draw::stack_metal {bases pitch} {
+    set boxes [dict create]
+    foreach layer {69 70 71} {
+        dict set boxes $layer {}
+        dict for {row base} $bases {
+            foreach item [gds_flat [gds_cells [file join [folder] $row.gds]] $row $layer 20] {
+                lassign $item l d x0 y0 x1 y1
+                foreach shift [list [expr {-$pitch}] 0 $pitch] {
+                    dict lappend boxes $layer [list [expr {$x0 + $shift}] [expr {$y0 + $base}] \
+                        [expr {$x1 + $shift}] [expr {$y1 + $base}]]
+                }
+            }
+        }
+    }
+    return $boxes
+}
+
+# the stretches of x from lo to hi where a via_stack at height y clears those boxes
+proc draw::stack_columns {boxes y lo hi} {
+    set free {{0 1e9}}
+    foreach {layer half} {69 0.2 70 0.3 71 0.59} {
+        set free [common $free [free_columns [dict get $boxes $layer] [expr {$y - $half}] [expr {$y + $half}] \
+            $half 0.3 $lo $hi]]
+    }
+    return $free
+}
+
 # An instance of cell, read from its GDS in the folder, with its origin at (x, y) of the
 # cell being drawn, named id if given. Magic keeps the GDS of a cell read this way and
 # writes it unchanged.

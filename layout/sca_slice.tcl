@@ -47,19 +47,7 @@ proc row_port {row name} {
 
 # The metal of the rows, and of the slices on either side, which the straps, their via
 # stacks and the riser must clear.
-set folder [draw::folder]
-foreach layer {69 70 71} {
-    set boxes($layer) {}
-    foreach row $rows {
-        foreach item [draw::gds_flat [draw::gds_cells [file join $folder $row.gds]] $row $layer 20] {
-            lassign $item l d x0 y0 x1 y1
-            foreach shift [list [expr {-$pitch}] 0 $pitch] {
-                lappend boxes($layer) [list [expr {$x0 + $shift}] [expr {$y0 + $base($row)}] \
-                    [expr {$x1 + $shift}] [expr {$y1 + $base($row)}]]
-            }
-        }
-    }
-}
+array set boxes [draw::stack_metal [list sr_cell $base(sr_cell) pc_cell $base(pc_cell) sca_cell $base(sca_cell)] $pitch]
 
 # ---------------------------------------------------------------- EN and RD columns
 # straight up on metal4 from the top edge of the row that drives them to their tracks
@@ -108,12 +96,7 @@ if {[lindex $rails(VDD) 1] - 0.16 < $base(sca_cell) + $vdd_y0} {
 }
 proc stack_columns {y} {
     global boxes pitch
-    set free {{0 1e9}}
-    foreach {layer half} {69 0.2 70 0.3 71 0.59} {
-        set free [draw::common $free [draw::free_columns $boxes($layer) [expr {$y - $half}] [expr {$y + $half}] \
-            $half 0.3 0.8 [expr {$pitch - 0.8}]]]
-    }
-    return $free
+    draw::stack_columns [array get boxes] $y 0.8 [expr {$pitch - 0.8}]
 }
 
 # VDD takes the rightmost column free at both its rails, VSS the leftmost one that keeps
