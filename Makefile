@@ -9,9 +9,10 @@ SIZES := build/sizes/$(DESIGN).tcl
 CELLS := sca_cell sr_cell pc_cell bank_bias sca_slice
 BANK := build/xschem/bank
 GENERATED := $(DESIGN) sca_leadin sca_leadout
-DRAWN := sca_cell sr_cell pc_cell bank_bias sca_slice bias_enable bank_head
-# drawn pieces of the bank with no schematic of their own, checked inside the bank
-PIECES := bias_enable bank_head
+DRAWN := sca_cell sr_cell pc_cell bank_bias sca_slice bias_enable bank_head \
+    leadin_enable leadout_enable sca_leadin sca_leadout
+# drawn pieces with no schematic of their own, checked inside the bank and the lead rows
+PIECES := bias_enable bank_head leadin_enable leadout_enable
 RING_CELLS := sca_cell
 PYTHON_EXE ?= python3
 CONFIG := signoff/tutam.toml signoff/tutam.limits.toml
@@ -84,6 +85,11 @@ build/gds/sca_slice.gds: build/gds/sr_cell.gds build/gds/pc_cell.gds build/gds/s
 build/gds/bias_enable.gds: build/gds/sr_cell.gds build/gds/bank_bias.gds
 build/gds/bank_head.gds: build/gds/sr_cell.gds build/gds/bias_enable.gds
 
+# the lead rows: sr_cell stages under enable pieces on sr_cell's Q riser
+build/gds/leadin_enable.gds build/gds/leadout_enable.gds: build/gds/sr_cell.gds
+build/gds/sca_leadin.gds: build/gds/sr_cell.gds build/gds/leadin_enable.gds
+build/gds/sca_leadout.gds: build/gds/sr_cell.gds build/gds/leadout_enable.gds
+
 # The ends of the next release's capacitor range, from the committed parameter sets
 # of spec/sizes/: every drawn cell and its netlist, for signoff/range.toml.
 RANGE_ENDS := 100f 400f
@@ -107,6 +113,19 @@ build/range/$(1)/gds/pc_cell.gds: build/range/$(1)/gds/sr_cell.gds build/range/$
 build/range/$(1)/gds/sca_slice.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/pc_cell.gds build/range/$(1)/gds/sca_cell.gds
 build/range/$(1)/gds/bias_enable.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/bank_bias.gds
 build/range/$(1)/gds/bank_head.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/bias_enable.gds
+build/range/$(1)/gds/leadin_enable.gds build/range/$(1)/gds/leadout_enable.gds: build/range/$(1)/gds/sr_cell.gds
+build/range/$(1)/gds/sca_leadin.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/leadin_enable.gds
+build/range/$(1)/gds/sca_leadout.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/leadout_enable.gds
+
+# the lead rows follow b, f and b_bias of the range end, through its own bank
+$(GENERATED:%=build/range/$(1)/xschem/bank/%.sch) $(GENERATED:%=build/range/$(1)/xschem/bank/%.sym) &: spec/sizes/$(DESIGN)_$(1).tcl tutam/bank.tcl tutam/tutam
+	tutam/tutam bank spec/sizes/$(DESIGN)_$(1).tcl -o build/range/$(1)/xschem/bank
+
+$(GENERATED:%=build/range/$(1)/xschem/%.spice): build/range/$(1)/xschem/%.spice: build/range/$(1)/xschem/bank/%.sch build/range/$(1)/xschem/bank/%.sym $(CELL_SOURCES) tutam/sizes.tcl spec/sizes/$(DESIGN)_$(1).tcl
+	@mkdir -p build/range/$(1)/xschem $(HOME)/.xschem
+	tclsh tutam/check_sizes.tcl $$< spec/sizes/$(DESIGN)_$(1).tcl
+	xschem -n -s -q -x --rcfile xschem/xschemrc --preinit 'set tutam_sizes spec/sizes/$(DESIGN)_$(1).tcl; set tutam_bank build/range/$(1)/xschem/bank' -o build/range/$(1)/xschem $$<
+	@test -s $$@
 endef
 $(foreach end,$(RANGE_ENDS),$(eval $(call range_end,$(end))))
 

@@ -880,6 +880,103 @@ proc draw::gds_ports {name dx dy} {
     return $found
 }
 
+# ---------------------------------------------------------------- lead rows
+# The lead-in and lead-out are rows of sr_cell stages at the pitch, each with an enable
+# piece on it that carries one group of token tracks rotating as in pc_cell (right for
+# the lead-in, left for the lead-out), the rails, RST and ALLON, and no device. The
+# track ends then meet bias_enable's TPREV tracks and the bank's TNEXT tracks.
+
+# the enable piece of a lead row, cell name with the token tracks of one group
+proc draw::lead_enable {name group} {
+    start $name
+    set plan [enable_plan]
+    dict with plan {}
+    array set channel_y $track_y
+    enable_rails $plan
+    token_tracks $plan [list $group]
+
+    set index 0
+    foreach net {VDD VSS RST ALLON} {
+        incr index
+        switch $net {
+            VDD {pin VDD metal1 0.2 0 0.6 $rail $index}
+            VSS {pin VSS metal1 0.2 [expr {$height - $rail}] 0.6 $height $index}
+            default {
+                set y [dict get $channel_y(n) $net]
+                pin $net metal3 0.1 [expr {$y - $track_w / 2}] 0.5 [expr {$y + $track_w / 2}] $index
+            }
+        }
+    }
+    finish $pitch $height
+}
+
+# A lead row, cell name: count (a count of the sizes) stages of sr_cell under piece. Stage
+# k's Q is port T[k], and a metal5 strap in every stage joins the piece's VSS rail to
+# sr_cell's, which nothing else joins.
+proc draw::lead_row {name piece key} {
+    start $name
+    set pitch [size pitch]
+    set stages [count $key]
+    set strap 0.8        ;# half-width of a metal5 strap and of its via4 pad
+    set strap_space 1.6  ;# metal5 to metal5, kept from the row's ends for any neighbour
+
+    set base [rail_top sr_cell]
+    set height [expr {$base + [rail_top $piece]}]
+    for {set k 0} {$k < $stages} {incr k} {
+        subcell sr_cell [expr {$k * $pitch}] 0 xstage$k
+        subcell $piece [expr {$k * $pitch}] $base xenable$k
+    }
+
+    # the strap's column, the same in every stage
+    set rails [list $strap [expr {$height - $strap}]]
+    set boxes [stack_metal [list sr_cell 0 $piece $base] $pitch]
+    set free {{0 1e9}}
+    foreach y $rails {
+        set free [common $free [stack_columns $boxes $y [expr {$strap + $strap_space}] [expr {$pitch - $strap - $strap_space}]]]
+    }
+    if {$free eq ""} {
+        fail "no column is free for the VSS via stacks"
+    }
+    set strap_x [expr {ceil([lindex $free 0 0] * 200.0) / 200.0}]
+    for {set k 0} {$k < $stages} {incr k} {
+        set x [expr {$strap_x + $k * $pitch}]
+        foreach y $rails {
+            via_stack $x $y
+        }
+        paint_box metal5 [expr {$x - $strap}] [expr {[lindex $rails 0] - $strap}] [expr {$x + $strap}] [expr {[lindex $rails 1] + $strap}]
+    }
+
+    # ports on pads of sr_cell's metal, in the schematic's order
+    foreach item [gds_ports sr_cell 0 0] {
+        lassign $item net layer x y
+        set port($net) [list $layer $x $y]
+    }
+    set names {VDD VSS CLK RST D}
+    for {set k [expr {$stages - 1}]} {$k >= 0} {incr k -1} {
+        lappend names T\[$k\]
+    }
+    set index 0
+    foreach net $names {
+        incr index
+        if {[regexp {^T\[([0-9]+)\]$} $net -> k]} {
+            set source Q
+            set dx [expr {$k * $pitch}]
+        } else {
+            set source $net
+            set dx 0
+        }
+        if {![info exists port($source)]} {
+            fail "sr_cell has no port $source"
+        }
+        lassign $port($source) layer x y
+        set x [expr {$x + $dx}]
+        set type [dict get {68 metal1 69 metal2 70 metal3 71 metal4} $layer]
+        paint_box $type [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        pin [expr {$net eq "D" ? "TIN" : $net}] $type [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $index
+    }
+    finish [expr {$stages * $pitch}] $height
+}
+
 # ---------------------------------------------------------------- ports and output
 
 # a port label on a box of metal
