@@ -40,9 +40,15 @@ for generator in layout/*.tcl; do
     [ "$cell" = draw ] && continue
     expect "$cell" missing_pitch "has no size pitch"
     expect "$cell" garbled_pitch "gives pitch a value that is not a number: 24.0.0"
+    # the lead rows only place stages and read no device size
+    case $cell in sca_leadin|sca_leadout) continue ;; esac
     expect "$cell" negative "gives l_min a value that is not positive: -0.5"
     expect "$cell" zero "gives l_min a value that is not positive: 0"
 done
+
+# the stages of the lead rows
+expect sca_leadin fraction "gives b_bias a value that is not a whole number: 2.5"
+expect sca_leadout no_f "has no size f"
 
 # the diode of bank_bias
 expect bank_bias missing_bias_w "has no size bias_w"
@@ -56,7 +62,7 @@ expect pc_cell behind "gives b = 3 above b_bias = 2"
 
 # the cells that read other cells' GDS stop without it
 rm -rf "$work/gds"
-for cell in sr_cell pc_cell sca_slice bias_enable bank_head; do
+for cell in sr_cell pc_cell sca_slice bias_enable bank_head leadin_enable sca_leadout; do
     status=0
     draw "$sizes" "$cell" || status=$?
     if [ "$status" -eq 0 ] || ! grep -qF "$cell.tcl: can't read $work/gds/" "$work/log"; then
@@ -67,7 +73,8 @@ done
 
 # the same sizes whole draw the cells, each after those it reads
 rm -rf "$work/gds"
-for cell in sca_cell sr_cell pc_cell bank_bias sca_slice bias_enable bank_head; do
+for cell in sca_cell sr_cell pc_cell bank_bias sca_slice bias_enable bank_head \
+        leadin_enable leadout_enable sca_leadin sca_leadout; do
     draw "$sizes" "$cell"
     test -s "$work/gds/$cell.gds"
 done
