@@ -638,7 +638,7 @@ proc draw::enable_plan {} {
     set height [expr {$vss_tap_y0 + $leg + $ring_edge}]
 
     dict create pitch $pitch margin $margin rail $rail leg $leg track_w $track_w stub_w $stub_w \
-        riser_pitch $riser_pitch track_gap $track_gap \
+        riser_pitch $riser_pitch track_gap $track_gap jog_pitch $jog_pitch \
         b $behind f $ahead b_bias $behind_bias token_x $token_x read_x $read_x \
         local $local rows [array get row] stubs [array get stubs] risers $risers \
         spans [array get spans] tracks [array get tracks] track_y [array get track_y] \
