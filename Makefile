@@ -9,7 +9,10 @@ SIZES := build/sizes/$(DESIGN).tcl
 CELLS := sca_cell sr_cell pc_cell bank_bias sca_slice
 BANK := build/xschem/bank
 GENERATED := $(DESIGN) sca_leadin sca_leadout
-DRAWN := sca_cell sr_cell pc_cell bank_bias sca_slice
+DRAWN := sca_cell sr_cell pc_cell bank_bias sca_slice bias_enable bank_head \
+    leadin_enable leadout_enable sca_leadin sca_leadout
+# drawn pieces with no schematic of their own, checked inside the bank and the lead rows
+PIECES := bias_enable bank_head leadin_enable leadout_enable
 RING_CELLS := sca_cell
 PYTHON_EXE ?= python3
 CONFIG := signoff/tutam.toml signoff/tutam.limits.toml
@@ -64,8 +67,10 @@ $(GENERATED:%=build/xschem/%.spice): build/xschem/%.spice: $(BANK)/%.sch $(BANK)
 	$(XSCHEM) $<
 	@test -s $@
 
+# Magic exits 0 after a Tcl error in a generator, so the old GDS goes first
 build/gds/%.gds: layout/%.tcl layout/draw.tcl tutam/sizes.tcl $(SIZES)
 	@mkdir -p build/gds
+	@rm -f $@
 	TUTAM_SIZES=$(SIZES) $(MAGIC) $< </dev/null > build/gds/$*.magic.log 2>&1 || { tail -20 build/gds/$*.magic.log; exit 1; }
 	@test -s $@
 
@@ -74,6 +79,16 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl tutam/sizes.tcl $(SIZES)
 build/gds/sr_cell.gds: build/gds/sca_cell.gds
 build/gds/pc_cell.gds: build/gds/sr_cell.gds build/gds/sca_cell.gds
 build/gds/sca_slice.gds: build/gds/sr_cell.gds build/gds/pc_cell.gds build/gds/sca_cell.gds
+
+# the left end of the bank: bias_enable takes its plan from sr_cell and its EN column
+# from bank_bias, and bank_head its buffers' risers from bias_enable
+build/gds/bias_enable.gds: build/gds/sr_cell.gds build/gds/bank_bias.gds
+build/gds/bank_head.gds: build/gds/sr_cell.gds build/gds/bias_enable.gds
+
+# the lead rows: sr_cell stages under enable pieces on sr_cell's Q riser
+build/gds/leadin_enable.gds build/gds/leadout_enable.gds: build/gds/sr_cell.gds
+build/gds/sca_leadin.gds: build/gds/sr_cell.gds build/gds/leadin_enable.gds
+build/gds/sca_leadout.gds: build/gds/sr_cell.gds build/gds/leadout_enable.gds
 
 # The ends of the next release's capacitor range, from the committed parameter sets
 # of spec/sizes/: every drawn cell and its netlist, for signoff/range.toml.
@@ -89,16 +104,32 @@ build/range/$(1)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc tutam
 
 build/range/$(1)/gds/%.gds: layout/%.tcl layout/draw.tcl tutam/sizes.tcl spec/sizes/$(DESIGN)_$(1).tcl
 	@mkdir -p build/range/$(1)/gds
+	@rm -f $$@
 	TUTAM_SIZES=spec/sizes/$(DESIGN)_$(1).tcl TUTAM_GDS=build/range/$(1)/gds $(MAGIC) $$< </dev/null > build/range/$(1)/gds/$$*.magic.log 2>&1 || { tail -20 build/range/$(1)/gds/$$*.magic.log; exit 1; }
 	@test -s $$@
 
 build/range/$(1)/gds/sr_cell.gds: build/range/$(1)/gds/sca_cell.gds
 build/range/$(1)/gds/pc_cell.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/sca_cell.gds
 build/range/$(1)/gds/sca_slice.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/pc_cell.gds build/range/$(1)/gds/sca_cell.gds
+build/range/$(1)/gds/bias_enable.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/bank_bias.gds
+build/range/$(1)/gds/bank_head.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/bias_enable.gds
+build/range/$(1)/gds/leadin_enable.gds build/range/$(1)/gds/leadout_enable.gds: build/range/$(1)/gds/sr_cell.gds
+build/range/$(1)/gds/sca_leadin.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/leadin_enable.gds
+build/range/$(1)/gds/sca_leadout.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/leadout_enable.gds
+
+# the lead rows follow b, f and b_bias of the range end, through its own bank
+$(GENERATED:%=build/range/$(1)/xschem/bank/%.sch) $(GENERATED:%=build/range/$(1)/xschem/bank/%.sym) &: spec/sizes/$(DESIGN)_$(1).tcl tutam/bank.tcl tutam/tutam
+	tutam/tutam bank spec/sizes/$(DESIGN)_$(1).tcl -o build/range/$(1)/xschem/bank
+
+$(GENERATED:%=build/range/$(1)/xschem/%.spice): build/range/$(1)/xschem/%.spice: build/range/$(1)/xschem/bank/%.sch build/range/$(1)/xschem/bank/%.sym $(CELL_SOURCES) tutam/sizes.tcl spec/sizes/$(DESIGN)_$(1).tcl
+	@mkdir -p build/range/$(1)/xschem $(HOME)/.xschem
+	tclsh tutam/check_sizes.tcl $$< spec/sizes/$(DESIGN)_$(1).tcl
+	xschem -n -s -q -x --rcfile xschem/xschemrc --preinit 'set tutam_sizes spec/sizes/$(DESIGN)_$(1).tcl; set tutam_bank build/range/$(1)/xschem/bank' -o build/range/$(1)/xschem $$<
+	@test -s $$@
 endef
 $(foreach end,$(RANGE_ENDS),$(eval $(call range_end,$(end))))
 
-range: $(foreach end,$(RANGE_ENDS),$(RANGE_CELLS:%=build/range/$(end)/xschem/%.spice) $(RANGE_CELLS:%=build/range/$(end)/gds/%.gds))
+range: $(foreach end,$(RANGE_ENDS),$(patsubst %,build/range/$(end)/xschem/%.spice,$(filter-out $(PIECES),$(RANGE_CELLS))) $(RANGE_CELLS:%=build/range/$(end)/gds/%.gds))
 
 # storage nodes inside their grounded p+ rings, on the drawn GDS
 rings: $(LAYOUTS)

@@ -13,6 +13,7 @@ namespace import draw::size draw::on_grid draw::paint_box
 
 draw::start sca_slice
 set pitch [size pitch]
+set storage [draw::storage_plan]
 set strap 0.8         ;# half-width of a metal5 strap and of its via4 pad
 set strap_space 1.6   ;# metal5 to metal5
 set riser_half 0.2
@@ -27,7 +28,7 @@ foreach row $rows id {xreg xpc xcell} {
         set y [expr {$y + [draw::rail_top $row]}]
     }
 }
-set height [expr {$base(sca_cell) + [dict get [draw::storage_plan] height]}]
+set height [expr {$base(sca_cell) + [dict get $storage height]}]
 
 # ports of the rows, in the slice's coordinates
 foreach row $rows {
@@ -46,19 +47,7 @@ proc row_port {row name} {
 
 # The metal of the rows, and of the slices on either side, which the straps, their via
 # stacks and the riser must clear.
-set folder [draw::folder]
-foreach layer {69 70 71} {
-    set boxes($layer) {}
-    foreach row $rows {
-        foreach item [draw::gds_flat [draw::gds_cells [file join $folder $row.gds]] $row $layer 20] {
-            lassign $item l d x0 y0 x1 y1
-            foreach shift [list [expr {-$pitch}] 0 $pitch] {
-                lappend boxes($layer) [list [expr {$x0 + $shift}] [expr {$y0 + $base($row)}] \
-                    [expr {$x1 + $shift}] [expr {$y1 + $base($row)}]]
-            }
-        }
-    }
-}
+array set boxes [draw::stack_metal [list sr_cell $base(sr_cell) pc_cell $base(pc_cell) sca_cell $base(sca_cell)] $pitch]
 
 # ---------------------------------------------------------------- EN and RD columns
 # straight up on metal4 from the top edge of the row that drives them to their tracks
@@ -100,19 +89,14 @@ foreach shift [list [expr {-$pitch}] 0 $pitch] {
 # The via stacks sit on the rails at the row boundaries, or as close to the slice's
 # edge as the metal5 pad allows. A stack takes a column where metal2 to metal4 are free.
 set rails(VSS) [list [expr {$strap}] [expr {$base(sca_cell) - 0.15}]]
-lassign [dict get [draw::storage_plan] vdd] vdd_y0 vdd_y1
+lassign [dict get $storage vdd] vdd_y0 vdd_y1
 set rails(VDD) [list $base(pc_cell) [expr {min($base(sca_cell) + ($vdd_y0 + $vdd_y1) / 2, $height - $strap)}]]
 if {[lindex $rails(VDD) 1] - 0.16 < $base(sca_cell) + $vdd_y0} {
     draw::fail "the VDD rail of sca_cell lies too close to its top edge for a via stack"
 }
 proc stack_columns {y} {
     global boxes pitch
-    set free {{0 1e9}}
-    foreach {layer half} {69 0.2 70 0.3 71 0.59} {
-        set free [draw::common $free [draw::free_columns $boxes($layer) [expr {$y - $half}] [expr {$y + $half}] \
-            $half 0.3 0.8 [expr {$pitch - 0.8}]]]
-    }
-    return $free
+    draw::stack_columns [array get boxes] $y 0.8 [expr {$pitch - 0.8}]
 }
 
 # VDD takes the rightmost column free at both its rails, VSS the leftmost one that keeps
