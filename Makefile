@@ -9,11 +9,12 @@ SIZES := build/sizes/$(DESIGN).tcl
 CELLS := sca_cell sr_cell pc_cell bank_bias sca_slice
 BANK := build/xschem/bank
 GENERATED := $(DESIGN) sca_leadin sca_leadout
+CHIP := $(subst bank,chip,$(DESIGN))
 DRAWN := sca_cell sr_cell pc_cell bank_bias sca_slice bias_enable bank_head \
-    leadin_enable leadout_enable sca_leadin sca_leadout
+    leadin_enable leadout_enable sca_leadin sca_leadout bank_tail $(DESIGN) $(CHIP)
 # drawn pieces with no schematic of their own, checked inside the bank and the lead rows
-PIECES := bias_enable bank_head leadin_enable leadout_enable
-RING_CELLS := sca_cell
+PIECES := bias_enable bank_head leadin_enable leadout_enable bank_tail
+RING_CELLS := sca_cell $(DESIGN)
 PYTHON_EXE ?= python3
 CONFIG := signoff/tutam.toml signoff/tutam.limits.toml
 CACE_VERSION := 2.13.0
@@ -35,7 +36,7 @@ all: sizes schematics layouts range
 
 sizes: $(SIZES)
 
-schematics: $(NETLISTS) $(BANK)/$(DESIGN)_chain.spice
+schematics: $(NETLISTS) $(BANK)/$(DESIGN)_chain.spice $(BANK)/$(CHIP).spice
 
 layouts: $(LAYOUTS)
 
@@ -58,7 +59,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc tutam/sizes.tcl 
 
 # The bank follows b, f and b_bias of the sizes. Its committed copy in xschem/
 # must equal this one, which the sign-off checks.
-$(GENERATED:%=$(BANK)/%.sch) $(GENERATED:%=$(BANK)/%.sym) $(BANK)/$(DESIGN)_chain.spice &: $(SIZES) tutam/bank.tcl tutam/tutam
+$(GENERATED:%=$(BANK)/%.sch) $(GENERATED:%=$(BANK)/%.sym) $(BANK)/$(DESIGN)_chain.spice $(BANK)/$(CHIP).spice &: $(SIZES) tutam/bank.tcl tutam/tutam
 	tutam/tutam bank $(SIZES) -o $(BANK)
 
 $(GENERATED:%=build/xschem/%.spice): build/xschem/%.spice: $(BANK)/%.sch $(BANK)/%.sym $(CELL_SOURCES) tutam/sizes.tcl $(SIZES)
@@ -84,6 +85,18 @@ build/gds/sca_slice.gds: build/gds/sr_cell.gds build/gds/pc_cell.gds build/gds/s
 # from bank_bias, and bank_head its buffers' risers from bias_enable
 build/gds/bias_enable.gds: build/gds/sr_cell.gds build/gds/bank_bias.gds
 build/gds/bank_head.gds: build/gds/sr_cell.gds build/gds/bias_enable.gds
+
+# The bank and the chip of one bank come from one generator each, whatever their
+# count of cells: the bank from its slices and ends, the chip from the lead rows and it.
+BANK_PIECES := sca_slice bank_head bias_enable bank_bias bank_tail
+build/gds/$(DESIGN).gds: layout/sca_bank.tcl layout/draw.tcl tutam/sizes.tcl $(SIZES) $(BANK_PIECES:%=build/gds/%.gds)
+	@rm -f $@
+	TUTAM_SIZES=$(SIZES) $(MAGIC) $< </dev/null > build/gds/$(DESIGN).magic.log 2>&1 || { tail -20 build/gds/$(DESIGN).magic.log; exit 1; }
+	@test -s $@
+build/gds/$(CHIP).gds: layout/sca_chip.tcl layout/draw.tcl tutam/sizes.tcl $(SIZES) build/gds/sca_leadin.gds build/gds/$(DESIGN).gds build/gds/sca_leadout.gds
+	@rm -f $@
+	TUTAM_SIZES=$(SIZES) $(MAGIC) $< </dev/null > build/gds/$(CHIP).magic.log 2>&1 || { tail -20 build/gds/$(CHIP).magic.log; exit 1; }
+	@test -s $@
 
 # the lead rows: sr_cell stages under enable pieces on sr_cell's Q riser
 build/gds/leadin_enable.gds build/gds/leadout_enable.gds: build/gds/sr_cell.gds
@@ -134,7 +147,8 @@ range: $(foreach end,$(RANGE_ENDS),$(patsubst %,build/range/$(end)/xschem/%.spic
 # storage nodes inside their grounded p+ rings, on the drawn GDS
 rings: $(LAYOUTS)
 	@for cell in $(RING_CELLS); do \
-	    echo "$$cell:"; $(PYTHON_EXE) layout/guard_ring.py build/gds/$$cell.gds $$cell || exit 1; \
+	    nodes=$$(test $$cell = $(DESIGN) && awk '$$1 == "cells" {print $$2}' $(SIZES) || echo 1); \
+	    echo "$$cell:"; $(PYTHON_EXE) layout/guard_ring.py build/gds/$$cell.gds $$cell --nodes $$nodes || exit 1; \
 	done
 
 test: all $(CACE)

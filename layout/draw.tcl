@@ -32,6 +32,14 @@ proc draw::start {name} {
     box 0 0 0 0
 }
 
+# a new name for the cell being drawn, once the sizes that set it are read
+proc draw::rename {name} {
+    variable cell
+    cellname delete $name
+    cellname rename $cell $name
+    set cell $name
+}
+
 # a size of the parameter set, which must be a positive number
 proc draw::size {key} {
     variable sizes

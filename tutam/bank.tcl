@@ -258,5 +258,9 @@ proc tutam::write_bank {sizes design cells folder} {
         sheet_write [chain_schematic $stages] [file join $folder $name.sch]
         symbol_write [symbol_text {CLK RST TIN} [list [bus T $stages]]] [file join $folder $name.sym]
     }
-    write_text [file join $folder ${design}_chain.spice] [chain_netlist $design $cells $b_bias $f]
+    set chain [chain_netlist $design $cells $b_bias $f]
+    write_text [file join $folder ${design}_chain.spice] $chain
+    # the same chain as the one-bank chip that the layout checks draw
+    set chip [string map {bank chip} $design]
+    write_text [file join $folder $chip.spice] [string map [list ".subckt ${design}_chain " ".subckt $chip "] $chain]
 }

@@ -98,13 +98,21 @@ test chain {the lead-in's last stage feeds TIN and TPREV[b_bias-1]} -body {
 test write {every file is written and says that it was generated} -body {
     tutam::write_bank [sizes 1 1 2] sca_bank16 16 $work
     set first {}
-    foreach name {sca_bank16.sch sca_bank16.sym sca_leadin.sch sca_leadin.sym sca_leadout.sch sca_leadout.sym sca_bank16_chain.spice} {
+    foreach name {sca_bank16.sch sca_bank16.sym sca_leadin.sch sca_leadin.sym sca_leadout.sch sca_leadout.sym sca_bank16_chain.spice sca_chip16.spice} {
         set channel [open [file join $work $name]]
         lappend first [string match "* Written by tutam bank *" [gets $channel]]
         close $channel
     }
     set first
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
+
+test chip {the chip is the chain under the chip's name} -body {
+    tutam::write_bank [sizes 1 1 2] sca_bank16 16 $work
+    set channel [open [file join $work sca_chip16.spice]]
+    set lines [split [read $channel] \n]
+    close $channel
+    list [lindex [lindex $lines 1] 1] [lindex [lsearch -inline -glob $lines "xbank *"] end]
+} -result {sca_chip16 sca_bank16}
 
 file delete -force $work
 set failed [expr {$tcltest::numTests(Failed) > 0}]

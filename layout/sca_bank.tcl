@@ -1,5 +1,5 @@
 # Magic generator of the bank, run from the repository root after its pieces:
-#   TUTAM_SIZES=build/sizes/sca_bank16.tcl magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sca_bank16.tcl
+#   TUTAM_SIZES=build/sizes/sca_bank16.tcl magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sca_bank.tcl
 # Writes build/gds/sca_bank<cells>.gds, or the folder TUTAM_GDS, from sca_slice.gds,
 # bank_head.gds, bias_enable.gds, bank_bias.gds and bank_tail.gds there. Lengths are in um.
 #
@@ -11,8 +11,9 @@
 source [file join [pwd] layout draw.tcl]
 namespace import draw::size draw::on_grid draw::paint_box
 
+draw::start sca_bank
 set cells [draw::count cells]
-draw::start sca_bank$cells
+draw::rename sca_bank$cells
 set pitch [size pitch]
 set b_bias [draw::count b_bias]
 set ahead [draw::count f]
@@ -62,11 +63,13 @@ proc one {labels name piece} {
 }
 
 set first [labels_of sca_slice $pitch 0]
-set last [labels_of sca_slice [expr {$cells * $pitch}] 0]
 set head [labels_of bank_head 0 0]
 set enable [labels_of bias_enable 0 $register_height]
 set bias [labels_of bank_bias 0 $storage_y]
 set tail [labels_of bank_tail $tail_x 0]
+
+# right track j enters bias_enable at the left edge with TPREV[b_bias - j]
+set right_y [dict get [draw::enable_plan] right_y]
 
 # the order of the schematic's ports
 port VDD [one $first VDD sca_slice]
@@ -81,7 +84,7 @@ port CLK [one $head CLK bank_head]
 port RST [one $head RST bank_head]
 port ALLON [one $enable ALLON bias_enable]
 for {set i [expr {$b_bias - 1}]} {$i >= 0} {incr i -1} {
-    port TPREV\[$i\] [one $enable TPREV$i bias_enable]
+    port TPREV\[$i\] [list 70 0.3 [expr {$register_height + [dict get $right_y [expr {$b_bias - $i}]]}]]
 }
 port TIN [one $head TIN bank_head]
 for {set i [expr {$ahead - 1}]} {$i >= 0} {incr i -1} {
@@ -92,8 +95,8 @@ for {set i [expr {$b_bias - 1}]} {$i >= 0} {incr i -1} {
     port TLAST\[$i\] [one $tail TLAST$i bank_tail]
 }
 for {set i [expr {$ahead - 1}]} {$i >= 0} {incr i -1} {
-    port TFIRST\[$i\] [one $head TFIRST$i bank_head]
+    port TFIRST\[$i\] [one $enable TFIRST$i bias_enable]
 }
 port COL [one $tail COL bank_tail]
 
-draw::finish [expr {$tail_x + [draw::rail_top bank_tail]}] [dict get [draw::storage_plan] height]
+draw::finish [expr {$tail_x + $pitch}] [dict get [draw::storage_plan] height]
