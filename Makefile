@@ -130,9 +130,23 @@ build/range/$(1)/gds/leadin_enable.gds build/range/$(1)/gds/leadout_enable.gds: 
 build/range/$(1)/gds/sca_leadin.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/leadin_enable.gds
 build/range/$(1)/gds/sca_leadout.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/leadout_enable.gds
 
-# the lead rows follow b, f and b_bias of the range end, through its own bank
-$(GENERATED:%=build/range/$(1)/xschem/bank/%.sch) $(GENERATED:%=build/range/$(1)/xschem/bank/%.sym) &: spec/sizes/$(DESIGN)_$(1).tcl tutam/bank.tcl tutam/tutam
-	tutam/tutam bank spec/sizes/$(DESIGN)_$(1).tcl -o build/range/$(1)/xschem/bank
+# The lead rows follow b, f and b_bias of the range end, through its own bank. The bank
+# takes its name from the sizes file, so the range end's sizes go under the design's name.
+build/range/$(1)/sizes/$(DESIGN).tcl: spec/sizes/$(DESIGN)_$(1).tcl
+	@mkdir -p build/range/$(1)/sizes
+	cp $$< $$@
+
+$(GENERATED:%=build/range/$(1)/xschem/bank/%.sch) $(GENERATED:%=build/range/$(1)/xschem/bank/%.sym) build/range/$(1)/xschem/bank/$(CHIP).spice &: build/range/$(1)/sizes/$(DESIGN).tcl tutam/bank.tcl tutam/tutam
+	tutam/tutam bank build/range/$(1)/sizes/$(DESIGN).tcl -o build/range/$(1)/xschem/bank
+
+build/range/$(1)/gds/$(DESIGN).gds: layout/sca_bank.tcl layout/draw.tcl tutam/sizes.tcl spec/sizes/$(DESIGN)_$(1).tcl $(BANK_PIECES:%=build/range/$(1)/gds/%.gds)
+	@rm -f $$@
+	TUTAM_SIZES=spec/sizes/$(DESIGN)_$(1).tcl TUTAM_GDS=build/range/$(1)/gds $(MAGIC) $$< </dev/null > build/range/$(1)/gds/$(DESIGN).magic.log 2>&1 || { tail -20 build/range/$(1)/gds/$(DESIGN).magic.log; exit 1; }
+	@test -s $$@
+build/range/$(1)/gds/$(CHIP).gds: layout/sca_chip.tcl layout/draw.tcl tutam/sizes.tcl spec/sizes/$(DESIGN)_$(1).tcl build/range/$(1)/gds/sca_leadin.gds build/range/$(1)/gds/$(DESIGN).gds build/range/$(1)/gds/sca_leadout.gds
+	@rm -f $$@
+	TUTAM_SIZES=spec/sizes/$(DESIGN)_$(1).tcl TUTAM_GDS=build/range/$(1)/gds $(MAGIC) $$< </dev/null > build/range/$(1)/gds/$(CHIP).magic.log 2>&1 || { tail -20 build/range/$(1)/gds/$(CHIP).magic.log; exit 1; }
+	@test -s $$@
 
 $(GENERATED:%=build/range/$(1)/xschem/%.spice): build/range/$(1)/xschem/%.spice: build/range/$(1)/xschem/bank/%.sch build/range/$(1)/xschem/bank/%.sym $(CELL_SOURCES) tutam/sizes.tcl spec/sizes/$(DESIGN)_$(1).tcl
 	@mkdir -p build/range/$(1)/xschem $(HOME)/.xschem
@@ -142,7 +156,7 @@ $(GENERATED:%=build/range/$(1)/xschem/%.spice): build/range/$(1)/xschem/%.spice:
 endef
 $(foreach end,$(RANGE_ENDS),$(eval $(call range_end,$(end))))
 
-range: $(foreach end,$(RANGE_ENDS),$(patsubst %,build/range/$(end)/xschem/%.spice,$(filter-out $(PIECES),$(RANGE_CELLS))) $(RANGE_CELLS:%=build/range/$(end)/gds/%.gds))
+range: $(foreach end,$(RANGE_ENDS),$(patsubst %,build/range/$(end)/xschem/%.spice,$(filter-out $(PIECES) $(CHIP),$(RANGE_CELLS))) build/range/$(end)/xschem/bank/$(CHIP).spice $(RANGE_CELLS:%=build/range/$(end)/gds/%.gds))
 
 # storage nodes inside their grounded p+ rings, on the drawn GDS
 rings: $(LAYOUTS)

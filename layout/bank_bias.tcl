@@ -3,9 +3,9 @@
 # Writes build/gds/bank_bias.gds, or the folder TUTAM_GDS. Lengths are in um.
 #
 # The cell stands left of the storage row of slice 0 at that row's height and one pitch
-# wide, with the VSS rail, the n-well and the n-tap VDD rail where sca_cell has them. VBIAS leaves at the
-# right edge on the height of sca_cell's VBIAS track, between two VSS shields that stop
-# short of the edge. The diode's source leaves beside it on the height of sca_cell's VSS
+# wide, with the VSS rail, the n-well and the n-tap VDD rail where sca_cell has them.
+# VBIAS leaves at the right edge on the height of sca_cell's VBIAS track, between two
+# VSS shields that meet sca_cell's. The diode's source leaves beside it on the height of sca_cell's VSS
 # track, and joins the rail only at that edge. IREF is at the left end of its track and
 # BEN at the bottom edge, on a metal4 riser from the bias pc_cell below. From the bottom
 # up: the VSS rail; the switches, the diode between two p-tap columns, and the shield
@@ -194,7 +194,7 @@ draw::track metal3 $strap_y [expr {$x0 - 0.3}] $width $track_w
 lassign [draw::span [dict get $reach VBIAS]] x0
 draw::track metal3 $bias_y [expr {$x0 - 0.3}] $width $track_w
 foreach y $shields {
-    draw::track metal3 $y [expr {$x0 - 0.6}] [expr {$width - $edge}] $track_w
+    draw::track metal3 $y [expr {$x0 - 0.6}] $width $track_w
 }
 lassign [draw::span [dict get $reach IREF]] x0 x1
 draw::track metal3 $track(IREF) $edge [expr {$x1 + 0.3}] $track_w

@@ -10,14 +10,15 @@ namespace eval draw {
 }
 
 proc draw::fail {message} {
-    variable cell
-    puts stderr "$cell.tcl: $message"
+    variable generator
+    puts stderr "$generator.tcl: $message"
     exit 1
 }
 
 # the sizes of TUTAM_SIZES, and an empty cell to draw in
 proc draw::start {name} {
     variable cell $name
+    variable generator $name
     variable sizes
     global env
     if {![info exists env(TUTAM_SIZES)]} {
@@ -32,7 +33,8 @@ proc draw::start {name} {
     box 0 0 0 0
 }
 
-# a new name for the cell being drawn, once the sizes that set it are read
+# a new name for the cell being drawn, once the sizes that set it are read; messages
+# still name the generator
 proc draw::rename {name} {
     variable cell
     cellname delete $name
@@ -387,7 +389,8 @@ proc draw::storage_plan {} {
 
     # tracks of the two channels, from the bottom; VSS lowest and VDD highest so that
     # their stubs to the ring and to the n-tap rail cross no other track
-    set nets(n) {VSS VR TW TD VBIAS IN BP WT WTB WTD RDN EN RD RDB COL SRC VDD}
+    # VBIAS runs between two VSS shields, away from the tail drain TD, which jumps on EN
+    set nets(n) {VSS VR TW TD SHIELD0 VBIAS SHIELD1 IN BP WT WTB WTD RDN EN RD RDB COL SRC VDD}
     set nets(p) {IN BP WT WTB WTD RDN EN RD RDB COL SRC VDD}
 
     # device table: name, width of a finger, length, fingers, the nets of the first two

@@ -12,11 +12,12 @@ source [file join [pwd] layout draw.tcl]
 namespace import draw::size draw::on_grid draw::paint_box
 
 draw::start sca_bank
-set cells [draw::count cells]
-draw::rename sca_bank$cells
 set pitch [size pitch]
+set cells [draw::count cells]
 set b_bias [draw::count b_bias]
 set ahead [draw::count f]
+set storage [draw::storage_plan]
+draw::rename sca_bank$cells
 
 # ---------------------------------------------------------------- placement
 set register_height [draw::rail_top sr_cell]
@@ -99,4 +100,4 @@ for {set i [expr {$ahead - 1}]} {$i >= 0} {incr i -1} {
 }
 port COL [one $tail COL bank_tail]
 
-draw::finish [expr {$tail_x + $pitch}] [dict get [draw::storage_plan] height]
+draw::finish [expr {$tail_x + $pitch}] [expr {$storage_y + [dict get $storage height]}]

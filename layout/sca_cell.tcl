@@ -32,7 +32,7 @@ set stub_w 0.2
 set local {RDM}
 
 # the nets that run the length of the bank, from edge to edge
-set through {VSS VR VBIAS IN COL VDD}
+set through {VSS VR SHIELD0 VBIAS SHIELD1 IN COL VDD}
 
 # ---------------------------------------------------------------- vertical plan
 set ring_x0 $edge
@@ -203,6 +203,14 @@ foreach net $nets(p) {
         lappend reach($row,$net) $x
     }
     set x [expr {$x + 0.7}]
+}
+
+# the shields of VBIAS join the VSS track on a metal4 riser at the left, under the
+# risers of the two rows' nets
+set x [expr {$ring_x0 + 0.5}]
+paint_box metal4 [expr {$x - 0.2}] [expr {$track(n,VSS) - 0.2}] [expr {$x + 0.2}] [expr {$track(n,SHIELD1) + 0.2}]
+foreach net {VSS SHIELD0 SHIELD1} {
+    draw::via3_at $x $track(n,$net)
 }
 
 # the ring and the n-tap rail reach their tracks at the right edge

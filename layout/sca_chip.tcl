@@ -10,11 +10,12 @@ source [file join [pwd] layout draw.tcl]
 namespace import draw::size draw::on_grid draw::paint_box
 
 draw::start sca_chip
-set cells [draw::count cells]
-draw::rename sca_chip$cells
 set pitch [size pitch]
+set cells [draw::count cells]
 set b_bias [draw::count b_bias]
 set ahead [draw::count f]
+set storage [draw::storage_plan]
+draw::rename sca_chip$cells
 set bank sca_bank$cells
 
 # ---------------------------------------------------------------- placement
@@ -60,4 +61,4 @@ foreach name {VR IREF CLK RST ALLON} {
 port START $in TIN
 port COL $middle COL
 
-draw::finish [expr {$tail_x + $ahead * $pitch}] [dict get [draw::storage_plan] height]
+draw::finish [expr {$tail_x + $ahead * $pitch}] [expr {[draw::rail_top sr_cell] + [draw::rail_top pc_cell] + [dict get $storage height]}]

@@ -62,12 +62,15 @@ for folder in sys.argv[1:]:
     if bias.spans(NWELL, edge) != storage.spans(NWELL, 0.01):
         found.append(f"n-well {bias.spans(NWELL, edge)}, sca_cell's {storage.spans(NWELL, 0.01)}")
 
-    # the tails' VSS track is the lowest of the channel, and VBIAS carries its label
+    # The tails' VSS track is the lowest of the channel, VBIAS carries its label, and its
+    # shields are the tracks on either side of it.
     tracks = storage.spans(MET3, 0.35)
     _, y = storage.label("VBIAS")
-    wanted = [tracks[0]] + [span for span in tracks if span[0] < y < span[1]]
+    at = [k for k, span in enumerate(tracks) if span[0] < y < span[1]]
+    wanted = [tracks[0]] + (tracks[at[0] - 1:at[0] + 2] if at and at[0] > 1 else [])
     if bias.spans(MET3, edge) != wanted:
-        found.append(f"metal3 at the right edge {bias.spans(MET3, edge)}, sca_cell's VSS and VBIAS tracks {wanted}")
+        found.append(f"metal3 at the right edge {bias.spans(MET3, edge)}, "
+                     f"sca_cell's VSS, VBIAS and shield tracks {wanted}")
 
     # The rails, and the right tap column with the left leg of sca_cell's guard ring: each
     # piece at the right edge meets one of sca_cell's at its left edge, and the other way.

@@ -62,7 +62,7 @@ expect pc_cell behind "gives b = 3 above b_bias = 2"
 
 # the cells that read other cells' GDS stop without it
 rm -rf "$work/gds"
-for cell in sr_cell pc_cell sca_slice bias_enable bank_head leadin_enable sca_leadout; do
+for cell in sr_cell pc_cell sca_slice bias_enable bank_head leadin_enable sca_leadout sca_bank sca_chip; do
     status=0
     draw "$sizes" "$cell" || status=$?
     if [ "$status" -eq 0 ] || ! grep -qF "$cell.tcl: can't read $work/gds/" "$work/log"; then
