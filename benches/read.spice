@@ -115,7 +115,8 @@ XCHIP VDD 0 IN WT15 WT14 WT13 WT12 WT11 WT10 WT9 WT8 WT7 WT6 WT5 WT4 WT3 WT2 WT1
 CL COL 0 {c_load}
 
 * Each read: the column 30 ns after its edge against its level 1 ns before the next
-* edge, and the last time that it is more than 1 mV away from that level. The turn-on of cell n runs from the edge that loads token n-b until its follower
+* edge, and the last time that it is more than 1 mV away from that level. Cells 0 and 15
+* stand at the two ends of COL, so their settling is printed apart as well. The turn-on of cell n runs from the edge that loads token n-b until its follower
 * source stays within 1 mV of its level at the end of its read; a source still outside
 * at its read edge is followed into the read period, so that the figure exceeds b periods.
 .control
@@ -124,6 +125,8 @@ tran 0.1n $&tstop 0 2n
 let vin = vector(32)
 let level = vector(32)
 let settle = 0
+let settle_first = 0
+let settle_last = 0
 let settle_time = 0
 let turn_on = 0
 let k = 0
@@ -136,6 +139,12 @@ foreach readout 1 2
         meas tran col30 find v(col) at=$&t30
         meas tran colend find v(col) at=$&tend
         let settle = max(settle, abs(col30 - colend))
+        if $n = 0
+            let settle_first = max(settle_first, abs(col30 - colend))
+        end
+        if $n = 15
+            let settle_last = max(settle_last, abs(col30 - colend))
+        end
         let col_error = abs(v(col) - colend)
         meas tran col_far max col_error from=$&te to=$&tend
         if col_far > 1m
@@ -201,9 +210,11 @@ while k < 32
     let k = k + 1
 end
 let settle_error_mv = settle*1000
+let settle_cell0_mv = settle_first*1000
+let settle_cell15_mv = settle_last*1000
 let read_settle_ns = settle_time*1e9
 let turn_on_ns = turn_on*1e9
 let inl_pct = inl
-print settle_error_mv read_settle_ns turn_on_ns inl_pct misread_cells
+print settle_error_mv settle_cell0_mv settle_cell15_mv read_settle_ns turn_on_ns inl_pct misread_cells
 .endc
 .end

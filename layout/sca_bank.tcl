@@ -46,15 +46,18 @@ proc labels_of {name dx dy} {
     return $found
 }
 
-# a port label on a pad of the metal under it
+# A port label on a pad of the metal under it. A port labelled in more than one place
+# keeps its first index.
 set index 0
 proc port {name where} {
-    global index
+    global index indices
     lassign $where layer x y
     set type [dict get {68 metal1 69 metal2 70 metal3 71 metal4 72 metal5} $layer]
-    incr index
+    if {![info exists indices($name)]} {
+        set indices($name) [incr index]
+    }
     paint_box $type [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    draw::pin $name $type [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $index
+    draw::pin $name $type [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $indices($name)
 }
 proc one {labels name piece} {
     if {![dict exists $labels $name]} {
@@ -64,6 +67,7 @@ proc one {labels name piece} {
 }
 
 set first [labels_of sca_slice $pitch 0]
+set last [labels_of sca_slice [expr {$cells * $pitch}] 0]
 set head [labels_of bank_head 0 0]
 set enable [labels_of bias_enable 0 $register_height]
 set bias [labels_of bank_bias 0 $storage_y]
@@ -72,7 +76,8 @@ set tail [labels_of bank_tail $tail_x 0]
 # right track j enters bias_enable at the left edge with TPREV[b_bias - j]
 set right_y [dict get [draw::enable_plan] right_y]
 
-# the order of the schematic's ports
+# The order of the schematic's ports. The supplies are labelled on the straps of the
+# first and the last slice, so that a bench feeds them from both ends.
 port VDD [one $first VDD sca_slice]
 port VSS [one $first VSS sca_slice]
 port IN [one $tail IN bank_tail]
@@ -99,5 +104,7 @@ for {set i [expr {$ahead - 1}]} {$i >= 0} {incr i -1} {
     port TFIRST\[$i\] [one $enable TFIRST$i bias_enable]
 }
 port COL [one $tail COL bank_tail]
+port VDD [one $last VDD sca_slice]
+port VSS [one $last VSS sca_slice]
 
 draw::finish [expr {$tail_x + $pitch}] [expr {$storage_y + [dict get $storage height]}]

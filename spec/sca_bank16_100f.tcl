@@ -23,7 +23,7 @@ droop_share      0.5
 settle_time      30e-9
 settle_margin    1.5e-9
 settle_error     2e-3
-settle_share     0.5
+settle_share     0.2
 inl_max          0.01
 charge_share     0.25
 write_error      0.1e-3
@@ -84,6 +84,7 @@ cell {
     mim_grid       0.01
     cap_min        100e-15
     column_cap_per_cell 27e-15
+    column_wire_res 24
     source_cap_per_um 7.4e-15
     storage_wire_cap 15e-15
     plate_wire_cap_per_um2 0.35e-15

@@ -209,8 +209,12 @@ proc tutam::choose_current {spec sizes points} {
     # the model's own share of the time
     set time [expr {[dict get $spec settle_time] - [dict get $spec settle_margin]}]
     set needs [dict create]
+    # the strap of COL from the farthest read switch to the port adds to the switch
+    set wire [dict get $spec cell column_wire_res]
     dict for {name point} $points {
-        set steps [column_steps $point]
+        set steps [lmap step [column_steps $point] {
+            lset step 2 [expr {[lindex $step 2] + $wire}]
+        }]
         set current [tail_current $steps $column $delay $error $time]
         # the mirror gives a little more than four times the branch, by corner
         set ratio [expr {[dict get $point low id] / [dict get $sizes i_tail]}]

@@ -13,7 +13,7 @@ namespace eval tutam {
         logic_wn logic_wp buffer_wn buffer_wp bias_switch_w bias_pulldown_w
         read_delay_l enable_delay_l clock_stages enable_stages enable_off_stages open_stages
         follower_per_ua tail_per_ua cap_w_max mim_grid cap_min column_cap_per_cell
-        source_cap_per_um storage_wire_cap plate_wire_cap_per_um2
+        column_wire_res source_cap_per_um storage_wire_cap plate_wire_cap_per_um2
         sat_margin vr_step
     }
     variable corner_keys {process vdd temp rescap}

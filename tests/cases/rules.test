@@ -111,6 +111,25 @@ test tail-corner-removed {without that corner another one sets the tail} -body {
     lindex [tutam::worst [tutam::choose_current $spec $sizes [dict remove $points ff_hot_high]]] 0
 } -result ss_hot_low
 
+# The strap of COL adds to the read switch: 200 ohm of wire needs the current of switches
+# 200 ohm larger at every level and corner.
+test tail-wire {the column's wire resistance counts as switch resistance} -body {
+    set bare $spec
+    dict set bare cell column_wire_res 0
+    set wired $spec
+    dict set wired cell column_wire_res 200
+    set larger $points
+    dict for {corner point} $points {
+        foreach level {low middle high} {
+            dict set larger $corner $level switch [expr {[dict get $point $level switch] + 200}]
+        }
+    }
+    set with [dict get [tutam::choose_current $wired $sizes $points] ss_hot_low]
+    set without [dict get [tutam::choose_current $bare $sizes $points] ss_hot_low]
+    set switches [dict get [tutam::choose_current $bare $sizes $larger] ss_hot_low]
+    list [expr {$with > 1.01 * $without}] [expr {abs($with - $switches) < 1e-9 * $switches}]
+} -result {1 1}
+
 # Zero-area leakage
 test junction-zero {a junction of no width fails} -body {
     tutam::end_junction 0
