@@ -25,11 +25,11 @@ cap_l                16.28
 top_w                4.5
 bot_wn               9.0
 bot_wp               18.0
-follower_w           13.5
-enable_w             13.5
-tail_w               26.5
-bias_w               6.625
-i_tail               0.00015825172542670643
+follower_w           17.0
+enable_w             17.0
+tail_w               34.0
+bias_w               8.5
+i_tail               0.00020110352418166588
 vr                   1.34
 b                    1
 f                    1
