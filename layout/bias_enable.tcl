@@ -32,35 +32,11 @@ set jog_y [expr {$channel_top + 0.6}]
 
 # ---------------------------------------------------------------- buffer risers
 # Two metal4 risers for each left track, from the bottom edge: TFIRST's left of the cut
-# and the token's right of it, apart by the gap of the cut and the track ends beyond
-# the risers. They take the free columns from the left, riser_pitch from each other and
-# from every riser of the plan, which cross the token tracks: the TFIRST risers the
-# first f, and each token riser the first one left that is far enough right of its pair.
-set apart [expr {$track_gap + 0.6}]
-set free {}
-for {set x [expr {$margin + 0.5}]} {$x <= $pitch - $margin - 0.5 + 1e-6} {set x [on_grid [expr {$x + 0.05}]]} {
-    set clear 1
-    foreach other [concat [dict values $risers] $free] {
-        if {abs($other - $x) < $riser_pitch - 1e-6} {set clear 0}
-    }
-    if {$clear} {
-        lappend free $x
-    }
-}
-for {set j 1} {$j <= $f} {incr j} {
-    set first_x($j) [lindex $free [expr {$j - 1}]]
-}
-set free [lrange $free $f end]
-for {set j 1} {$j <= $f} {incr j} {
-    set index 0
-    while {$index < [llength $free] && [lindex $free $index] < $first_x($j) + $apart - 1e-6} {
-        incr index
-    }
-    if {$first_x($j) eq "" || $index == [llength $free]} {
-        draw::fail "no room for the risers of f = $f left tracks"
-    }
-    set token_in($j) [lindex $free $index]
-    set free [lreplace $free $index $index]
+# and the token's right of it, clear of every riser of the plan, which cross the token tracks
+set j 0
+foreach pair [draw::cut_risers $plan [dict values $risers] $f] {
+    incr j
+    lassign $pair first_x($j) token_in($j)
 }
 
 # ---------------------------------------------------------------- devices and tracks

@@ -891,6 +891,238 @@ proc draw::gds_ports {name dx dy} {
     return $found
 }
 
+# ---------------------------------------------------------------- bank ends
+# The pieces at the bank's ends take tokens off their tracks through buffers in the
+# register row. An enable piece cuts a token track and brings both halves down on metal4
+# risers, and the register piece under it holds the buffers between them.
+
+# Risers for count cut tracks of an enable row, a list of {left right} for track 1 on.
+# They take the free columns from the left, riser_pitch from each other and from the
+# columns in taken: the left risers the first count, and each right riser the first one
+# that leaves the gap of the cut and the track ends beyond the risers to its pair.
+proc draw::cut_risers {plan taken count} {
+    dict with plan {}
+    set apart [expr {$track_gap + 0.6}]
+    set free {}
+    for {set x [expr {$margin + 0.5}]} {$x <= $pitch - $margin - 0.5 + 1e-6} {set x [on_grid [expr {$x + 0.05}]]} {
+        set clear 1
+        foreach other [concat $taken $free] {
+            if {abs($other - $x) < $riser_pitch - 1e-6} {set clear 0}
+        }
+        if {$clear} {
+            lappend free $x
+        }
+    }
+    set lefts [lrange $free 0 [expr {$count - 1}]]
+    set free [lrange $free $count end]
+    set pairs {}
+    foreach left $lefts {
+        set index 0
+        while {$index < [llength $free] && [lindex $free $index] < $left + $apart - 1e-6} {
+            incr index
+        }
+        if {$index == [llength $free]} break
+        lappend pairs [list $left [lindex $free $index]]
+        set free [lreplace $free $index $index]
+    }
+    if {[llength $pairs] < $count} {
+        fail "no room for the risers of $count cut token tracks"
+    }
+    return $pairs
+}
+
+# The register-row piece of a bank end: sr_cell's rails and n-well, CLK, RST and the
+# token chain from edge to edge at sr_cell's heights, and a buffer of two inverters for
+# each {name input output} of buffers. Input and output come down from the top edge on
+# metal4 risers at their x in risers (net to x). The NMOS row sits on the VSS rail and
+# the PMOS row under the VDD rail, as in sr_cell, with the channels between them. The
+# answer holds the height, the rail width and the heights of CLK, RST and D.
+proc draw::buffer_row {buffers risers} {
+    set pitch [size pitch]
+    set lmin [size l_min]
+    set wn [size logic_wn]
+    set wp [size logic_wp]
+
+    # rules of the floorplan
+    set margin 0.6        ;# cell edge to the taps' ends and to the risers
+    set rail 1.2          ;# width of the metal1 rails
+    set leg 0.6           ;# width of a tap strip
+    set tap_edge 0.4      ;# cell edge to the tap strip under a rail
+    set inner 0.6         ;# tap to diffusion
+    set gap 0.6           ;# diffusion to diffusion between chains
+    set track_pitch 0.75
+    set track_w 0.4
+    set stub_w 0.2
+    set riser_pitch 0.7
+    set track_gap 0.6     ;# end to end of two nets on one track
+    set via_clear 0.5     ;# a riser from its own stubs, so that via3 never lands on via2
+
+    # sr_cell beside
+    set path [file join [folder] sr_cell.gds]
+    set height [rail_top sr_cell]
+    foreach item [dict get [gds_shapes $path sr_cell] labels] {
+        lassign $item layer datatype text x y
+        if {$layer == 70 && $text in {CLK RST D}} {
+            set through($text) [on_grid $y]
+        }
+    }
+    if {[array size through] != 3} {
+        fail "$path has no CLK, RST and D labels on metal3"
+    }
+    set well_y0 $height
+    foreach item [gds_flat [gds_cells $path] sr_cell 64 20] {
+        set well_y0 [expr {min($well_y0, [lindex $item 3])}]
+    }
+    if {$well_y0 >= $height} {
+        fail "$path has no n-well"
+    }
+
+    # vertical plan
+    set vss_tap_y0 $tap_edge
+    set n_bottom [expr {$vss_tap_y0 + $leg + $inner}]
+    set n_top [expr {$n_bottom + $wn}]
+    set p_bottom [expr {$well_y0 + 0.6}]
+    set p_top [expr {$p_bottom + $wp}]
+    set vdd_tap_y0 [expr {$height - $tap_edge - $leg}]
+    if {$p_top + $inner > $vdd_tap_y0 + 1e-6} {
+        fail "PMOS of $wp um do not fit under sr_cell's VDD rail"
+    }
+
+    # Channel heights: sr_cell's grid of tracks from the NMOS row to the PMOS row, less
+    # the three tracks that run the length of the bank
+    set heights {}
+    set y $through(D)
+    while {$y - $track_pitch >= $n_top + 1.0 - 1e-6} {
+        set y [expr {$y - $track_pitch}]
+    }
+    for {} {$y <= $p_bottom - 1.0 + 1e-6} {set y [expr {$y + $track_pitch}]} {
+        set y [on_grid $y]
+        set free 1
+        foreach net {CLK RST D} {
+            if {abs($y - $through($net)) < 0.01} {set free 0}
+        }
+        if {$free} {
+            lappend heights $y
+        }
+    }
+
+    # Buffers. Chain k: output, middle (gate), VSS, input (gate), middle, from the left.
+    # The chains stand gap apart from the left margin on, each moved right until its
+    # output and input terminals keep via_clear from the risers of their nets.
+    set nf 2
+    set step [expr {$lmin + 0.29}]
+    set rows(n) {}
+    set rows(p) {}
+    set x $margin
+    foreach buffer $buffers {
+        lassign $buffer name input output
+        while 1 {
+            set first [expr {$x + 0.145}]
+            set gate [expr {$x + 0.29 + $lmin / 2 + $step}]
+            if {abs($first - [dict get $risers $output]) >= $via_clear - 1e-6
+                && abs($gate - [dict get $risers $input]) >= $via_clear - 1e-6} break
+            set x [on_grid [expr {$x + 0.05}]]
+        }
+        if {$x + [fet_span $lmin $nf] > $pitch - $margin} {
+            fail "the [llength $buffers] token buffers do not fit the pitch of $pitch um"
+        }
+        lappend rows(n) [list N$name $wn $lmin $nf [list $output ${name}_B VSS $input ${name}_B] $x]
+        lappend rows(p) [list P$name $wp $lmin $nf [list $output ${name}_B VDD $input ${name}_B] $x]
+        set x [on_grid [expr {$x + [fet_span $lmin $nf] + $gap}]]
+    }
+
+    foreach channel {n p} {
+        set stubs($channel) [stubs $rows($channel) {VDD VSS}]
+    }
+
+    # input and output come down at the x given, and the middle net finds its own
+    # place clear of them
+    set fixed [dict create]
+    set inner_n [dict create]
+    set inner_p [dict create]
+    foreach buffer $buffers {
+        lassign $buffer name input output
+        foreach net [list $input $output] {
+            set x [dict get $risers $net]
+            foreach xs [concat [dict get $stubs(n) $net] [dict get $stubs(p) $net]] {
+                if {abs($xs - $x) < $via_clear - 1e-6} {
+                    fail "the $net riser at $x um lands on its own stub at $xs um"
+                }
+            }
+            dict set fixed $net $x
+        }
+        dict set inner_n ${name}_B [dict get $stubs(n) ${name}_B]
+        dict set inner_p ${name}_B [dict get $stubs(p) ${name}_B]
+    }
+    set all [dict merge $fixed [risers $inner_n $inner_p $margin [expr {$pitch - $margin}] \
+        $riser_pitch [dict values $fixed]]]
+
+    # channels; the NMOS channel takes the lowest free heights, the PMOS channel the highest
+    foreach channel {n p} {
+        set spans($channel) [channel_spans $stubs($channel) $all]
+        set tracks($channel) [pack $spans($channel) $track_gap]
+    }
+    lassign [rank_tracks $tracks(n) $stubs(n) first] tracks(n) count(n)
+    lassign [rank_tracks $tracks(p) $stubs(p) last] tracks(p) count(p)
+    if {$count(n) + $count(p) > [llength $heights]} {
+        fail "the buffers need [expr {$count(n) + $count(p)}] tracks, and sr_cell's channels leave [llength $heights]"
+    }
+    set p_heights [lrange $heights end-[expr {$count(p) - 1}] end]
+    foreach channel {n p} {
+        set track_y($channel) [dict create]
+        dict for {net index} $tracks($channel) {
+            set y [lindex [expr {$channel eq "n" ? $heights : $p_heights}] $index]
+            dict set track_y($channel) $net $y
+        }
+    }
+
+    # devices
+    foreach device $rows(n) {
+        lassign $device name w l nf nets x
+        fet n $name $w $l $nf $x [expr {$n_top - $w - 0.13}] 1 0
+    }
+    set vss_columns [wire_row $rows(n) $track_y(n) [expr {$n_top - 0.2}] [expr {$n_top + 0.305}] VSS {} $stub_w]
+    foreach device $rows(p) {
+        lassign $device name w l nf nets x
+        fet p $name $w $l $nf [expr {$x - 0.18}] [expr {$p_bottom - 0.5}] 0 1
+    }
+    set vdd_columns [wire_row $rows(p) $track_y(p) [expr {$p_bottom + 0.2}] [expr {$p_bottom - 0.35}] VDD {} $stub_w]
+
+    # supplies
+    foreach column $vss_columns {
+        lassign $column x w
+        paint_box metal1 [expr {$x - 0.115}] [expr {$rail - 0.1}] [expr {$x + 0.115}] [expr {$n_top - $w + 0.1}]
+    }
+    foreach column $vdd_columns {
+        lassign $column x w
+        paint_box metal1 [expr {$x - 0.115}] [expr {$p_bottom + $w - 0.1}] [expr {$x + 0.115}] [expr {$height - $rail + 0.1}]
+    }
+    rail 0 0 $pitch $rail $vss_tap_y0 [expr {$vss_tap_y0 + $leg}] $margin mvpsubdiff mvpsubdiffcont
+    rail 0 [expr {$height - $rail}] $pitch $height $vdd_tap_y0 [expr {$vdd_tap_y0 + $leg}] $margin mvnsubdiff mvnsubdiffcont
+    paint_box nwell 0 $well_y0 $pitch $height
+
+    # tracks and risers
+    foreach channel {n p} {
+        dict for {net index} $tracks($channel) {
+            lassign [dict get $spans($channel) $net] x0 x1
+            track metal3 [dict get $track_y($channel) $net] $x0 $x1 $track_w
+        }
+    }
+    foreach net {CLK RST D} {
+        track metal3 $through($net) 0 $pitch $track_w
+    }
+
+    # input and output go on up to the top edge
+    dict for {net x} $all {
+        set y_n [dict get $track_y(n) $net]
+        set y_p [dict get $track_y(p) $net]
+        set y1 [expr {[dict exists $fixed $net] ? $height : $y_p + 0.2}]
+        riser $x [expr {$y_n - 0.2}] $y1 [list $y_n $y_p]
+    }
+
+    dict create height $height rail $rail track_w $track_w through [array get through]
+}
+
 # ---------------------------------------------------------------- lead rows
 # The lead-in and lead-out are rows of sr_cell stages at the pitch, each with an enable
 # piece on it that carries one group of token tracks rotating as in pc_cell (right for
