@@ -98,6 +98,9 @@ build/gds/$(CHIP).gds: layout/sca_chip.tcl layout/draw.tcl tutam/sizes.tcl $(SIZ
 	TUTAM_SIZES=$(SIZES) $(MAGIC) $< </dev/null > build/gds/$(CHIP).magic.log 2>&1 || { tail -20 build/gds/$(CHIP).magic.log; exit 1; }
 	@test -s $@
 
+# the right end takes its heights and token tracks from sr_cell
+build/gds/bank_tail.gds: build/gds/sr_cell.gds
+
 # the lead rows: sr_cell stages under enable pieces on sr_cell's Q riser
 build/gds/leadin_enable.gds build/gds/leadout_enable.gds: build/gds/sr_cell.gds
 build/gds/sca_leadin.gds: build/gds/sr_cell.gds build/gds/leadin_enable.gds
@@ -126,6 +129,7 @@ build/range/$(1)/gds/pc_cell.gds: build/range/$(1)/gds/sr_cell.gds build/range/$
 build/range/$(1)/gds/sca_slice.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/pc_cell.gds build/range/$(1)/gds/sca_cell.gds
 build/range/$(1)/gds/bias_enable.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/bank_bias.gds
 build/range/$(1)/gds/bank_head.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/bias_enable.gds
+build/range/$(1)/gds/bank_tail.gds: build/range/$(1)/gds/sr_cell.gds
 build/range/$(1)/gds/leadin_enable.gds build/range/$(1)/gds/leadout_enable.gds: build/range/$(1)/gds/sr_cell.gds
 build/range/$(1)/gds/sca_leadin.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/leadin_enable.gds
 build/range/$(1)/gds/sca_leadout.gds: build/range/$(1)/gds/sr_cell.gds build/range/$(1)/gds/leadout_enable.gds

@@ -659,15 +659,19 @@ proc draw::enable_plan {} {
         vss_tap [list $vss_tap_y0 [expr {$vss_tap_y0 + $leg}]] height $height
 }
 
-# the rails of an enable row, its n-well, and RST and ALLON from edge to edge
-proc draw::enable_rails {plan} {
+# the rails of an enable row, its n-well, and RST and ALLON from edge to edge, raised by base
+proc draw::enable_rails {plan {base 0}} {
     dict with plan {}
     array set channel_y $track_y
-    draw::rail 0 0 $pitch $rail {*}$vdd_tap $margin mvnsubdiff mvnsubdiffcont
-    draw::rail 0 [expr {$height - $rail}] $pitch $height {*}$vss_tap $margin mvpsubdiff mvpsubdiffcont
-    paint_box nwell 0 0 $pitch $well_y1
+    lassign $vdd_tap vdd_y0 vdd_y1
+    lassign $vss_tap vss_y0 vss_y1
+    draw::rail 0 $base $pitch [expr {$base + $rail}] [expr {$base + $vdd_y0}] [expr {$base + $vdd_y1}] \
+        $margin mvnsubdiff mvnsubdiffcont
+    draw::rail 0 [expr {$base + $height - $rail}] $pitch [expr {$base + $height}] [expr {$base + $vss_y0}] \
+        [expr {$base + $vss_y1}] $margin mvpsubdiff mvpsubdiffcont
+    paint_box nwell 0 $base $pitch [expr {$base + $well_y1}]
     foreach net {RST ALLON} {
-        track metal3 [dict get $channel_y(n) $net] 0 $pitch $track_w
+        track metal3 [expr {$base + [dict get $channel_y(n) $net]}] 0 $pitch $track_w
     }
 }
 
