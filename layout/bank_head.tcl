@@ -14,6 +14,11 @@ draw::start bank_head
 set pitch [size pitch]
 set ahead [draw::count f]
 
+# the buffers' sizes, checked before the GDS beside is read
+foreach key {l_min logic_wn logic_wp} {
+    size $key
+}
+
 # ---------------------------------------------------------------- bias_enable above
 set path [file join [draw::folder] bias_enable.gds]
 foreach item [dict get [draw::gds_shapes $path bias_enable] labels] {

@@ -21,8 +21,11 @@ set stub_end 0.8      ;# end of the storage tracks that stop in the tail
 
 # ---------------------------------------------------------------- buffers
 # Right track j brings token cells - j, which buffer b_bias - j takes. Its input riser
-# stands left of the cut and its output riser right of it.
-set pairs [draw::cut_risers $plan {} $b_bias]
+# stands left of the cut and its output riser right of it. The pairs stand a buffer's
+# width apart, so that each buffer sits between its own risers and the tracks of two
+# buffers can share a height.
+set buffer_step 3.0
+set pairs [draw::cut_risers $plan {} $b_bias $buffer_step]
 set buffers {}
 set register_risers [dict create]
 for {set j 1} {$j <= $b_bias} {incr j} {

@@ -902,9 +902,10 @@ proc draw::gds_ports {name dx dy} {
 
 # Risers for count cut tracks of an enable row, a list of {left right} for track 1 on.
 # They take the free columns from the left, riser_pitch from each other and from the
-# columns in taken: the left risers the first count, and each right riser the first one
-# that leaves the gap of the cut and the track ends beyond the risers to its pair.
-proc draw::cut_risers {plan taken count} {
+# columns in taken: the left riser of track j the first one at least (j - 1) * step
+# from the first, and each right riser the first one that leaves the gap of the cut and
+# the track ends beyond the risers to its pair.
+proc draw::cut_risers {plan taken count {step 0}} {
     dict with plan {}
     set apart [expr {$track_gap + 0.6}]
     set free {}
@@ -917,8 +918,18 @@ proc draw::cut_risers {plan taken count} {
             lappend free $x
         }
     }
-    set lefts [lrange $free 0 [expr {$count - 1}]]
-    set free [lrange $free $count end]
+    set lefts {}
+    for {set j 0} {$j < $count} {incr j} {
+        set index 0
+        while {$index < [llength $free] && [lindex $free $index] < $margin + 0.5 + $j * $step - 1e-6} {
+            incr index
+        }
+        if {$index == [llength $free]} {
+            fail "no room for the risers of $count cut token tracks"
+        }
+        lappend lefts [lindex $free $index]
+        set free [lreplace $free $index $index]
+    }
     set pairs {}
     foreach left $lefts {
         set index 0

@@ -2,6 +2,7 @@
 import klayout.db as db
 
 METALS = {"li1": (67, 20), "met1": (68, 20), "met2": (69, 20), "met3": (70, 20), "met4": (71, 20)}
+DEVICE_LAYERS = {"diff": (65, 20), "poly": (66, 20), "licon": (66, 44), "nsdm": (93, 44), "psdm": (94, 20)}
 CUTS = [("mcon", (67, 44), "li1", "met1"), ("via", (68, 44), "met1", "met2"),
         ("via2", (69, 44), "met2", "met3"), ("via3", (70, 44), "met3", "met4")]
 
@@ -38,10 +39,26 @@ def label(cell, name, layer):
 
 
 # Nets of a flat cell on li1 to met4. A probe, a pair of GDS layers, adds its metal,
-# joined to met4, and its cut from that metal down to met3.
-def extract(layout, top, probe=None):
+# joined to met4, and its cut from that metal down to met3. With devices, the
+# transistors are extracted too (terminals S, G and D), their gates and diffusions
+# joined to li1 through licon.
+def extract(layout, top, probe=None, devices=False):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {name: l2n.make_layer(layout.layer(*pair), name) for name, pair in METALS.items()}
+    if devices:
+        diff, poly, licon, nsdm, psdm = (l2n.make_polygon_layer(layout.layer(*pair), name)
+                                         for name, pair in DEVICE_LAYERS.items())
+        for kind, implant in (("N", nsdm), ("P", psdm)):
+            source_drain = (diff - poly) & implant
+            l2n.register(source_drain, f"{kind}sd")
+            gate = diff & poly & implant
+            l2n.register(gate, f"{kind}gate")
+            l2n.extract_devices(db.DeviceExtractorMOS3Transistor(f"{kind}MOS"),
+                                {"SD": source_drain, "G": gate, "P": poly})
+            l2n.connect(source_drain, licon)
+        l2n.connect(poly)
+        l2n.connect(poly, licon)
+        l2n.connect(licon, layers["li1"])
     for layer in layers.values():
         l2n.connect(layer)
     for name, pair, lower, upper in CUTS:
