@@ -1237,11 +1237,12 @@ proc draw::lead_row {name piece key} {
 
 # ---------------------------------------------------------------- ports and output
 
-# a port label on a box of metal
+# A port label on a box of metal. Magic's own port command is named in full, because the
+# bank and chip generators define a port procedure of their own.
 proc draw::pin {name layer x0 y0 x1 y1 index} {
     box [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
     label $name c $layer
-    port make $index
+    ::magic::port make $index
 }
 
 # the folder of the GDS files, TUTAM_GDS or build/gds
