@@ -80,9 +80,8 @@ draw::rail 0 $vdd_y0 $pitch $vdd_y1 $vdd_y0 $vdd_y1 $leg mvnsubdiff mvnsubdiffco
 paint_box nwell 0 $well_y0 $pitch $well_y1
 
 # The tap column merges with the right leg of the last sca_cell's guard ring, so that no
-# implant gap is left between them (hvi.2a, psdm.1).
-# The rail's own tap starts where the column ends, because contacts of two strips that
-# overlap break the contact spacing.
+# implant gap is left between them (hvi.2a, psdm.1). The rail's own tap starts where the
+# column ends, because the contacts of two strips that overlap break the contact spacing.
 set column_x1 [expr {$leg + $edge}]
 draw::tap_strip 0 $vss_y0 $column_x1 $ring_top mvpsubdiff mvpsubdiffcont
 draw::tap_strip $column_x1 $vss_y0 [expr {$pitch - $leg}] $vss_y1 mvpsubdiff mvpsubdiffcont
@@ -90,8 +89,13 @@ draw::tap_strip $column_x1 $vss_y0 [expr {$pitch - $leg}] $vss_y1 mvpsubdiff mvp
 # The tracks that reach sca_cell's right edge go on a little. IN and VR run to the right
 # edge, and COL's two tracks widen into a strap over the whole channel above IN, where
 # a metal4 riser joins them too.
-foreach name {n,VSS n,VBIAS n,VDD p,IN p,VDD} {
-    draw::track metal3 $track($name) 0 $stub_end $track_w
+array set nets [dict get $cell nets]
+foreach row {n p} {
+    foreach net $nets($row) {
+        if {$net in [dict get $cell through] && "$row,$net" ni {n,VR n,IN n,COL p,COL}} {
+            draw::track metal3 $track($row,$net) 0 $stub_end $track_w
+        }
+    }
 }
 foreach net {VR IN} {
     draw::track metal3 $track(n,$net) 0 $pitch $track_w

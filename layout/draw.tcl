@@ -393,6 +393,9 @@ proc draw::storage_plan {} {
     set nets(n) {VSS VR TW TD SHIELD0 VBIAS SHIELD1 IN BP WT WTB WTD RDN EN RD RDB COL SRC VDD}
     set nets(p) {IN BP WT WTB WTD RDN EN RD RDB COL SRC VDD}
 
+    # the nets that run the length of the bank, from edge to edge
+    set through {VSS VR SHIELD0 VBIAS SHIELD1 IN COL VDD}
+
     # device table: name, width of a finger, length, fingers, the nets of the first two
     # columns (columns alternate between them from the left), gate net. A chain of
     # fingers with a gate each lists the net of every column and of every gate.
@@ -474,7 +477,7 @@ proc draw::storage_plan {} {
     set well_y1 [expr {$tap_y1 + 0.4}]
 
     dict create edge $edge leg $leg inner $inner track_pitch $track_pitch track_w $track_w \
-        nets [array get nets] nmos $nmos pmos $pmos \
+        nets [array get nets] through $through nmos $nmos pmos $pmos \
         vss [list $ring_y0 [expr {$ring_y0 + $leg}]] top_leg [list $ring_y1 $ring_top] \
         n_top $n_top cap_y $cap_y island [list $island_y0 $island_y1] tracks [array get track] \
         well [list $well_y0 $well_y1] p_bottom $p_bottom vdd [list $tap_y0 $tap_y1] \

@@ -22,7 +22,7 @@ set cap_l [size cap_l]
 # The devices, the heights and the rules that set them come from draw::storage_plan,
 # because bank_bias stands beside this row at the same heights.
 set plan [draw::storage_plan]
-foreach key {edge leg inner track_w nmos pmos n_top cap_y p_bottom height} {
+foreach key {edge leg inner track_w through nmos pmos n_top cap_y p_bottom height} {
     set $key [dict get $plan $key]
 }
 set gap 0.6           ;# diffusion to diffusion between devices
@@ -30,9 +30,6 @@ set stub_w 0.2
 
 # the series node of the read gate's NAND, which stays in its diffusion
 set local {RDM}
-
-# the nets that run the length of the bank, from edge to edge
-set through {VSS VR SHIELD0 VBIAS SHIELD1 IN COL VDD}
 
 # ---------------------------------------------------------------- vertical plan
 set ring_x0 $edge
