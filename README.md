@@ -36,6 +36,8 @@ The bank schematic follows b, f and b_bias of the parameter set, which xschem ca
 
 Benches too long for CI (the clocked hold, the two-bank chain, the bias turn-on with wire on `IREF` and the trnoise transient of the kT/C noise) are in `signoff/characterise.toml`, which also holds the crossings of the ranges as corners. Run one with `signoff sim signoff/characterise.toml BENCH --schematic --corner CORNER`. Their figures are in the design notes "Characterisation of the bank", "Two banks on one IREF source" and "kT/C noise of a held sample".
 
+The bank is drawn from its slices (`layout/sca_slice.tcl`: `sr_cell`, `pc_cell` and `sca_cell` stacked), its left end (`bank_head`, `bias_enable`, `bank_bias`) and its right end (`bank_tail`) by `layout/sca_bank.tcl`, and `layout/sca_chip.tcl` abuts the lead-in, the bank and the lead-out as `sca_chip16`, a chip of one bank. `signoff run signoff/bank.toml` checks the bank and the chip in DRC and LVS and extracts the bank with R and C, and `make rings` counts the bank's 16 guard rings. The bank's benches in `signoff/tutam.toml` run on its schematic unless `-D bank_layout=build/gds/sca_bank16.gds` is given, which runs them on the RC-extracted bank (`signoff sim signoff/tutam.toml read -D bank_layout=build/gds/sca_bank16.gds --corner ss_hot_low`); CI does not, for the reason in `signoff/pending` (design note "The drawn bank").
+
 The next release regenerates the bank for 100 fF to 400 fF of storage. `spec/sca_bank16_100f.tcl` and `spec/sca_bank16_400f.tcl` are the specifications at the two ends, and `spec/sizes/` holds the parameter sets that `tutam size` wrote from them (after a change to the tool or to either specification, run `tutam/tutam size spec/sca_bank16_400f.tcl -o build/range` and copy the result there). `make range` netlists and draws every drawn cell from both into `build/range/`, and `signoff run signoff/range.toml -D end=100f` (and `end=400f`) checks them in DRC, LVS and extraction, with the storage node at 100 fF or more at three corners. CI runs both. The generators in `layout/` share their drawing helpers in `layout/draw.tcl`, and each one stops with a message naming a size that is missing, not a number or not positive.
 
 To open a schematic in xschem, run `make` once and start xschem from the repository root with `xschem --rcfile xschem/xschemrc xschem/sca_cell.sch`.
