@@ -3,7 +3,7 @@ The 16-cell bank ``sca_bank16``
 
 A bank is 16 column slices on one column, with one bias cell and one bias enable. Each slice ``sca_slice`` holds a storage cell ``sca_cell``, its enable ``pc_cell`` and one register stage ``sr_cell``. The register passes a single token from stage to stage on each rising edge of ``CLK``, the token of stage n reads cell n onto ``COL``, and the enable of cell n is on from the token of stage n-b until the token of stage n+f. So only b+f buffers draw current at a time, and the bias of the bank is on only from b_bias periods before its first read until f periods after its last. The sizes are b = 1, f = 1 and b_bias = 2 (design note "Power cycling").
 
-The bank is a schematic only. Its layout, and with it every row on the extracted bank, is pending.
+The bank is drawn (design note "The drawn bank"), but its rows run on the schematic in CI, because the RC-extracted bank is too slow to simulate there. The rows on the extracted bank are pending.
 
 Slice
 -----
