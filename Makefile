@@ -174,6 +174,7 @@ test: all $(CACE)
 
 signoff: all
 	signoff run signoff/tutam.toml
+	signoff run signoff/bank.toml
 	for end in $(RANGE_ENDS); do signoff run signoff/range.toml -D end=$$end || exit 1; done
 
 # predictions of the sizing beside the figures of the last sign-off

@@ -26,7 +26,7 @@ Cell                    Generator                 Contents
 ``sca_chip16``          ``layout/sca_chip.tcl``   lead-in, bank and lead-out
 ======================= ========================= ==========================================
 
-At the main sizes (tail reference 201 uA) the slice is 24 um by 103.95 um, the bank 432 um by 103.95 um (44,906 um² in the LVS report) and the chip 504 um by 103.95 um.
+At the sizes of the runs below (tail reference 201 uA) the slice is 24 um by 103.95 um, the bank 432 um by 103.95 um (44,906 um² in the LVS report) and the chip 504 um by 103.95 um.
 
 Sign-off of the layout
 ----------------------
@@ -40,21 +40,34 @@ Column
 
     R = 0.047 ohm/sq x 400 um / 0.8 um = 23.5 ohm
 
-We solved the resistor network of ``COL`` in the RC netlist of a794b2d (``signoff extract signoff/bank.toml sca_bank16``) for the resistance from each read switch's drain terminal to the port. It is 74 ohm at slice 0 and 52 ohm at slice 15 for the PMOS switch (71 ohm and 49 ohm for the NMOS one), so the strap along the 15 slices adds 22 ohm, close to the hand value. The other 49 ohm to 52 ohm lie in each switch's own contacts and stub, the same for every cell. The strap is therefore under the 50 ohm of the architecture, while the path from the farthest switch's drain is not. The sizing takes the strap as ``column_wire_res`` = 24 ohm in series with the read switch.
+We solved the resistor network of ``COL`` in the RC netlist of a794b2d (``signoff extract signoff/bank.toml sca_bank16``) for the resistance from each read switch's drain terminals to the port. Taken at the far terminal it is 74 ohm at slice 0 and 52 ohm at slice 15 for the PMOS switch (71 ohm and 49 ohm for the NMOS one), so the strap along the 15 slices adds 22 ohm, close to the hand value, and the rest lies in each switch's own contacts and stub. ``tests/cases/col_resistance.py`` takes the switch as one node and gives 45.4 ohm to slice 0 and 24.3 ohm to slice 15. The strap alone is under the 50 ohm of the architecture, and the path from the farthest switch is near it, so the tail rule takes ``column_wire_res`` = 45 ohm in series with the read switch (review finding R5-6).
 
 The wiring of ``COL`` in that netlist is 295.5 fF, 18.5 fF a slice. With the junctions of the two open switches of a cell this is the 27 fF a cell that the sizing assumes (``column_cap_per_cell``, design note "Sizing").
 
 Tail current after extraction
 -----------------------------
 
-With the earlier tail of 158 uA the bank settled 0.47 mV at ss_hot_low on the schematic but 2.5 mV with 16 RC-extracted slices in place of the schematic slice, and about 4 mV once the first full-scale falling read is resolved by a 0.25 ns step (design note "Cost of the RC-extracted bank"). The wiring on the follower source (28 fF a slice) and on the column, and the drop on the rails, slow the falling steps that only the tail slews. The sizing now gives the isolated step 0.4 mV of the 2 mV (``settle_share`` 0.2, from 0.5) and counts the strap, which raised the tail reference to 201 uA and the follower and enable switch to 17 um.
-
-RESOLVED_FIGURES
+With the earlier tail of 158 uA the bank settled 0.47 mV at ss_hot_low on the schematic but 2.5 mV with 16 RC-extracted slices in place of the schematic slice, and about 4 mV once the first full-scale falling read is resolved by a 0.25 ns step (design note "Cost of the RC-extracted bank"). The wiring on the follower source (28 fF a slice) and on the column, and the drop on the rails, slow the falling steps that only the tail slews. The sizing now gives the isolated step 0.4 mV of the 2 mV (``settle_share`` 0.2, from 0.5) and counts the strap, which raised the tail reference to 201 uA with a 24 ohm strap and to 204 uA with 45 ohm (tail 34.5 um, follower and enable switch 17.25 um). With 16 RC-extracted slices of the 201 uA sizes and the step of 0.25 ns, the first falling read settled 1.77 mV at ss_hot_low (against 3.86 mV at 158 uA) and the schematic 0.24 mV.
 
 Rows on the extracted bank
 --------------------------
 
-EXTRACTED_FIGURES
+The whole RC-extracted bank at the 201 uA sizes (a794b2d) ran outside CI at ss_hot_low, one core a run, with copies of the decks that probe the flat names (``xslice0_xcell_src``, pending row ``unbuilt:bench:extracted_probes``) and ``minutes = 300``:
+
+============================= ============= ============= ======================================
+Row                           Limit         Extracted     Run time
+============================= ============= ============= ======================================
+``settle_error_mv``           < 2 mV        1.609 mV      read, 2049 s
+settling of cell 0 / 15                     0.975 / 0.365
+``turn_on_ns``                < 66.7 ns     103.2 ns      (missed)
+``inl_pct``                   < 1 %         0.898 %
+``misread_cells``             0             0
+``read_settle_ns``            stretch       39.1 ns
+``droop_mv``                  < 2 mV        0.045 mV      hold, 1551 s
+``hold_misread_cells``        0             0
+============================= ============= ============= ======================================
+
+The read bench's 2 ns step leaves the first falling read unresolved (design note "Cost of the RC-extracted bank"), so its settling figure is the deck's, not the resolved one. The turn-on misses: a follower source is still up to 5.2 mV from its level at its read edge (``src_edge``), where the schematic reaches it within 0.1 mV; the cause was not traced in this run. The power bench had not finished when this note was written, and the other corners were not run.
 
 Cost
 ----

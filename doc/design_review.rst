@@ -213,7 +213,7 @@ A reviewer who had no part in the enable row read the architecture and the chang
 ===== ======== ================================================ ================================================ ======================================================
 No    Severity Failing case                                     Fix                                              Test or run
 ===== ======== ================================================ ================================================ ======================================================
-R4-1  serious  The slice's ``pc_cell`` abutted as the bias      A bias enable with A on right-running track      pending as ``unbuilt:layout:bias_enable``
+R4-1  serious  The slice's ``pc_cell`` abutted as the bias      A bias enable with A on right-running track      drawn as ``bias_enable``, traced by ``left_end.sh``
                enable took tokens -1 and 0 instead of -2 and    b_bias and B on the bias track, tracks passing
                16 (b 1, f 1, b_bias 2), and its ``EN`` lies     straight, ``EN`` under ``BEN``
                2.4 um from ``BEN`` of ``bank_bias``
@@ -233,7 +233,7 @@ R4-4  minor    A ``pc_cell`` with its left-running jogs moved   A committed test
 R4-5  minor    The ``bank_bias`` abutment test sampled          Check the common edge, or call it an alignment   renamed ``bank_bias_alignment.sh``; the missing
                ``sca_cell`` 0.35 um and 1.7 um inside its edge, check                                            contact stands in ``unbuilt:layout:storage_edges``
                where nothing meets
-R4-6  minor    ``VBIAS`` runs 0.35 um from ``TD`` in every      ``VBIAS`` between ``VSS`` tracks in              pending as ``unbuilt:layout:vbias_shield``
+R4-6  minor    ``VBIAS`` runs 0.35 um from ``TD`` in every      ``VBIAS`` between ``VSS`` tracks in              shields in ``sca_cell``; ``vbias_shields.sh``
                ``sca_cell``; only the piece in ``bank_bias`` is ``sca_cell``
                shielded
 R4-7  minor    The two-bank deck stops for b, f and b_bias      Generate the chain from b_bias and f             pending as ``unbuilt:bench:two_bank_general``
@@ -252,3 +252,78 @@ R4-10 minor    The R3-3 row pointed to a removed pending row,   Mend the text   
                and the note gave 0.5 um from the ``RD`` column                                                   power-cycling cells
                where 0.3 um is kept
 ===== ======== ================================================ ================================================ ======================================================
+
+Fifth round
+-----------
+
+A reviewer who had no part in the drawn bank read the architecture and the change from 62b9bb8 (the slice, the two ends, the bank, the chip, the lead rows, the VBIAS shields, ``signoff/bank.toml``, the guard-ring count and the new tail rule), rebuilt the bank at other sets of b, f and b_bias and at 100 fF, and ran DRC, LVS and the project's tests on them. No extracted bank was simulated in the review. LVS caught an open ``VDD`` between the two supply labels, b 1 1 1 passed DRC and LVS, and the 100 fF range end passed the whole range sign-off with the bank and the chip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - No
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R5-1
+     - serious
+     - The bias track took ``TNEXT[0]`` off left track 1 for every f, so at f = 2 the drawn bias enable turned off on token 16 where the schematic has token 17; LVS failed at b 2 2 3, and ``right_end.py`` asked for left track 1
+     - the bias track takes left track f
+     - ``bank_lookahead.sh`` builds the bank at 2 2 3 and runs LVS; ``right_end.py`` checks left track f
+   * - R5-2
+     - serious
+     - ``signoff/bank.toml`` had only stretch rows and ended in SIGNOFF FAIL, and CI runs it
+     - a binding row on the drawn lead rows (``lead_shift_errors``)
+     - ``signoff run signoff/bank.toml``; ``lead_shift.sh`` holds the bench to hand values
+   * - R5-3
+     - serious
+     - The bank's rows stood on the schematic while ``signoff/pending`` still said the layout was not drawn, and the docs pointed to a note that did not exist
+     - pending rows for the drawn bank, design note "The drawn bank"
+     - this change
+   * - R5-4
+     - minor
+     - No run time of the extracted bank was recorded, and the 30 minutes were the sign-off's time-out
+     - runs with ``minutes = 300`` outside CI, timed
+     - design note "The drawn bank", ``unbuilt:budget:extracted``
+   * - R5-5
+     - minor
+     - ``settle_share`` went from 0.5 to 0.2 against the architecture's 1 mV for the isolated step, and the sizing note still said 1 mV
+     - the sizing note gives the share and its reason
+     - design note "Sizing"
+   * - R5-6
+     - minor
+     - ``column_wire_res`` of 24 ohm was the strap alone, while the RC netlist has 45.4 ohm from the port to slice 0's read switch
+     - the tail rule takes 45 ohm
+     - ``col_resistance.py`` on the bank's RC netlist
+   * - R5-7
+     - minor
+     - Two storage nodes in one ring passed ``guard_ring.py --nodes 2``
+     - each node must hold the smallest ring around it alone
+     - ``guard_ring_merged.sh``
+   * - R5-8
+     - minor
+     - A ``sca_cell`` with floating VBIAS shields passed DRC and LVS
+     - a check that the shields are on VSS
+     - ``vbias_shields.sh``
+   * - R5-9
+     - minor
+     - The bank labels its ports only, so a bench's inner probes would not survive a layout fault
+     - labels on the probed nets
+     - pending as ``unbuilt:bench:extracted_probes``
+   * - R5-10
+     - minor
+     - ``make signoff`` did not run ``signoff/bank.toml``
+     - it does
+     - Makefile
+   * - R5-11
+     - minor
+     - Comments sent the reader to the pending rows
+     - reworded
+     - ``signoff/tutam.toml``, ``signoff/bank.toml``
+   * - R5-12
+     - minor
+     - ``COL`` runs on two 0.4 um tracks in the slices, not on a wide strap
+     - a wider strap, with the storage plan's height
+     - pending as ``unbuilt:check:col_strap``

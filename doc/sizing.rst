@@ -41,7 +41,7 @@ The rules
 
 The tool sizes in three steps and repeats each until it stops moving.
 
-**Buffer.** ``VR`` is the lowest level, on a 10 mV grid, at which the tail keeps 0.25 V above its saturation voltage with the top plate at ``VR + VDD - vin_max``, at every corner. The tool also finds the highest level at which the follower keeps the same margin with the top plate at ``VR + VDD - vin_min``, and stops if the two cross. The tail current then comes from settling. At each corner the tool takes the follower's gm and body gm, its current and its source level, and the read switch's resistance at the two ends and the middle of the range. It settles four steps of the column: a full-scale fall and rise, and a step from each end to mid-scale. A falling step slews at the tail current until it is within I(1/gm + R) of its level and then settles with tau = C(1/gm + R). A rising step only settles, because the follower drives it. Both start after ``read_delay``, the time from the clock edge until the new cell alone drives the column. The column is the 1 pF load, 16 cells of column and the source node of the cell being read. The current must bring every step within 1 mV (``settle_share`` of the 2 mV limit) by 28.5 ns. We keep 1.5 ns of the 30 ns for the model, whose settling times agreed with the 16-cell column within 9 % (below). The widths of the follower, the enable switches and the tail scale with the current, so the overdrives stay those of the hand design, and the follower stays at the minimum length.
+**Buffer.** ``VR`` is the lowest level, on a 10 mV grid, at which the tail keeps 0.25 V above its saturation voltage with the top plate at ``VR + VDD - vin_max``, at every corner. The tool also finds the highest level at which the follower keeps the same margin with the top plate at ``VR + VDD - vin_min``, and stops if the two cross. The tail current then comes from settling. At each corner the tool takes the follower's gm and body gm, its current and its source level, and the read switch's resistance at the two ends and the middle of the range. It settles four steps of the column: a full-scale fall and rise, and a step from each end to mid-scale. A falling step slews at the tail current until it is within I(1/gm + R) of its level and then settles with tau = C(1/gm + R). A rising step only settles, because the follower drives it. Both start after ``read_delay``, the time from the clock edge until the new cell alone drives the column. The column is the 1 pF load, 16 cells of column and the source node of the cell being read. The current must bring every step within 0.4 mV (``settle_share``, 0.2 of the 2 mV limit) by 28.5 ns. The share was 0.5 until the bank was drawn, and the drawn bank with its RC extraction settled about 2 mV worse than the isolated step (design note "The drawn bank"). The resistance of the ``COL`` strap from the port to the farthest read switch (``column_wire_res``, 45 ohm in the RC netlist) adds to the switch's. We keep 1.5 ns of the 30 ns for the model, whose settling times agreed with the 16-cell column within 9 % (below). The widths of the follower, the enable switches and the tail scale with the current, so the overdrives stay those of the hand design, and the follower stays at the minimum length.
 
 **Storage capacitor.** C is the largest of four bounds at every corner, and the drawn plate must reach it at the corner's own MIM figures, so the low-C corners set the plate.
 

@@ -53,10 +53,11 @@ for {set j 1} {$j <= $f} {incr j} {
     draw::track metal3 [expr {$base + [dict get $left_y $j]}] 0 $pitch $track_w
 }
 
-# the bias track takes TNEXT0 off left track 1 near the left edge
+# The bias pc_cell turns off on token cells-1+f, the last one that a read can need, so the
+# bias track takes TNEXT[f-1] off left track f near the left edge.
 set jog_x [expr {$margin + 0.5}]
 draw::track metal3 [expr {$base + $bias_y}] 0 [expr {$jog_x + 0.3}] $track_w
-draw::token_jog $jog_x [expr {$base + [dict get $left_y 1]}] [expr {$base + $bias_y}]
+draw::token_jog $jog_x [expr {$base + [dict get $left_y $f]}] [expr {$base + $bias_y}]
 
 # ---------------------------------------------------------------- storage row
 set storage [expr {$base + $enable_height}]

@@ -242,10 +242,18 @@ def check(path, cell_name, expected=None):
     for net in storage:
         findings += check_node(layout, l2n, layer, region, net, rings)
     if not findings:
-        holes = {id(hole) for ring in rings for hole in ring["holes"]
-                 for net in storage
-                 if inside(l2n.shapes_of_net(net, layer["capm"], True), hole)}
-        print(f"{len(storage)} storage nodes in {len(holes)} closed rings")
+        # each node in a ring of its own: the smallest hole that holds it, held by no other
+        owner = {}
+        for net in storage:
+            capm = l2n.shapes_of_net(net, layer["capm"], True)
+            holes = [hole for ring in rings for hole in ring["holes"] if inside(capm, hole)]
+            smallest = min(holes, key=lambda hole: hole.area())
+            owner.setdefault(id(smallest), []).append(net)
+        for nets_in_ring in owner.values():
+            if len(nets_in_ring) > 1:
+                names = ", ".join(net_names(net)[0] if net_names(net) else "?" for net in nets_in_ring)
+                findings.append(f"storage nodes {names} share one guard ring")
+        print(f"{len(storage)} storage nodes in {len(owner)} closed rings")
     return findings
 
 

@@ -84,7 +84,7 @@ cell {
     mim_grid       0.01
     cap_min        100e-15
     column_cap_per_cell 27e-15
-    column_wire_res 24
+    column_wire_res 45
     source_cap_per_um 7.4e-15
     storage_wire_cap 15e-15
     plate_wire_cap_per_um2 0.35e-15

@@ -138,7 +138,7 @@ def check(folder, behind, ahead, behind_bias, count):
             findings.append(f"the T{i} riser of bank_tail carries {name(riser)}, not token {expected}")
 
     # left track j at the right edge is TNEXT(j - 1), which B of slice count - 1 - f + j
-    # takes, and left track 1 feeds the bias track, the top token track at the left edge
+    # takes, and left track f feeds the bias track, the top token track at the left edge
     left = crossing(layout, top, nets, layers, 0, register, storage,
                     {net("pc_cell", "RST", 0), net("pc_cell", "ALLON", 0)})
     bias = left[-1] if len(left) == behind_bias + ahead + 1 else None
@@ -153,8 +153,8 @@ def check(folder, behind, ahead, behind_bias, count):
         reader = count - 1 - ahead + j
         if net("pc_cell", "B", reader) != track:
             findings.append(f"left track {j} at the right edge does not reach B of slice {reader}")
-    if bias is not None and bias != tnext[0]:
-        findings.append(f"the bias track carries {name(bias)}, not left track 1 at the right edge")
+    if bias is not None and bias != tnext[ahead - 1]:
+        findings.append(f"the bias track carries {name(bias)}, not left track {ahead} at the right edge")
 
     # the register row and the storage row run on from the last slice to the right edge
     if net("bank_tail", "TOUT") != token[count - 1]:
