@@ -224,3 +224,5 @@ A clean clone of 782f478, with the drawn ``sr_cell``, the range check and the 10
 
 A clean clone of e3793c6, with the drawn ``pc_cell`` and ``bank_bias`` in the timing, toggle and bias benches and in the range check, and the token-track fault, ran pinned to cores 0 and 1 on 2026-12-24 and ended green in 2513 s, 42 minutes. For most of that time a second clean clone ran pinned to cores 2 to 7, and for its first ten minutes a few two-bank simulations of other work ran beside it, most of them moved to cores 2 to 7 but not all. The spec check took 182 s less than at 782f478, although every cell of the timing bench is now extracted, most likely because the enable of 32 transistors made the bank benches cheaper; the time of each bench inside the run was not measured. The later commits up to the one that closes this work changed documents, the two-bank deck outside CI and the wording of the datasheet, and no bench or layout of CI.
 
+A clean clone of 21ad556, with the drawn bank, the chip of one bank, the lead rows and ``signoff/bank.toml`` in CI and the tail at 204 uA, ran pinned to cores 0 and 1 on 2026-12-24 in 3350 s, 56 minutes, beside a second clean clone on cores 2 to 7, which took 2358 s. Both ended in exit 1. The sign-off ended OPEN with only pending items open, ``signoff/bank.toml`` and both range ends in SIGNOFF PASS, and two checks of the project failed: the comparison, because the pedestal sigma at tt now agrees with its prediction and was still listed as a miss (mended in 9acc7b3, not rerun), and the CACE agreement, whose ``turn_on_ns`` at ss_hot_low lay 0.65 ns from the sign-off's against 0.42 ns allowed (not mended). The bank's own benches still run on its schematic here.
+
