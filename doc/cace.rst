@@ -50,6 +50,8 @@ kT/C noise           15 %                               trnoise draws anew in ev
 
 A swapped corner moves the turn-on time or the INL by 5 % or more, so it stands far outside 2 %. The first comparisons were exact: the read bench at ss_hot_low gave the same five figures in CACE as in the sign-off to the six digits CACE keeps (``make agreement`` on commit 2cc565c against the sign-off figures of the last full ``signoff run``).
 
+Since the lead rows are drawn, the sign-off puts their extracted netlists into the read, hold and power decks, while the bank stays on its schematic. The templates first included the lead rows' schematics, and in the clean-clone CI of 21ad556 the turn-on time at ss_hot_low came out 20.18 ns in CACE against 20.83 ns in the sign-off, 3.1 % apart: the wiring capacitance of the extracted lead-in slows the token into cell 0, whose read set the figure. The templates now include the netlists that the sign-off has just extracted (``build/signoff/tutam/netlists/``), and ``make agreement`` on that clone's build then gave all five figures to the six digits CACE keeps. Tightening the solver did not close the gap, which is how the cause was found: at 2e-3 relative tolerance with bypass off, at 1e-3 with bypass on, and at a 1 ns step, the two decks stayed 0.7 to 0.9 ns apart.
+
 CI runs ``make agreement`` after the sign-off: one CACE simulation of the read bench at ss_hot_low, then ``tutam agree`` against the ``values.csv`` that the sign-off has just written. The whole datasheet runs outside CI with ``make characterise``.
 
 Results

@@ -12,8 +12,9 @@ C {devices/code_shown.sym} 0 0 0 0 {name=bench only_toplevel=false value="
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
 .include CACE\{DUT_path\}
-.include CACE\{root\}/build/xschem/sca_leadin.spice
-.include CACE\{root\}/build/xschem/sca_leadout.spice
+* the lead rows as the sign-off's benches had them: a drawn cell enters them extracted
+.include CACE\{root\}/build/signoff/tutam/netlists/sca_leadin.spice
+.include CACE\{root\}/build/signoff/tutam/netlists/sca_leadout.spice
 .include CACE\{root\}/benches/power.spice
 .control
 * a transient that stopped before its end writes no data file, so that CACE and
