@@ -36,7 +36,7 @@ all: sizes schematics layouts range
 
 sizes: $(SIZES)
 
-schematics: $(NETLISTS) $(BANK)/$(DESIGN)_chain.spice $(BANK)/$(CHIP).spice
+schematics: $(NETLISTS) $(BANK)/$(DESIGN)_chain.spice $(BANK)/$(DESIGN)_chain_top.spice $(BANK)/$(CHIP).spice
 
 layouts: $(LAYOUTS)
 
@@ -59,7 +59,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc tutam/sizes.tcl 
 
 # The bank follows b, f and b_bias of the sizes. Its committed copy in xschem/
 # must equal this one, which the sign-off checks.
-$(GENERATED:%=$(BANK)/%.sch) $(GENERATED:%=$(BANK)/%.sym) $(BANK)/$(DESIGN)_chain.spice $(BANK)/$(CHIP).spice &: $(SIZES) tutam/bank.tcl tutam/tutam
+$(GENERATED:%=$(BANK)/%.sch) $(GENERATED:%=$(BANK)/%.sym) $(BANK)/$(DESIGN)_chain.spice $(BANK)/$(DESIGN)_chain_top.spice $(BANK)/$(CHIP).spice &: $(SIZES) tutam/bank.tcl tutam/tutam
 	tutam/tutam bank $(SIZES) -o $(BANK)
 
 $(GENERATED:%=build/xschem/%.spice): build/xschem/%.spice: $(BANK)/%.sch $(BANK)/%.sym $(CELL_SOURCES) tutam/sizes.tcl $(SIZES)

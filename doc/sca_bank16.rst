@@ -37,7 +37,7 @@ The ports of ``sca_bank16`` are those of the architecture: ``VDD VSS IN WT[15:0]
 
    tutam/tutam bank build/sizes/sca_bank16.tcl -o build/xschem/bank
 
-It writes ``sca_bank16``, ``sca_leadin`` and ``sca_leadout`` as xschem schematics and symbols, and ``sca_bank16_chain.spice`` for the benches. ``make`` runs it whenever the sizes change and netlists the result. The copies in ``xschem/`` are committed so that the bank can be opened without a build, and the sign-off's ``rebuilt`` check fails when they differ from the ones just written. After a new specification changes b, f or b_bias, copy the new files from ``build/xschem/bank`` into ``xschem/``.
+It writes ``sca_bank16``, ``sca_leadin`` and ``sca_leadout`` as xschem schematics and symbols, and the benches' chain of lead-in, bank and lead-out both as the subcircuit ``sca_bank16_chain.spice`` and as instance lines on the benches' own nets in ``sca_bank16_chain_top.spice``. The read, hold and clocked hold benches include the second, so that their probes reach the extracted bank. ``make`` runs it whenever the sizes change and netlists the result. The copies in ``xschem/`` are committed so that the bank can be opened without a build, and the sign-off's ``rebuilt`` check fails when they differ from the ones just written. After a new specification changes b, f or b_bias, copy the new files from ``build/xschem/bank`` into ``xschem/``.
 
 Token k of the bank is the output of stage k for 0 to 15. Tokens before 0 come from ``TPREV``, the earliest at index 0, and tokens after 15 from ``TNEXT``. With b = 1, f = 1 and b_bias = 2:
 

@@ -200,12 +200,17 @@ proc tutam::chain_schematic {stages} {
     return $sheet
 }
 
-# the bench's chain: lead-in, bank and lead-out, with WT as plain nets WT0 to WT15
-proc tutam::chain_netlist {design cells b_bias f} {
+# the bench's write strobes as plain nets, WT15 first
+proc tutam::strobes {cells} {
     set strobes {}
     for {set n $cells} {[incr n -1] >= 0} {} {
         lappend strobes WT$n
     }
+    return $strobes
+}
+
+# the bench's chain: lead-in, bank and lead-out, with VSS on the net ground
+proc tutam::chain_netlist {design cells b_bias f ground} {
     set lead {}
     set prev {}
     for {set i [expr {$b_bias - 1}]} {$i >= 0} {incr i -1} {
@@ -224,13 +229,25 @@ proc tutam::chain_netlist {design cells b_bias f} {
     for {set i [expr {$f - 1}]} {$i >= 0} {incr i -1} {
         lappend first FIRST$i
     }
+    set lines [list "xleadin VDD $ground CLK RST START [join $lead] sca_leadin" \
+                   "xbank VDD $ground IN [join [strobes $cells]] VR IREF CLK RST ALLON [join $prev] LEAD[expr {$b_bias - 1}] [join $tail] TOUT [join $last] [join $first] COL $design" \
+                   "xleadout VDD $ground CLK RST TOUT [join $tail] sca_leadout"]
+    join $lines \n
+}
+
+# the chain as a subcircuit, for decks that place it themselves
+proc tutam::chain_subckt {design cells b_bias f} {
     set lines [list "* Written by tutam bank from the sizes of $design; do not edit" \
-                   ".subckt ${design}_chain VDD VSS IN [join $strobes] VR IREF CLK RST ALLON START COL" \
-                   "xleadin VDD VSS CLK RST START [join $lead] sca_leadin" \
-                   "xbank VDD VSS IN [join $strobes] VR IREF CLK RST ALLON [join $prev] LEAD[expr {$b_bias - 1}] [join $tail] TOUT [join $last] [join $first] COL $design" \
-                   "xleadout VDD VSS CLK RST TOUT [join $tail] sca_leadout" \
+                   ".subckt ${design}_chain VDD VSS IN [join [strobes $cells]] VR IREF CLK RST ALLON START COL" \
+                   [chain_netlist $design $cells $b_bias $f VSS] \
                    ".ends"]
     join $lines \n
+}
+
+# The same chain at the deck's top level, on the deck's nets and ground 0. The sign-off
+# renames a probe of the extracted bank only below an instance at the top level.
+proc tutam::chain_top {design cells b_bias f} {
+    return "* Written by tutam bank from the sizes of $design; do not edit\n[chain_netlist $design $cells $b_bias $f 0]"
 }
 
 proc tutam::sheet_write {sheet path} {
@@ -258,8 +275,9 @@ proc tutam::write_bank {sizes design cells folder} {
         sheet_write [chain_schematic $stages] [file join $folder $name.sch]
         symbol_write [symbol_text {CLK RST TIN} [list [bus T $stages]]] [file join $folder $name.sym]
     }
-    set chain [chain_netlist $design $cells $b_bias $f]
+    set chain [chain_subckt $design $cells $b_bias $f]
     write_text [file join $folder ${design}_chain.spice] $chain
+    write_text [file join $folder ${design}_chain_top.spice] [chain_top $design $cells $b_bias $f]
     # the same chain as the one-bank chip that the layout checks draw
     set chip [string map {bank chip} $design]
     write_text [file join $folder $chip.spice] [string map [list ".subckt ${design}_chain " ".subckt $chip "] $chain]

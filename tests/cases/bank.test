@@ -90,21 +90,27 @@ test ports {the port list follows b_bias and f} -body {
 } -result {{IN {WT[15:0]} VR IREF CLK RST ALLON {TPREV[2:0]} TIN {TNEXT[1:0]}} {TOUT {TLAST[2:0]} {TFIRST[1:0]} COL}}
 
 test chain {the lead-in's last stage feeds TIN and TPREV[b_bias-1]} -body {
-    set lines [split [tutam::chain_netlist sca_bank16 16 2 1] \n]
+    set lines [split [tutam::chain_netlist sca_bank16 16 2 1 VSS] \n]
     set bank [lsearch -inline -glob $lines "xbank *"]
     list [lrange $bank 25 29] [lsearch -inline -glob $lines "xleadin *"] [lsearch -inline -glob $lines "xleadout *"]
 } -result {{LEAD1 LEAD0 LEAD1 NEXT0 TOUT} {xleadin VDD VSS CLK RST START LEAD1 LEAD0 sca_leadin} {xleadout VDD VSS CLK RST TOUT NEXT0 sca_leadout}}
 
+test chain-top {the top-level chain is the subcircuit's body on ground 0} -body {
+    set body [join [lrange [split [tutam::chain_subckt sca_bank16 16 2 1] \n] 2 end-1] \n]
+    set top [split [tutam::chain_top sca_bank16 16 2 1] \n]
+    list [expr {[string map {" VSS " " 0 "} $body] eq [join [lrange $top 1 end] \n]}] [llength $top] [lindex $top 1]
+} -result {1 4 {xleadin VDD 0 CLK RST START LEAD1 LEAD0 sca_leadin}}
+
 test write {every file is written and says that it was generated} -body {
     tutam::write_bank [sizes 1 1 2] sca_bank16 16 $work
     set first {}
-    foreach name {sca_bank16.sch sca_bank16.sym sca_leadin.sch sca_leadin.sym sca_leadout.sch sca_leadout.sym sca_bank16_chain.spice sca_chip16.spice} {
+    foreach name {sca_bank16.sch sca_bank16.sym sca_leadin.sch sca_leadin.sym sca_leadout.sch sca_leadout.sym sca_bank16_chain.spice sca_bank16_chain_top.spice sca_chip16.spice} {
         set channel [open [file join $work $name]]
         lappend first [string match "* Written by tutam bank *" [gets $channel]]
         close $channel
     }
     set first
-} -result {1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 test chip {the chip is the chain under the chip's name} -body {
     tutam::write_bank [sizes 1 1 2] sca_bank16 16 $work
