@@ -1,6 +1,6 @@
 * bank hold with the clock running: write, hold with no token, read once
 .include $ROOT/build/sizes/sca_bank16.spice
-.include $ROOT/build/xschem/bank/sca_bank16_chain.spice
+.include $ROOT/build/xschem/bank/sca_bank16_chain_top.spice
 .param tedge=1n tinit=20n slot={tw + 7n} mirror_w=16 mirror_l=1
 .param write=60n hold0={write + 16*slot + 20n} hold1={hold0 + thold}
 .param read={hold1 + tclk} tstop={read + (b_bias + 16 + f)*tclk}
@@ -73,8 +73,8 @@ IREF0 PG 0 {ibias}
 XMP0 PG PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L={mirror_l} W={mirror_w}
 XMP1 IREF PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L={mirror_l} W={mirror_w}
 
-* the first and only bank of a chip, behind its lead-in and ahead of its lead-out
-XCHIP VDD 0 IN WT15 WT14 WT13 WT12 WT11 WT10 WT9 WT8 WT7 WT6 WT5 WT4 WT3 WT2 WT1 WT0 VR IREF CLK RST ALLON START COL sca_bank16_chain
+* the first and only bank of a chip, behind its lead-in and ahead of its lead-out, is
+* placed at the top level by the chain's include
 CL COL 0 {c_load}
 
 * Droop is the move of each top plate over the hold, read from the vectors because meas
@@ -84,6 +84,24 @@ CL COL 0 {c_load}
 .control
 set num_threads=1
 tran 0.1n $&tstop 0 5n
+* Each cell's node is copied by its literal path, because the sign-off renames such a
+* path for the flat netlist of the extracted bank and leaves one built in a loop alone.
+let tp0 = v(xbank.xslice0.xcell.tp)
+let tp1 = v(xbank.xslice1.xcell.tp)
+let tp2 = v(xbank.xslice2.xcell.tp)
+let tp3 = v(xbank.xslice3.xcell.tp)
+let tp4 = v(xbank.xslice4.xcell.tp)
+let tp5 = v(xbank.xslice5.xcell.tp)
+let tp6 = v(xbank.xslice6.xcell.tp)
+let tp7 = v(xbank.xslice7.xcell.tp)
+let tp8 = v(xbank.xslice8.xcell.tp)
+let tp9 = v(xbank.xslice9.xcell.tp)
+let tp10 = v(xbank.xslice10.xcell.tp)
+let tp11 = v(xbank.xslice11.xcell.tp)
+let tp12 = v(xbank.xslice12.xcell.tp)
+let tp13 = v(xbank.xslice13.xcell.tp)
+let tp14 = v(xbank.xslice14.xcell.tp)
+let tp15 = v(xbank.xslice15.xcell.tp)
 let n0 = mean(time lt hold0)*length(time)
 let n1 = mean(time lt hold1)*length(time)
 let droop = 0
@@ -91,7 +109,7 @@ let vin = vector(16)
 let level = vector(16)
 let k = 0
 foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let tp = v(xchip.xbank.xslice{$n}.xcell.tp)
+    let tp = tp{$n}
     let droop = max(droop, abs(tp[n1] - tp[n0]))
     let tend = read + (b_bias + $n + 1)*tclk - 1n
     meas tran colend find v(col) at=$&tend

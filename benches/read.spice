@@ -1,6 +1,6 @@
 * bank read: pattern, readout stopped at stage 15, complement, reset, full readout
 .include $ROOT/build/sizes/sca_bank16.spice
-.include $ROOT/build/xschem/bank/sca_bank16_chain.spice
+.include $ROOT/build/xschem/bank/sca_bank16_chain_top.spice
 .param tedge=1n tinit=20n slot={tw + 7n} mirror_w=16 mirror_l=1
 .param write1=60n read1={write1 + 16*slot + tclk}
 .param write2={read1 + (b_bias + 16)*tclk + 20n} reset2={write2 + 16*slot + 10n}
@@ -110,8 +110,8 @@ IREF0 PG 0 {ibias}
 XMP0 PG PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L={mirror_l} W={mirror_w}
 XMP1 IREF PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L={mirror_l} W={mirror_w}
 
-* the first and only bank of a chip, behind its lead-in and ahead of its lead-out
-XCHIP VDD 0 IN WT15 WT14 WT13 WT12 WT11 WT10 WT9 WT8 WT7 WT6 WT5 WT4 WT3 WT2 WT1 WT0 VR IREF CLK RST ALLON START COL sca_bank16_chain
+* the first and only bank of a chip, behind its lead-in and ahead of its lead-out, is
+* placed at the top level by the chain's include
 CL COL 0 {c_load}
 
 * Each read: the column 30 ns after its edge against its level 1 ns before the next
@@ -122,6 +122,24 @@ CL COL 0 {c_load}
 .control
 set num_threads=1
 tran 0.1n $&tstop 0 2n
+* Each cell's node is copied by its literal path, because the sign-off renames such a
+* path for the flat netlist of the extracted bank and leaves one built in a loop alone.
+let src0 = v(xbank.xslice0.xcell.src)
+let src1 = v(xbank.xslice1.xcell.src)
+let src2 = v(xbank.xslice2.xcell.src)
+let src3 = v(xbank.xslice3.xcell.src)
+let src4 = v(xbank.xslice4.xcell.src)
+let src5 = v(xbank.xslice5.xcell.src)
+let src6 = v(xbank.xslice6.xcell.src)
+let src7 = v(xbank.xslice7.xcell.src)
+let src8 = v(xbank.xslice8.xcell.src)
+let src9 = v(xbank.xslice9.xcell.src)
+let src10 = v(xbank.xslice10.xcell.src)
+let src11 = v(xbank.xslice11.xcell.src)
+let src12 = v(xbank.xslice12.xcell.src)
+let src13 = v(xbank.xslice13.xcell.src)
+let src14 = v(xbank.xslice14.xcell.src)
+let src15 = v(xbank.xslice15.xcell.src)
 let vin = vector(32)
 let level = vector(32)
 let settle = 0
@@ -157,8 +175,8 @@ foreach readout 1 2
             let vin[k] = vin_lo + vin_hi - p$n
         end
 
-        meas tran srcend find v(xchip.xbank.xslice{$n}.xcell.src) at=$&tend
-        let src_error = abs(v(xchip.xbank.xslice{$n}.xcell.src) - srcend)
+        meas tran srcend find src{$n} at=$&tend
+        let src_error = abs(src{$n} - srcend)
         let ton_start = te - b*tclk
         meas tran src_edge find src_error at=$&te
         let ton_stop = te

@@ -135,11 +135,11 @@ run() {
     shift 2
     mkdir "$folder"
     tclsh $here/fake.tcl "$bench" "$@" > "$folder/fake.spice"
-    sed -e "s|^\.include \$ROOT/build/xschem/bank/sca_bank16_chain\.spice\$|.include $folder/fake.spice|" \
+    sed -e "s|^\.include \$ROOT/build/xschem/bank/sca_bank16_chain\(_top\)\?\.spice\$|.include $folder/fake.spice|" \
         -e "s|\$ROOT|$root|g" \
         -e "1a .param vdd=3.3\n.include $root/$here/devices.spice" "benches/$bench.spice" > "$folder/deck.spice"
     if ! grep -qx "\.include $folder/fake.spice" "$folder/deck.spice" \
-            || grep -q "sca_bank16_chain\.spice" "$folder/deck.spice"; then
+            || grep -q "sca_bank16_chain\(_top\)\?\.spice" "$folder/deck.spice"; then
         echo "Error: the fake bank does not replace the chain in benches/$bench.spice" > "$folder/log"
         return
     fi
@@ -263,6 +263,7 @@ check read source_slewing error "" -slewing 7
 check read column_flat error "" -column flat
 check read column_ramp fail "settle_error_mv=$(calc "20*($tclk_ns - 31)/($tclk_ns - 2.5)")" -column ramp
 check read no_start_port error "" -ports short
+check read floating_ground error "" -ground VSS
 
 # hold
 check hold inside pass "droop_mv=1.95 hold_misread_cells=0" -droop "7 -1.95"
@@ -283,9 +284,25 @@ check power enables_stuck fail \
     "current_ratio=$(calc "(16*$buffer_ua + $fixed)/($stuck_on*$buffer_ua + $fixed)")" \
     $(power_fake 4.05) -enables stuck
 check power silent error ""
+check power no_start_port error "" $(power_fake 4.05) -ports short
 
 # Reads 0 to 15 are the readout with ALLON high and reads 16 to 31 the power-cycled one.
 check power settle_first pass "$(power_hand 4.5 1.8 1.2)" $(power_fake 4.5) -settle "0 1.8 31 1.2"
 check power settle_second pass "$(power_hand 4.5 1.2 1.8)" $(power_fake 4.5) -settle "15 1.2 16 1.8"
+
+# The sign-off renames a probe for the extracted bank only where the path is literal and
+# starts at the bank placed at the deck's top level.
+for bench in read hold clocked_hold; do
+    count=$(grep -c 'v(xbank\.xslice[0-9]*\.xcell\.[a-z]*)' "benches/$bench.spice" || true)
+    if others=$(grep -o 'v(x[^)]*)' "benches/$bench.spice" | grep -v '^v(xbank\.xslice[0-9]*\.xcell\.[a-z]*)$'); then
+        echo "FAILED: $bench probes $(echo $others), which the sign-off does not rename for the extracted bank"
+        failed=1
+    elif [ "$count" -eq 0 ]; then
+        echo "FAILED: $bench probes no cell of the bank"
+        failed=1
+    else
+        echo "ok: $bench probes $count cell nodes by literal paths"
+    fi
+done
 
 exit $failed

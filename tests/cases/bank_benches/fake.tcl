@@ -1,4 +1,4 @@
-# A fake sca_bank16_chain of ideal sources for the bank benches, written to stdout
+# A fake bank chain of ideal sources for the bank benches, written to stdout
 
 set usage "usage: fake.tcl read|hold|power ?-option value ...?"
 if {[llength $argv] % 2 != 1} {
@@ -12,7 +12,7 @@ if {$bench ni {read hold power}} {
 }
 array set option {
     -settle {} -turn_on {} -ring {} -stuck {} -slewing {} -inl {} -column settled
-    -droop {} -omit {} -rename {} -ports full
+    -droop {} -omit {} -rename {} -ports full -ground 0
     -buffer_ua 0 -branch_ua 0 -logic_ua 0 -enables cycled
 }
 foreach {name value} [lrange $argv 1 end] {
@@ -208,17 +208,22 @@ proc net {name} {
     return [dict get [dict merge [list $name $name] $option(-rename)] $name]
 }
 
-# netlist
+# The read and hold benches include the chain's instance lines at their top level and
+# the power bench the chain as a subcircuit. The fake bank stands for the whole chain, so
+# it takes START, and a short bank is one whose ports lack it.
+set bank_ports {VDD VSS IREF ALLON START COL}
 set ports "VDD VSS IN [lmap n {15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0} {list WT$n}] VR IREF CLK RST ALLON START COL"
 if {$option(-ports) eq "short"} {
+    set bank_ports [lsearch -inline -all -not -exact $bank_ports START]
     set ports [lsearch -inline -all -not -exact $ports START]
 }
-set lines [list "* Written by tests/cases/bank_benches/fake.tcl for the $bench bench; do not edit" \
-    ".subckt sca_bank16_chain [join $ports]" \
-    "xbank VDD VSS IREF ALLON COL fake_bank" \
-    ".ends" "" \
-    ".subckt fake_bank VDD VSS IREF ALLON COL" \
-    [column]]
+set lines [list "* Written by tests/cases/bank_benches/fake.tcl for the $bench bench; do not edit"]
+if {$bench eq "power"} {
+    lappend lines ".subckt sca_bank16_chain [join $ports]" "xbank VDD VSS IREF ALLON START COL fake_bank" ".ends"
+} else {
+    lappend lines "xbank VDD $option(-ground) IREF ALLON START COL fake_bank"
+}
+lappend lines "" ".subckt fake_bank [join $bank_ports]" [column]
 if {$bench eq "power"} {
     lappend lines {*}[bias]
 }
