@@ -52,7 +52,7 @@ With the earlier tail of 158 uA the bank settled 0.47 mV at ss_hot_low on the sc
 Rows on the extracted bank
 --------------------------
 
-The whole RC-extracted bank at the 201 uA sizes (a794b2d) ran outside CI at ss_hot_low, one core a run, with copies of the decks that probe the flat names (``xslice0_xcell_src``, pending row ``unbuilt:bench:extracted_probes``) and ``minutes = 300``:
+The whole RC-extracted bank at the 201 uA sizes (a794b2d) ran outside CI at ss_hot_low, one core a run, with copies of the decks that probe the flat names (``xslice0_xcell_src``) and ``minutes = 300``:
 
 ============================= ============= ============= ======================================
 Row                           Limit         Extracted     Run time
@@ -68,6 +68,8 @@ settling of cell 0 / 15                     0.975 / 0.365
 ============================= ============= ============= ======================================
 
 The read bench's 2 ns step leaves the first falling read unresolved (design note "Cost of the RC-extracted bank"), so its settling figure is the deck's, not the resolved one. The turn-on misses: a follower source is still up to 5.2 mV from its level at its read edge (``src_edge``), where the schematic reaches it within 0.1 mV; the cause was not traced in this run. The power bench had not finished when this note was written, and the other corners were not run.
+
+The read, hold and clocked hold decks now place the chain at their top level, from ``sca_bank16_chain_top.spice`` that ``tutam bank`` writes beside the chain subcircuit, and probe each cell by a literal path such as ``v(xbank.xslice0.xcell.src)``, which the sign-off renames to the flat name, so they reach the extracted bank without copies.
 
 Cost
 ----
