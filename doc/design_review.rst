@@ -311,7 +311,7 @@ A reviewer who had no part in the drawn bank read the architecture and the chang
      - minor
      - The bank labels its ports only, so a bench's inner probes would not survive a layout fault
      - labels on the probed nets
-     - pending as ``unbuilt:bench:extracted_probes``
+     - pending as ``unbuilt:layout:probe_labels`` (the benches now reach the extracted bank's inner nets by literal paths, which holds only while the layout is not faulted)
    * - R5-10
      - minor
      - ``make signoff`` did not run ``signoff/bank.toml``
