@@ -35,6 +35,22 @@ foreach piece $pieces {
     draw::subcell {*}$piece
 }
 
+# ---------------------------------------------------------------- supply bars
+# A metal5 bar joins the straps of each supply along the bank, VSS at the bottom edge
+# and VDD at the top. With the straps joined only through the rails, the clock edge
+# lifted VBIAS by 15 mV and moved the follower sources by up to 9 mV in the RC netlist.
+set bar 3.2
+set straps [draw::gds_flat [draw::gds_cells [file join [draw::folder] sca_slice.gds]] sca_slice 72 20]
+set vss_strap [lindex [lsort -real -index 3 $straps] 0]
+set vdd_strap [lindex [lsort -real -index 5 $straps] end]
+lassign [lrange $vss_strap 2 5] vss_x0 vss_y0 vss_x1 vss_y1
+lassign [lrange $vdd_strap 2 5] vdd_x0 vdd_y0 vdd_x1 vdd_y1
+if {$vss_y0 + $bar + 1.6 > $vdd_y0 || $vdd_y1 - $bar - 1.6 < $vss_y1} {
+    draw::fail "the supply straps of sca_slice leave no room for the metal5 bars"
+}
+paint_box metal5 [expr {$pitch + $vss_x0}] $vss_y0 [expr {$cells * $pitch + $vss_x1}] [expr {$vss_y0 + $bar}]
+paint_box metal5 [expr {$pitch + $vdd_x0}] [expr {$vdd_y1 - $bar}] [expr {$cells * $pitch + $vdd_x1}] $vdd_y1
+
 # ---------------------------------------------------------------- ports
 # the labels of a piece, by name, in the bank's coordinates
 proc labels_of {name dx dy} {
