@@ -15,12 +15,12 @@ Every line of the bank meets its neighbour's by abutment. The generators place t
 ======================= ========================= ==========================================
 Cell                    Generator                 Contents
 ======================= ========================= ==========================================
-``sca_slice``           ``layout/sca_slice.tcl``  the three rows, a metal5 strap for each supply, the EN and RD columns up to sca_cell and a metal4 riser that joins the RST tracks of the two logic rows
+``sca_slice``           ``layout/sca_slice.tcl``  the three rows, a metal5 strap for each supply, the EN and RD columns up to sca_cell, a VSS column on metal4 between EN and the next slice, and a metal4 riser that joins the RST tracks of the two logic rows
 ``bank_head``           ``layout/bank_head.tcl``  CLK, RST and TIN through, the TFIRST buffers
 ``bias_enable``         ``layout/bias_enable.tcl`` the bias pc_cell: A on right track b_bias, B on the bias track, the other tracks straight, EN up to BEN
 ``bank_bias``           ``layout/bank_bias.tcl``  the bias cell, one pitch wide
 ``bank_tail``           ``layout/bank_tail.tcl``  the TLAST buffers, TNEXT onto the bias track, IN, VR and COL out to the right edge
-``sca_bank16``          ``layout/sca_bank.tcl``   the 18 columns and the ports
+``sca_bank16``          ``layout/sca_bank.tcl``   the 18 columns, a metal5 bar for each supply and the ports
 ``sca_leadin``,         ``layout/sca_leadin.tcl``, sr_cell stages under enable pieces whose tracks meet the bank's
 ``sca_leadout``         ``layout/sca_leadout.tcl``
 ``sca_chip16``          ``layout/sca_chip.tcl``   lead-in, bank and lead-out
@@ -67,7 +67,31 @@ settling of cell 0 / 15                     0.975 / 0.365
 ``hold_misread_cells``        0             0
 ============================= ============= ============= ======================================
 
-The read bench's 2 ns step leaves the first falling read unresolved (design note "Cost of the RC-extracted bank"), so its settling figure is the deck's, not the resolved one. The turn-on misses: a follower source is still up to 5.2 mV from its level at its read edge (``src_edge``), where the schematic reaches it within 0.1 mV; the cause was not traced in this run. The power bench had not finished when this note was written, and the other corners were not run.
+The read bench's 2 ns step leaves the first falling read unresolved (design note "Cost of the RC-extracted bank"), so its settling figure is the deck's, not the resolved one. The turn-on misses: a follower source is still up to 5.2 mV from its level at its read edge (``src_edge``), where the schematic reaches it within 0.1 mV. The causes are traced in the next section. The power bench had not finished when this note was written, and the other corners were not run.
+
+Turn-on on the extracted bank
+-----------------------------
+
+The read bench takes each follower source at its read edge and, if it is more than 1 mV from its level at the end of its read, follows it into the read period, so a source that is settled but moves in the read fails the row. We ran copies of the read deck at ss_hot_low that also wrote the sources, enables, read strobes, ``VBIAS`` and ``COL`` to a file, on one core outside CI. Runs 2 to 5 stopped after the first readout (1.76 us), so their figures cover 16 reads.
+
+=== ======================================================== ============================================================
+Run Netlist                                                  What the sources did
+=== ======================================================== ============================================================
+1   RC bank of a794b2d                                       0.5 to 1.1 mV from the end level just before the edge (cell 0 2.8 mV), then 1.4 to 5.2 mV at the edge; turn-on 103.2 ns
+2   run 1 without the 45 capacitors from EN[n-1] to TP[n]    within 0.45 mV just before the edge (cells 0 and 15 2.8 and 1.1 mV), the same kicks at the edge
+3   run 1 with the VDD and VSS resistors shorted             no kick at the edge, but 0.9 to 1.1 mV just before it
+4   RC bank of ce3d9ee with the EN shield, rails shorted     within 0.14 mV at the edge in every cell, turn-on 8.5 to 28.1 ns
+5   the same with its rails                                  kicks of 0.3 to 5.3 mV at the edge, ``VBIAS`` 5 mV up, turn-on 102 ns
+6   RC bank with the EN shield and the supply bars           cells 1 to 15 within 0.37 mV at the edge, turn-on 34.3 to 34.8 ns; cell 0 1.28 mV off, 101.4 ns
+=== ======================================================== ============================================================
+
+Two layout faults moved the sources, and a third effect remains at cell 0.
+
+The enable column of slice n rises on metal4 near the slice's right edge, 6 um from the top plate of cell n+1, and the RC netlist put 0.12 fF between them. ``EN[n]`` falls 3.7 ns into the read of cell n+1, which moves that cell's stored level by about 3 V x 0.12 fF / 260 fF = 1.4 mV, 1.2 mV at the source. The level is a common offset of every cell and leaves the INL alone, but it is a step on a stored sample during its read. ``sca_slice`` now draws a VSS column on metal4 between the enable column and the next slice, and the RC netlist of the bank holds no capacitance from ``EN[n-1]`` to ``TP[n]``. Run 4 drew that column on a full via stack, and the committed form drops it to the rail by a stack without the metal4 pad, which also fits the 400 fF end.
+
+The clock edge draws the switching current of the clock inverters of every slice through the supplies. The straps of each slice met only through the rails of the rows, and the VSS port sat on one strap, so the edge lifted ``VBIAS`` by 15 mV for half a nanosecond and moved the sources by up to 9 mV, right at the instant where the bench takes them. ``sca_bank`` now joins the VSS straps with a 3.2 um metal5 bar along the bottom edge and the VDD straps with one along the top. In the RC netlist a follower drain then sees 32.5 to 37.1 ohm to the VDD port (39.0 to 47.3 ohm at ce3d9ee) and a tail source 21.4 to 23.3 ohm to the VSS port (28.0 to 32.8 ohm). About 18 ohm of the tail's is its own path to the rails, which carries no other cell's current. In run 6 the kick on ``VBIAS`` at the edge fell to 0.6 mV and the settling of the first readout was 1.197 mV (cells 0 and 15 0.711 and 0.477 mV).
+
+Cell 0 still misses, because the bias is still moving when it is read. ``VBIAS`` is 5.3 mV short of its final value when the buffer of cell 0 turns on, one period after ``BEN`` (0.9 mV on the schematic), and it moves by another 1 mV during the read of cell 0, so the source of cell 0 is 1.28 mV off at its read edge. This is the b_bias check of review finding R3-6 on the drawn bank. b_bias must grow to 3 for this bank, which needs the two-bank and lead-shift decks to follow b_bias first (pending rows ``unbuilt:bench:two_bank_general`` and ``unbuilt:bench:lead_shift_general``).
 
 The read, hold and clocked hold decks now place the chain at their top level, from ``sca_bank16_chain_top.spice`` that ``tutam bank`` writes beside the chain subcircuit, and probe each cell by a literal path such as ``v(xbank.xslice0.xcell.src)``, which the sign-off renames to the flat name, so they reach the extracted bank without copies.
 
