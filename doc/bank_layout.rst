@@ -98,4 +98,4 @@ The read, hold and clocked hold decks now place the chain at their top level, fr
 Cost
 ----
 
-The RC bank cannot be simulated within the CI budget. A read run of the whole RC-extracted bank at ss_hot_low on one core did not finish in the sign-off's 30 minutes, against about 67 s for the schematic, and the time goes into the sparse matrix of the rail networks (design note "Cost of the RC-extracted bank"). CI therefore runs the bank's benches on its schematic, and ``signoff/pending`` lists every bank row with the figures above. ``signoff sim signoff/tutam.toml BENCH -D bank_layout=build/gds/sca_bank16.gds`` runs a bench on the extracted bank.
+The RC bank cannot be simulated within the CI budget. A read run of the whole RC-extracted bank at ss_hot_low on one core did not finish in the sign-off's 30 minutes, against about 67 s for the schematic, and the time goes into the sparse matrix of the rail networks (design note "Cost of the RC-extracted bank"). CI therefore runs the bank's benches on its schematic, and ``signoff/pending`` lists every bank row with the figures above. ``signoff sim signoff/tutam.toml BENCH -D bank_layout=build/gds/sca_bank16.gds`` runs a bench on the extracted bank. CI of e47bbff, which holds the drawn bank in ``signoff/bank.toml`` and its benches on the schematic, ended green in 3045 s on two cores (design note "The 16-cell bank").

@@ -226,3 +226,5 @@ A clean clone of e3793c6, with the drawn ``pc_cell`` and ``bank_bias`` in the ti
 
 A clean clone of 21ad556, with the drawn bank, the chip of one bank, the lead rows and ``signoff/bank.toml`` in CI and the tail at 204 uA, ran pinned to cores 0 and 1 on 2026-12-24 in 3350 s, 56 minutes, beside a second clean clone on cores 2 to 7, which took 2358 s. Both ended in exit 1. The sign-off ended OPEN with only pending items open, ``signoff/bank.toml`` and both range ends in SIGNOFF PASS, and two checks of the project failed: the comparison, because the pedestal sigma at tt now agrees with its prediction and was still listed as a miss (mended in 9acc7b3, not rerun), and the CACE agreement, whose ``turn_on_ns`` at ss_hot_low lay 0.65 ns from the sign-off's against 0.42 ns allowed (not mended). The bank's own benches still run on its schematic here.
 
+A clean clone of e47bbff, with the CACE templates on the extracted lead rows, the bank benches on the top-level chain, the VSS shield beside EN and the metal5 supply bars, ran pinned to cores 0 and 1 on 2026-12-24 and ended green in 3045 s, 51 minutes, inside the 60 minutes of the budget and 6 minutes over its 45-minute aim. Its spec check took 1421 s and the faults 842 s. A second clean clone of the same commit ran beside it on cores 2 to 7 and ended green in 2061 s. The bank's own benches still run on its schematic in both.
+
