@@ -15,7 +15,7 @@ Every line of the bank meets its neighbour's by abutment. The generators place t
 ======================= ========================= ==========================================
 Cell                    Generator                 Contents
 ======================= ========================= ==========================================
-``sca_slice``           ``layout/sca_slice.tcl``  the three rows, a metal5 strap for each supply, the EN and RD columns up to sca_cell, a VSS column on metal4 between EN and the next slice, and a metal4 riser that joins the RST tracks of the two logic rows
+``sca_slice``           ``layout/sca_slice.tcl``  the three rows, a metal5 strap for each supply, the EN and RD columns up to sca_cell, a VSS column on metal4 between the EN and RD columns and the next slice, and a metal4 riser that joins the RST tracks of the two logic rows
 ``bank_head``           ``layout/bank_head.tcl``  CLK, RST and TIN through, the TFIRST buffers
 ``bias_enable``         ``layout/bias_enable.tcl`` the bias pc_cell: A on right track b_bias, B on the bias track, the other tracks straight, EN up to BEN
 ``bank_bias``           ``layout/bank_bias.tcl``  the bias cell, one pitch wide
@@ -87,7 +87,7 @@ Run Netlist                                                  What the sources di
 
 Two layout faults moved the sources, and a third effect remains at cell 0.
 
-The enable column of slice n rises on metal4 near the slice's right edge, 6 um from the top plate of cell n+1, and the RC netlist put 0.12 fF between them. ``EN[n]`` falls 3.7 ns into the read of cell n+1, which moves that cell's stored level by about 3 V x 0.12 fF / 260 fF = 1.4 mV, 1.2 mV at the source. The level is a common offset of every cell and leaves the INL alone, but it is a step on a stored sample during its read. ``sca_slice`` now draws a VSS column on metal4 between the enable column and the next slice, and the RC netlist of the bank holds no capacitance from ``EN[n-1]`` to ``TP[n]``. Run 4 drew that column on a full via stack, and the committed form drops it to the rail by a stack without the metal4 pad, which also fits the 400 fF end.
+The enable column of slice n rises on metal4 near the slice's right edge, 6 um from the top plate of cell n+1, and the RC netlist put 0.12 fF between them. ``EN[n]`` falls 3.7 ns into the read of cell n+1, which moves that cell's stored level by about 3 V x 0.12 fF / 260 fF = 1.4 mV, 1.2 mV at the source. The level is a common offset of every cell and leaves the INL alone, but it is a step on a stored sample during its read. ``sca_slice`` now draws a VSS column on metal4 between the enable column and the next slice, and the RC netlist of the bank holds no capacitance from ``EN[n-1]`` to ``TP[n]``. Run 4 drew that column on a full via stack, and the committed form drops it to the rail by a stack without the metal4 pad, which also fits the 400 fF end. At the 100 fF end the RD column lay right of the EN column, and the C-extracted bank of that end put 0.15 fF from ``RD[n-1]`` into ``TP[n]`` (about 4 mV on 110 fF when ``RD[n-1]`` falls in the read of cell n), so the shield now stands right of both columns, and neither end's extracted bank holds a capacitance from ``EN[n-1]`` or ``RD[n-1]`` to ``TP[n]``. The nominal bank keeps its shield where it was.
 
 The clock edge draws the switching current of the clock inverters of every slice through the supplies. The straps of each slice met only through the rails of the rows, and the VSS port sat on one strap, so the edge lifted ``VBIAS`` by 15 mV for half a nanosecond and moved the sources by up to 9 mV, right at the instant where the bench takes them. ``sca_bank`` now joins the VSS straps with a 3.2 um metal5 bar along the bottom edge and the VDD straps with one along the top. In the RC netlist a follower drain then sees 32.5 to 37.1 ohm to the VDD port (39.0 to 47.3 ohm at ce3d9ee) and a tail source 21.4 to 23.3 ohm to the VSS port (28.0 to 32.8 ohm). About 18 ohm of the tail's is its own path to the rails, which carries no other cell's current. In run 6 the kick on ``VBIAS`` at the edge fell to 0.6 mV and the settling of the first readout was 1.197 mV (cells 0 and 15 0.711 and 0.477 mV).
 

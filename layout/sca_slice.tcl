@@ -125,21 +125,24 @@ foreach net {VSS VDD} {
 }
 
 # ---------------------------------------------------------------- EN shield
-# EN of this slice falls while the next cell is read. In the RC netlist its column
-# coupled 0.12 fF into that cell's top plate 6 um away, a 1 mV step on the stored
-# level, so a VSS column on metal4 stands between them, dropped to the VSS rail under
-# sca_cell by a via stack without its metal4 pad.
+# EN and RD of this slice fall while the next cell is read. In the RC netlist the EN
+# column coupled 0.12 fF into that cell's top plate 6 um away, a 1 mV step on the
+# stored level, and at 100 fF the RD column 0.15 fF, so a VSS column on metal4 stands
+# right of both, dropped to the VSS rail under sca_cell by a via stack without its
+# metal4 pad.
 lassign [row_port pc_cell EN] layer en_x
+lassign [row_port sr_cell RD] layer rd_x
+set columns_x [expr {max($en_x, $rd_x)}]
 lassign [row_port sca_cell EN] layer track_x en_y
 set shield_y [lindex $rails(VSS) 1]
 set shield_top [expr {$en_y + 0.2}]
-set free [draw::free_columns $boxes(71) [expr {$shield_y - 0.2}] $shield_top $riser_half 0.3 $en_x [expr {$pitch - 0.5}]]
+set free [draw::free_columns $boxes(71) [expr {$shield_y - 0.2}] $shield_top $riser_half 0.3 $columns_x [expr {$pitch - 0.5}]]
 foreach {layer half} {69 0.2 70 0.3} {
     set free [draw::common $free [draw::free_columns $boxes($layer) [expr {$shield_y - $half}] \
-        [expr {$shield_y + $half}] $half 0.3 $en_x [expr {$pitch - 0.5}]]]
+        [expr {$shield_y + $half}] $half 0.3 $columns_x [expr {$pitch - 0.5}]]]
 }
 if {$free eq ""} {
-    draw::fail "no free metal4 column beside EN for its shield"
+    draw::fail "no free metal4 column right of EN and RD for their shield"
 }
 set shield_x [expr {ceil([lindex $free 0 0] * 200.0) / 200.0}]
 draw::via1_at $shield_x $shield_y
