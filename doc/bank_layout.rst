@@ -82,7 +82,7 @@ Run Netlist                                                  What the sources di
 3   run 1 with the VDD and VSS resistors shorted             no kick at the edge, but 0.9 to 1.1 mV just before it
 4   RC bank of ce3d9ee with the EN shield, rails shorted     within 0.14 mV at the edge in every cell, turn-on 8.5 to 28.1 ns
 5   the same with its rails                                  kicks of 0.3 to 5.3 mV at the edge, ``VBIAS`` 5 mV up, turn-on 102 ns
-6   RC bank with the EN shield and the supply bars           cells 1 to 15 within 0.37 mV at the edge, turn-on 34.3 to 34.8 ns; cell 0 1.28 mV off, 101.4 ns
+6   RC bank of 683b1a2, with the EN shield and the bars      cells 1 to 15 within 0.37 mV at the edge, turn-on 34.3 to 34.8 ns; cell 0 1.28 mV off, 101.4 ns
 === ======================================================== ============================================================
 
 Two layout faults moved the sources, and a third effect remains at cell 0.
