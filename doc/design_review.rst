@@ -327,3 +327,23 @@ A reviewer who had no part in the drawn bank read the architecture and the chang
      - ``COL`` runs on two 0.4 um tracks in the slices, not on a wide strap
      - a wider strap, with the storage plan's height
      - pending as ``unbuilt:check:col_strap``
+
+Findings after the fifth round
+------------------------------
+
+These came from runs of the chip of one bank outside the review rounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - No
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - A-1
+     - serious
+     - The first read after idle of a cell at the bottom of the range, RC-extracted bank at ss_hot_low, is 2.15 mV off at 30 ns
+     - none yet
+     - pending as ``tutam:spec:settle_error_mv``
