@@ -35,13 +35,13 @@ pins:
     Vmin: 0
     Vmax: 3.6
   VR:
-    description: "bottom-plate reference"
+    description: "top-plate reset level"
     type: analog
     direction: input
     Vmin: 0
     Vmax: 3.6
   IREF:
-    description: "bias branch of the chip's IREF source. The bank needs the branch's current within 0.1 % of its settled value at every time from 25 ns after another branch on its gate line steps from zero to full current or back to zero until the next clock edge, and at most 0.9 pF of wire from IREF to ground"
+    description: "bias branch of the chip's IREF source, which carries 51.04 uA into the bank (ibias of the parameter set, a quarter of the tail current). The bank needs the branch's current within 0.1 % of its settled value at every time from 25 ns after another branch on its gate line steps from zero to full current or back to zero until the next clock edge, and at most 0.9 pF of wire from IREF to ground"
     type: analog
     direction: input
     Vmin: 0

@@ -347,3 +347,8 @@ These came from runs of the chip of one bank outside the review rounds.
      - The first read after idle of a cell at the bottom of the range, RC-extracted bank at ss_hot_low, is 2.15 mV off at 30 ns
      - none yet
      - pending as ``tutam:spec:settle_error_mv``
+   * - A-2
+     - serious
+     - No document gave the ``IREF`` current, and 39.5 uA from a stale size table left the first read after idle 6.95 mV off (C extraction, ss_hot_low)
+     - ``ibias`` in the datasheet and the port table
+     - ``datasheet.test``

@@ -31,7 +31,29 @@ COL      analog out column
 Bank
 ----
 
-The ports of ``sca_bank16`` are those of the architecture: ``VDD VSS IN WT[15:0] VR IREF CLK RST ALLON TPREV[b_bias-1:0] TIN TNEXT[f-1:0] TOUT TLAST[b_bias-1:0] TFIRST[f-1:0] COL``. The widths of the token buses and the taps of every enable follow b, f and b_bias, which xschem can't express, so ``tutam bank`` writes the bank from the parameter set:
+The ports of ``sca_bank16`` are those of the architecture.
+
+================= ========== =========================================================================
+Port              Direction  Function
+================= ========== =========================================================================
+VDD, VSS          supply     3.3 V and ground
+IN                analog in  sample input, written into the cell whose ``WT`` is high
+WT[15:0]          in         write strobe of each cell
+VR                analog in  top-plate reset level
+IREF              analog in  bias current from a branch of the chip's ``IREF`` source, ``ibias`` of the parameter set (51.04 uA at the present sizes, a quarter of the tail current)
+CLK               in         readout clock
+RST               in         clears the register and the enables
+ALLON             in         holds every buffer and the bias on
+TPREV[b_bias-1:0] in         the previous bank's ``TLAST``, or the lead-in
+TIN               in         token into stage 0
+TNEXT[f-1:0]      in         the next bank's ``TFIRST``, or the lead-out
+TOUT              out        token of stage 15
+TLAST[b_bias-1:0] out        copies of the last b_bias tokens, for the next bank's ``TPREV``
+TFIRST[f-1:0]     out        copies of the first f tokens, for the previous bank's ``TNEXT``
+COL               analog out column, driven by the buffer of the cell being read
+================= ========== =========================================================================
+
+The widths of the token buses and the taps of every enable follow b, f and b_bias, which xschem can't express, so ``tutam bank`` writes the bank from the parameter set:
 
 .. code-block:: sh
 

@@ -35,23 +35,23 @@ COL      analog out column output
 Sizes
 -----
 
-The sizes come from the sizing tool, which writes them to ``build/sizes/sca_bank16.tcl`` from the design specification. The schematic (through ``xschem/xschemrc``), the layout generator and the benches all read that one file. The rules and the run behind the figures below are in the design note "Sizing". Every length is the minimum of 0.5 um except the tail.
+The sizes come from the sizing tool, which writes them to ``build/sizes/sca_bank16.tcl`` from the design specification. The schematic (through ``xschem/xschemrc``), the layout generator and the benches all read that one file. The tool column below is that file as ``make`` writes it now, and the rules are in the design note "Sizing". Every length is the minimum of 0.5 um except the tail.
 
 =================== ============ ============== ==================================================
 Device              Hand (um)    Tool (um)      Reason
 =================== ============ ============== ==================================================
 ``C`` (MIM)         11 x 11      11.06 x 11.06  kT/C noise at the low-C, hot corners
-``MF`` follower     10 / 0.5     13.5 / 0.5     scales with the tail current, minimum length for body effect
-``MTL`` tail        20 / 1       26.5 / 1       settling at ss_hot_low, overdrive near 0.25 V
-``ME``, ``MEW``     10 / 0.5     13.5 / 0.5     small drop in the tail path
+``MF`` follower     10 / 0.5     17.5 / 0.5     scales with the tail current, minimum length for body effect
+``MTL`` tail        20 / 1       34.5 / 1       settling at ss_hot_low, overdrive near 0.25 V
+``ME``, ``MEW``     10 / 0.5     17.5 / 0.5     small drop in the tail path
 ``MT`` top switch   2 / 0.5      2.5 / 0.5      a full-scale rewrite in the 20 ns strobe at ss_hot_low
 ``MBN``/``MBP``     4 / 8        5 / 10         in proportion to the top switch
 ``MPU`` pull-up     4            4              bottom plate to ``VDD`` in the hold
 ``MC``, ``MCW``     1            1              hold an idle node only
 ``MRN``/``MRP``     6 / 12       6 / 12         read switch near 1 kOhm, little column load
 local logic         1 / 2        1 / 2          local delay and complements, gate of the read switch
-``VR``              1.4 V        1.34 V         the tail's headroom at ss_hot_low
-tail current        120 uA       158 uA         reference, four times the bias branch
+``VR``              1.4 V        1.33 V         the tail's headroom at ss_hot_low
+tail current        120 uA       204 uA         reference ``i_tail``, four times the bias branch ``ibias`` into ``IREF``
 =================== ============ ============== ==================================================
 
 The hand derivation below was the starting point of the tool, and it is kept because it shows where each size comes from.

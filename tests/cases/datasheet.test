@@ -21,7 +21,7 @@ proc write {name text} {
 }
 
 set spec [tutam::read_spec [file join $root spec sca_bank16.tcl]]
-set sizes [dict create cells 16 b 1 f 1 b_bias 2]
+set sizes [dict create cells 16 b 1 f 1 b_bias 2 i_tail 1.8e-4]
 set sheet_head "v {xschem version=3.4.5 file_version=1.2}\nC {devices/code_shown.sym} 0 0 0 0 {name=bench value=\"\n"
 foreach process {tt ss ff} {
     write templates/corner_$process.spice "* $process\n"
@@ -179,6 +179,14 @@ test datasheet-iref {the statement of the IREF source comes from the specificati
     regexp {within 0.1 % of its settled value at every time from 25 ns after another branch.*until the next clock edge, and at most 1.5 pF of wire} \
         [tutam::datasheet $odd $sizes $rows $work/templates sca_bank16 test]
 } -result 1
+
+test datasheet-iref-current {the IREF pin gives a quarter of the tail current} -body {
+    regexp {IREF source, which carries 45 uA into the bank \(ibias} [datasheet]
+} -result 1
+
+test datasheet-iref-no-current {sizes without the tail current fail} -body {
+    tutam::datasheet $spec [dict remove $sizes i_tail] $rows $work/templates sca_bank16 test
+} -returnCodes error -result {test has no size i_tail}
 
 test datasheet-one {one bench at one corner of the specification} -body {
     set text [datasheet {read ss_hot_low}]
