@@ -59,7 +59,7 @@ pins:
     Vmin: 0
     Vmax: 3.6
   ALLON:
-    description: "holds every buffer and the bias on"
+    description: "holds every buffer and the bias on. It changes only between readouts, because a read in progress when ALLON falls fails the settling row (settle_error_mv)"
     type: digital
     direction: input
     Vmin: 0

@@ -352,3 +352,8 @@ These came from runs of the chip of one bank outside the review rounds.
      - No document gave the ``IREF`` current, and 39.5 uA from a stale size table left the first read after idle 6.95 mV off (C extraction, ss_hot_low)
      - ``ibias`` in the datasheet and the port table
      - ``datasheet.test``
+   * - A-3
+     - minor
+     - ``ALLON`` released 20 ns into a read turned 14 tails off at once, and that read was 98 mV to 118 mV off at 30 ns (C extraction)
+     - ``ALLON`` changes only between readouts
+     - stated at the datasheet's ``ALLON`` pin and in the bank's port table

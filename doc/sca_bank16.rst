@@ -43,7 +43,7 @@ VR                analog in  top-plate reset level
 IREF              analog in  bias current from a branch of the chip's ``IREF`` source, ``ibias`` of the parameter set (51.04 uA at the present sizes, a quarter of the tail current)
 CLK               in         readout clock
 RST               in         clears the register and the enables
-ALLON             in         holds every buffer and the bias on
+ALLON             in         holds every buffer and the bias on. ``ALLON`` changes only between readouts, because a read in progress when it falls fails the settling row (``settle_error_mv``)
 TPREV[b_bias-1:0] in         the previous bank's ``TLAST``, or the lead-in
 TIN               in         token into stage 0
 TNEXT[f-1:0]      in         the next bank's ``TFIRST``, or the lead-out

@@ -28,7 +28,7 @@ namespace eval tutam {
         IREF   {analog input "bias branch of the chip's IREF source"}
         CLK    {digital input "readout clock"}
         RST    {digital input "clears the readout tokens and the enables"}
-        ALLON  {digital input "holds every buffer and the bias on"}
+        ALLON  {digital input "holds every buffer and the bias on. It changes only between readouts, because a read in progress when ALLON falls fails the settling row (settle_error_mv)"}
         TPREV  {digital input "the previous bank's last tokens (its TLAST)"}
         TIN    {digital input "readout token into cell 0"}
         TNEXT  {digital input "the next bank's first tokens (its TFIRST)"}
