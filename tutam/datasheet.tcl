@@ -297,7 +297,7 @@ proc tutam::datasheet {spec sizes rows templates design source {only {}}} {
         lassign [dict get $pin_text $base] type direction text
         if {$base eq "IREF"} {
             append text [format ", which carries %.4g uA into the bank (ibias of the parameter set, a quarter of the tail current)" \
-                             [expr {[size $sizes i_tail $source] / 4.0 * 1e6}]]
+                             [expr {[bias_current $sizes $source] * 1e6}]]
             append text [format ". The bank needs the branch's current within %.3g %% of its settled value at every time from 25 ns after another branch on its gate line steps from zero to full current or back to zero until the next clock edge, and at most %.3g pF of wire from IREF to ground" \
                              [expr {[dict get $spec iref_step_error] * 100}] [expr {[dict get $spec iref_wire_cap] * 1e12}]]
         }

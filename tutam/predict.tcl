@@ -111,7 +111,7 @@ proc tutam::cycling_times {spec sizes corner name point work} {
     set swing [expr {[dict get $corner vdd] - [dict get $low src]}]
     set buffer [expr {$enable_on + $source * $swing / $current + $source / $gm * log($overdrive / 1e-3)}]
 
-    set reference [expr {[dict get $sizes i_tail] / 4.0}]
+    set reference [bias_current $sizes]
     set line [expr {([dict get $spec cells] + 0.25) * [dict get $low tail_cgg]}]
     set vbias [dict get $low vbias]
     set tau [expr {$line * $overdrive / (2.0 * $reference)}]
@@ -152,7 +152,7 @@ proc tutam::write_outputs {spec spec_path folder design result rows times} {
     set channel [open [file join $folder $design.spice] w]
     puts $channel "* Written by tutam size from $spec_path; do not edit"
     puts $channel [format ".param vr=%s ibias=%.4g tail_w=%s tail_l=%s tw=%.4g" \
-                       [dict get $sizes vr] [expr {[dict get $sizes i_tail] / 4.0}] \
+                       [dict get $sizes vr] [bias_current $sizes] \
                        [dict get $sizes tail_w] [dict get $sizes tail_l] [dict get $spec write_time]]
     puts $channel [format "+ c_load=%.4g tclk=%.4g thold=%.4g vin_lo=%s vin_hi=%s" \
                        [dict get $spec column_load] [dict get $spec clock_period] \

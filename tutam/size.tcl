@@ -55,7 +55,7 @@ proc tutam::cell_sizes {spec reference vr plate top_w} {
 # bias branch into a quarter-size diode, as the benches and bank_bias draw it
 proc tutam::bias_lines {sizes} {
     variable nfet
-    set ibias [expr {[dict get $sizes i_tail] / 4.0}]
+    set ibias [bias_current $sizes]
     set w [expr {[dict get $sizes tail_w] / 4.0}]
     return "IB VDD VBIAS $ibias\nXD VBIAS VBIAS 0 0 $nfet L=[dict get $sizes tail_l] W=$w"
 }

@@ -48,6 +48,11 @@ proc tutam::size {sizes key {path "the sizes"}} {
     dict get $sizes $key
 }
 
+# current into IREF, for a diode of a quarter of the tail
+proc tutam::bias_current {sizes {path "the sizes"}} {
+    expr {[size $sizes i_tail $path] / 4.0}
+}
+
 # Names that a schematic asks for with [size NAME]
 proc tutam::schematic_keys {schematic} {
     set channel [open $schematic]

@@ -188,6 +188,10 @@ test datasheet-iref-no-current {sizes without the tail current fail} -body {
     tutam::datasheet $spec [dict remove $sizes i_tail] $rows $work/templates sca_bank16 test
 } -returnCodes error -result {test has no size i_tail}
 
+test datasheet-iref-garbled {a tail current that is not a number fails} -body {
+    tutam::datasheet $spec [dict replace $sizes i_tail 1.8e-4x] $rows $work/templates sca_bank16 test
+} -returnCodes error -match glob -result {can't use non-numeric string*}
+
 test datasheet-one {one bench at one corner of the specification} -body {
     set text [datasheet {read ss_hot_low}]
     list [regexp -all {\n  [a-z_]+:\n    display: "} $text] [regexp {runs: build/cace/agreement} $text] \
